@@ -1,0 +1,52 @@
+# ==========================================================================
+# Makefile  RIEL build, unit tests and sign-off
+# ==========================================================================
+
+KIT      ?= sky130
+PDK_ROOT ?= /opt/pdk
+BUILD    := build/$(KIT)
+CELL     := lg_comparator
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := decision energy
+
+.PHONY: all netlist layout datasheet unit test clean
+
+# --------------------------------------------------------------------------
+# Main job
+# --------------------------------------------------------------------------
+
+all: netlist layout datasheet
+
+netlist: cells/$(KIT)/$(CELL).spice
+	tclsh benches/netlist_check.tcl cells/$(KIT)/$(CELL).spice $(CELL)
+
+layout: $(BUILD)/$(CELL).gds
+
+$(BUILD)/$(CELL).gds: layout/$(CELL).tcl layout/$(KIT)/params.tcl cells/$(KIT)/$(CELL).spice
+	mkdir -p $(BUILD)
+	KIT=$(KIT) OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl </dev/null >$(BUILD)/layout.log 2>&1 \
+	    || { tail -40 $(BUILD)/layout.log; exit 1; }
+	test -s $@
+
+datasheet: netlist
+	tclsh benches/datasheet.tcl signoff/comparator_$(KIT).toml tt $(BENCHES)
+
+# --------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------
+
+unit:
+	tclsh tests/all.tcl
+
+test: unit layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,172 @@
+# ==========================================================================
+# decision.tcl  decision time, tau, error rate and output swing
+# ==========================================================================
+
+source [file join [file dirname [info script]] lib bench.tcl]
+
+namespace eval ::riel::decision {
+    variable taps       {centre 0.0 top 0.375}
+    variable magnitudes {1e-3 1e-4 1e-5}
+    variable bracket    0.004
+    variable steps      12
+}
+
+# --------------------------------------------------------------------------
+# Control script
+# --------------------------------------------------------------------------
+
+proc ::riel::decision::control {} {
+    variable taps
+    variable magnitudes
+    variable bracket
+    variable steps
+    set step $::riel::bench::pre_step
+    set text ".control\nsave v(q) v(qb) v(qcap) v(qbcap) v(clk)\n"
+
+    # threshold search
+    foreach {tap reference} $taps {
+        append text [::riel::bench::bisection $tap $reference $bracket $steps]
+    }
+
+    # timed points about each threshold
+    foreach {tap reference} $taps {
+        foreach magnitude $magnitudes {
+            foreach sign {1 -1} {
+                set name [format "point_%s_%s_%s.txt" $tap [expr {$sign > 0 ? "p" : "n"}] $magnitude]
+                append text [string map [list @TAP@ $tap @REF@ $reference @STEP@ [expr {$sign * $magnitude}] \
+                        @PRE@ [expr {-$sign * $step}] @FILE@ $name @SIGN@ $sign @MAG@ $magnitude @RUN@ [::riel::bench::transient]] {
+setplot const
+alterparam vref = @REF@
+alterparam vthr = $&thr_@TAP@
+alterparam vstep = @STEP@
+alterparam vpre = @PRE@@RUN@
+wrdata @FILE@ v(q) v(qb) v(qcap) v(qbcap) v(clk)
+echo "@point tap=@TAP@ sign=@SIGN@ magnitude=@MAG@ file=@FILE@ pre_q=$&pre_q pre_qb=$&pre_qb"
+destroy $curplot
+}]
+            }
+        }
+    }
+    append text "echo \"@done\"\n.endc\n.end\n"
+    return $text
+}
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+proc ::riel::decision::figures {text folder vdd vddh} {
+    variable taps
+    variable magnitudes
+    set found [::riel::bench::thresholds $text]
+    foreach {tap reference} $taps {
+        if {![dict exists $found $tap]} { error "riel: no threshold for tap $tap" }
+    }
+
+    # every timed point
+    set times {}
+    set swings {}
+    set points [::riel::measure::records $text point]
+    if {[llength $points] != [llength $taps] / 2 * [llength $magnitudes] * 2} {
+        error "riel: expected [expr {[llength $taps] * [llength $magnitudes]}] timed points, got [llength $points]"
+    }
+    foreach record $points {
+        set tap [dict get $record tap]
+        set sign [dict get $record sign]
+        set magnitude [dict get $record magnitude]
+        set want [expr {$sign < 0}]
+        if {round([dict get $record pre_q]) != $want || round([dict get $record pre_qb]) == $want} {
+            error "riel: the opposite-sign decision before $tap [expr {$sign > 0 ? "+" : "-"}]$magnitude V did not resolve"
+        }
+        set wave [::riel::measure::read_wrdata [file join $folder [dict get $record file]] {q qb qcap qbcap clk}]
+        set edge [::riel::measure::first_crossing [dict get $wave time] [dict get $wave clk] \
+                [expr {$vdd / 2.0}] 9.5e-9 10.5e-9]
+        if {$edge eq ""} { error "riel: no Latch edge in [dict get $record file]" }
+        set result [::riel::measure::decision $wave $vddh $sign $edge]
+
+        # levels held from the opposite-sign decision
+        set at [expr {$edge - 2.05e-9}]
+        set q_level  [::riel::measure::value_at [dict get $wave time] [dict get $wave q] $at]
+        set qb_level [::riel::measure::value_at [dict get $wave time] [dict get $wave qb] $at]
+        lappend swings [expr {100.0 * max($q_level, $qb_level) / $vddh}]
+        lappend swings [expr {100.0 * (1.0 - min($q_level, $qb_level) / $vddh)}]
+        if {$magnitude == [lindex $magnitudes 0] && [dict get $result resolved]} {
+            lappend swings [expr {100.0 * [dict get $result high] / $vddh}]
+            lappend swings [expr {100.0 * (1.0 - [dict get $result low] / $vddh)}]
+        }
+    }
+    return [combine $times $swings]
+}
+
+# The slower sign at each input, then the worse tap.
+proc ::riel::decision::combine {times swings} {
+    variable magnitudes
+    set decision {}
+    set unresolved {}
+    set taus {}
+    set rates {}
+    dict for {tap by_magnitude} $times {
+        set resolved {}
+        foreach magnitude $magnitudes {
+            set both [dict values [dict get $by_magnitude $magnitude]]
+            if {"" in $both} break
+            lappend resolved [list $magnitude [::riel::measure::worst $both max]]
+        }
+        # With no resolved 1 mV decision, decision_ns is left unprinted so
+        # that its row fails, and the error rate falls back to the bound
+        # of the 20 mV decisions, which must have resolved.
+        if {[llength $resolved] == 0} {
+            puts stderr "note: the 1 mV input does not resolve at tap $tap"
+            lappend unresolved $tap
+            lappend rates [::riel::measure::error_bound $::riel::bench::pre_step]
+            continue
+        }
+        lappend decision [lindex $resolved 0 1]
+        # A fit that is not linear is not used for extrapolation, and the
+        # bound from the smallest resolved input stands instead.
+        set tau ""
+        if {[llength $resolved] == [llength $magnitudes]
+                && [catch {::riel::measure::tau $resolved} tau] == 0} {
+            lappend taus $tau
+            lassign [lindex $resolved end] smallest time
+            lappend rates [::riel::measure::error_rate $tau $smallest $time]
+        } else {
+            if {$tau ne ""} { puts stderr "note: tap $tap, $tau" }
+            lappend rates [::riel::measure::error_bound [lindex $resolved end 0]]
+        }
+    }
+    set figures {}
+    if {[llength $unresolved] == 0} {
+        dict set figures decision_ns [expr {1e9 * [::riel::measure::worst $decision max]}]
+    }
+    if {[llength $taus] == [dict size $times]} {
+        dict set figures tau_ps [expr {1e12 * [::riel::measure::worst $taus max]}]
+    }
+    dict set figures error_rate [::riel::measure::worst $rates max]
+    if {[llength $swings] == 0} { error "riel: no output levels were read" }
+    dict set figures swing_pct [::riel::measure::worst $swings min]
+    return $figures
+}
+
+# --------------------------------------------------------------------------
+# Run
+# --------------------------------------------------------------------------
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
+    if {[catch {
+        set settings [::riel::bench::environment]
+        set deck "* decision bench\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::control]"
+        set text [::riel::bench::run $settings decision.sp $deck]
+        set figures [::riel::decision::figures $text [dict get $settings SIGNOFF_DIR] \
+                [dict get $settings SIGNOFF_VDD] [dict get $settings SIGNOFF_VDDH]]
+        foreach record [::riel::measure::records $text threshold] {
+            puts [format "threshold_%s_uv = %.3f" [dict get $record tap] [expr {1e6 * [dict get $record offset]}]]
+        }
+        dict for {name value} $figures {
+            puts [format "%s = %.6g" $name $value]
+        }
+    } message]} {
+        puts stderr "decision bench failed: $message"
+        exit 1
+    }
+}

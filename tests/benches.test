@@ -1,0 +1,176 @@
+# ==========================================================================
+# benches.test  decision and energy figures from bench records
+# ==========================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches decision.tcl]
+source [file join $root benches energy.tcl]
+
+# --------------------------------------------------------------------------
+# Helpers
+# --------------------------------------------------------------------------
+
+# Decision times per tap: t(1 mV), t(100 uV), t(10 uV) for each sign, with
+# "" for an input that did not resolve.
+proc times {centre top} {
+    set result {}
+    foreach tap {centre top} values [list $centre $top] {
+        foreach magnitude {1e-3 1e-4 1e-5} pair $values {
+            dict set result $tap $magnitude 1 [lindex $pair 0]
+            dict set result $tap $magnitude -1 [lindex $pair 1]
+        }
+    }
+    return $result
+}
+
+# tau = 50 ps centred at 1.0 ns and tau = 60 ps at 1.2 ns
+set fast {{1.0e-9 0.99e-9} {1.115e-9 1.1e-9} {1.230e-9 1.22e-9}}
+set slow {{1.19e-9 1.2e-9} {1.338e-9 1.32e-9} {1.476e-9 1.47e-9}}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# --------------------------------------------------------------------------
+# Decision figures
+# --------------------------------------------------------------------------
+
+test combine-1 {slower tap last: its decision time is reported} -body {
+    format %.3f [dict get [::riel::decision::combine [times $fast $slow] {99 98}] decision_ns]
+} -result 1.200
+
+test combine-2 {slower tap first: its decision time is reported} -body {
+    format %.3f [dict get [::riel::decision::combine [times $slow $fast] {99 98}] decision_ns]
+} -result 1.200
+
+test combine-3 {the slower sign is taken at each input} -body {
+    set figures [::riel::decision::combine [times $fast $fast] {99 98}]
+    format %.3f [dict get $figures decision_ns]
+} -result 1.000
+
+test combine-4 {larger tau and error rate in both tap orders} -body {
+    set a [::riel::decision::combine [times $fast $slow] {99}]
+    set b [::riel::decision::combine [times $slow $fast] {99}]
+    list [expr {[dict get $a tau_ps] == [dict get $b tau_ps]}] \
+         [expr {[dict get $a error_rate] == [dict get $b error_rate]}] \
+         [expr {[dict get $a tau_ps] > 55}]
+} -result {1 1 1}
+
+test combine-5 {an unresolved 10 uV point gives the bound of the 100 uV point} -body {
+    set top {{1.19e-9 1.2e-9} {1.338e-9 1.32e-9} {"" 1.47e-9}}
+    set figures [::riel::decision::combine [times $fast $top] {99}]
+    list [format %.4g [dict get $figures error_rate]] [dict exists $figures tau_ps]
+} -result {0.00775 0}
+
+test combine-6 {an unresolved 1 mV point leaves decision_ns out and gives the 20 mV bound} -body {
+    set figures [::riel::decision::combine [times $fast {{"" 1.2e-9} {1.3e-9 1.3e-9} {1.4e-9 1.4e-9}}] {99}]
+    list [dict exists $figures decision_ns] [format %.4g [dict get $figures error_rate]] [dict exists $figures tau_ps]
+} -result {0 1.55 0}
+
+test combine-7 {the smaller output margin is reported, in both orders} -body {
+    list [dict get [::riel::decision::combine [times $fast $fast] {99.5 96}] swing_pct] \
+         [dict get [::riel::decision::combine [times $fast $fast] {96 99.5}] swing_pct]
+} -result {96.0 96.0}
+
+test combine-8 {a bent fit uses the bound instead of tau} -body {
+    set bent {{1.0e-9 0.99e-9} {1.115e-9 1.1e-9} {1.40e-9 1.40e-9}}
+    format %.4g [dict get [::riel::decision::combine [times $bent $fast] {99}] error_rate]
+} -result 0.000775
+
+test thresholds-1 {a threshold per tap is read} -body {
+    set found [::riel::bench::thresholds "@threshold tap=centre offset=5e-4 split=0\n@threshold tap=top offset=-1e-6 split=1"]
+    list [expr {[dict get $found centre] == 5e-4}] [expr {[dict get $found top] == -1e-6}]
+} -result {1 1}
+
+test thresholds-2 {a garbled threshold fails} -body {
+    ::riel::bench::thresholds "@threshold tap=centre offset=nan split=0"
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# --------------------------------------------------------------------------
+# ngspice output checks
+# --------------------------------------------------------------------------
+
+test log-1 {an error line fails the run} -setup {
+    set log [write_file [makeFile {} log1.out] "Error: RHS invalid\n@done\n"]
+} -body {
+    ::riel::bench::check_log $log 0 ""
+} -returnCodes error -match glob -result {*ngspice failed*}
+
+test log-2 {a missing end marker fails the run} -setup {
+    set log [write_file [makeFile {} log2.out] "@point tap=centre\n"]
+} -body {
+    ::riel::bench::check_log $log 0 ""
+} -returnCodes error -match glob -result {*no end marker*}
+
+test log-3 {a non-zero exit fails the run} -setup {
+    set log [write_file [makeFile {} log3.out] "@done\n"]
+} -body {
+    ::riel::bench::check_log $log 1 "child process exited abnormally"
+} -returnCodes error -match glob -result {*exited with an error*}
+
+test log-4 {a missing log fails the run} -body {
+    ::riel::bench::check_log /nonexistent/log.out 0 ""
+} -returnCodes error -match glob -result {*wrote no output*}
+
+test log-5 {a clean log passes} -setup {
+    set log [write_file [makeFile {} log5.out] "Note: fine\n@done\n"]
+} -body {
+    ::riel::bench::check_log $log 0 ""
+} -result "Note: fine\n@done\n"
+
+test environment-1 {a missing header fails} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+} -body {
+    ::riel::bench::environment
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*SIGNOFF_HEADER is not set*}
+
+# --------------------------------------------------------------------------
+# Energy figures
+# --------------------------------------------------------------------------
+
+# Twelve cycles of 4 ns with constant supply currents and a captured
+# decision that follows the input sign, except in the cycle named.
+proc energy_wave {ivddl ivddh {stuck -1}} {
+    set wave [dict create time {} qcap {} qbcap {} ivddl {} ivddh {}]
+    for {set step 0} {$step <= 4830} {incr step} {
+        set time [expr {$step * 1e-11}]
+        set cycle [expr {int(($time - 0.011e-9) / 4e-9) - 1}]
+        set q [expr {$cycle >= 0 && $cycle % 2 == 0}]
+        if {$cycle == $stuck} { set q [expr {!$q}] }
+        dict lappend wave time $time
+        dict lappend wave qcap $q
+        dict lappend wave qbcap [expr {!$q}]
+        dict lappend wave ivddl $ivddl
+        dict lappend wave ivddh $ivddh
+    }
+    return $wave
+}
+
+# Hand value: (100 uA * 1.2 V + 10 uA * 1.8 V) * 4 ns = 552 fJ
+test energy-1 {constant currents give I V T per decision} -body {
+    format %.1f [expr {1e15 * [::riel::energy::per_decision [energy_wave -100e-6 -10e-6] 1.2 1.8]}]
+} -result 552.0
+
+test energy-2 {q that toggles every cycle passes} -body {
+    ::riel::energy::toggles [energy_wave -1e-6 0]
+} -result {}
+
+test energy-3 {q that misses one toggle fails} -body {
+    ::riel::energy::toggles [energy_wave -1e-6 0 7]
+} -returnCodes error -match glob -result {*did not toggle in cycle 7*}
+
+test energy-4 {a waveform shorter than the measured cycles fails} -body {
+    set wave [energy_wave -1e-6 0]
+    foreach name {time qcap qbcap ivddl ivddh} { dict set wave $name [lrange [dict get $wave $name] 0 4000] }
+    ::riel::energy::per_decision $wave 1.2 1.8
+} -returnCodes error -match glob -result {*does not cover*}
+
+cleanupTests

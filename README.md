@@ -1,0 +1,48 @@
+# RIEL
+
+RIEL sizes, draws and signs off a Lewis-Gray dynamic comparator with a full-swing level shifter on open PDKs. The comparator compares a differential input with a differential reference at a low supply (VDDL) and lifts its decision to the core-logic supply (VDDH). The sky130 block runs at 1.2 V into 1.8 V. The ihp-sg13g2 block (0.9 V into 1.2 V) and a 31-comparator flash front end built from the comparator come later.
+
+RIEL is written in Tcl. It drives ngspice for its benches, Magic for its layouts, and the machine's sign-off command `signoff` for DRC, LVS, extraction and the specification table.
+
+## 1. Use
+
+The two commands below are run from the repository root.
+
+| Command | Action |
+|---------|--------|
+| `make` | checks the sky130 netlist, draws the layout into `build/sky130/lg_comparator.gds`, runs the decision and energy benches on the schematic at tt and prints their figures |
+| `make test` | runs the unit tests (`make unit`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`make layout`, `make unit` and `make datasheet` run the single steps. `.ci/run` installs the packages it needs and calls `make test`.
+
+## 2. Tools
+
+The tools in the following table must be on the PATH. Only `signoff` judges the design, and only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+
+| Tool | Version used | Role |
+|------|--------------|------|
+| signoff | installed on the machine | sign-off: DRC (KLayout deck and Magic full rules), LVS (Magic and netgen), extraction, benches against the specification |
+| ngspice | 45, with XSPICE | benches |
+| Magic | 8.3 | layout generation, extraction inside signoff |
+| netgen | 1.5 | LVS inside signoff |
+| KLayout | 0.30 | DRC inside signoff |
+| tclsh | 8.6, with tcllib | RIEL, benches, unit tests (tcltest) |
+| GNU make, patch | Debian packages | build, planted test cases |
+
+The PDK is found through `PDK_ROOT`, which must hold `sky130A`.
+
+## 3. Block
+
+The pins of `lg_comparator` are listed in the following table.
+
+| Pin | Domain | Description |
+|-----|--------|-------------|
+| inp, inn | analog | differential input, each terminal 0 to 0.4 V |
+| refp, refn | analog | differential reference, each terminal 0 to 0.4 V |
+| clk | VDDL | high resets, low regenerates (2.0 ns at 250 MS/s) |
+| q, qb | VDDH | decision and its complement, q high when inp - inn > refp - refn |
+| vddl | supply | comparator supply |
+| vddh | supply | level shifter output supply |
+| vss | ground | ground and substrate |
+
+The schematic is `cells/sky130/lg_comparator.spice` and the layout generator is `layout/lg_comparator.tcl` with `layout/sky130/params.tcl`. The specification is the locked `signoff/comparator_sky130.limits.toml`, and the figures not yet met are in `signoff/pending`. The design and its open points are described in `doc/`.
