@@ -83,6 +83,7 @@ proc ::riel::decision::figures {text folder vdd vddh} {
                 [expr {$vdd / 2.0}] 9.5e-9 10.5e-9]
         if {$edge eq ""} { error "riel: no Latch edge in [dict get $record file]" }
         set result [::riel::measure::decision $wave $vddh $sign $edge]
+        dict set times $tap $magnitude $sign [dict get $result time]
 
         # levels held from the opposite-sign decision
         set at [expr {$edge - 2.05e-9}]

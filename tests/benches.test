@@ -173,4 +173,63 @@ test energy-4 {a waveform shorter than the measured cycles fails} -body {
     ::riel::energy::per_decision $wave 1.2 1.8
 } -returnCodes error -match glob -result {*does not cover*}
 
+# --------------------------------------------------------------------------
+# Decision figures from bench output
+# --------------------------------------------------------------------------
+
+# Writes one timed point as wrdata would: q, qb, the captured levels and
+# clk, with the Latch edge at 10.025 ns and q crossing at the given delay.
+proc point_file {folder name sign delay} {
+    set channel [open [file join $folder $name] w]
+    for {set step 0} {$step <= 1700} {incr step} {
+        set time [expr {7.5e-9 + $step * 3e-12}]
+        set fraction [expr {min(1.0, max(0.0, ($time - 10.025e-9 - $delay) / 20e-12 + 0.5))}]
+        set rising [expr {1.8 * $fraction}]
+        set falling [expr {1.8 - $rising}]
+        set q  [expr {$sign > 0 ? $rising : $falling}]
+        set qb [expr {$sign > 0 ? $falling : $rising}]
+        set captured [expr {$time > 12.02e-9 ? ($sign > 0) : ($sign < 0)}]
+        set clk [expr {$time < 8.0e-9 || $time > 12.0e-9 ? 1.2 : ($time < 10.0e-9 ? 1.2 : 0.0)}]
+        if {$time > 10.0e-9 && $time < 10.05e-9} { set clk [expr {1.2 * (10.05e-9 - $time) / 0.05e-9}] }
+        puts $channel [format "%g %g %g %g %g %g %g %g %g %g" $time $q $time $qb $time $captured $time [expr {1 - $captured}] $time $clk]
+    }
+    close $channel
+}
+
+proc bench_output {folder {drop ""}} {
+    set text "@threshold tap=centre offset=0 split=1\n@threshold tap=top offset=0 split=1\n"
+    foreach tap {centre top} extra {0 0.1e-9} {
+        foreach magnitude {1e-3 1e-4 1e-5} delay {1.0e-9 1.115e-9 1.230e-9} {
+            foreach sign {1 -1} {
+                set name "point_${tap}_${sign}_$magnitude.txt"
+                point_file $folder $name $sign [expr {$delay + $extra}]
+                if {$name eq $drop} { file delete [file join $folder $name] }
+                append text "@point tap=$tap sign=$sign magnitude=$magnitude file=$name pre_q=[expr {$sign < 0}] pre_qb=[expr {$sign > 0}]\n"
+            }
+        }
+    }
+    return "$text@done\n"
+}
+
+test figures-1 {figures from written points: slower tap and its tau} -setup {
+    set folder [makeDirectory figures1]
+} -body {
+    set figures [::riel::decision::figures [bench_output $folder] $folder 1.2 1.8]
+    list [format %.3f [dict get $figures decision_ns]] [format %.1f [dict get $figures tau_ps]]
+} -result {1.100 49.9}
+
+test figures-2 {a missing waveform file fails} -setup {
+    set folder [makeDirectory figures2]
+} -body {
+    ::riel::decision::figures [bench_output $folder point_top_-1_1e-4.txt] $folder 1.2 1.8
+} -returnCodes error -match glob -result {*waveform file missing*}
+
+test figures-3 {a missing timed point fails} -setup {
+    set folder [makeDirectory figures3]
+} -body {
+    set text [bench_output $folder]
+    regsub {@point tap=top sign=-1 magnitude=1e-5[^\n]*\n} $text "" text
+    ::riel::decision::figures $text $folder 1.2 1.8
+} -returnCodes error -match glob -result {*timed points*}
+
 cleanupTests
