@@ -78,7 +78,7 @@ Three cases were raised by reading the plan and the specification. Each was run 
    * - 1
      - Without pull-ups, an undecided NMOS loop discharges both outputs once DA and DB reach VDDL. With MPU1 and MPU2 removed, the decision bench at tt found that 100 uV no longer resolved in the window, so the error rate fell back to the 1 mV bound (7.75e-2).
      - Always-on pull-ups MPU1 and MPU2 (2/0.5) hold the undecided loop at 0.85 to 0.90 V, above the shifter's trip point. A study run applies down to 1 pV on the symmetric schematic.
-     - decision bench, tests/simulation.test (tau from the growth of the output difference), study/metastability
+     - balanced_shifter_idle row, decision bench, tests/simulation.test (balance cases and tau from the growth of the output difference), study/metastability
    * - 2
      - A redraw of mismatch at each bisection step would make the offset sigma read low.
      - Not built yet. The rule is written for the offset bench: within a sample the mismatch must stay fixed, and a repeated threshold search must return the same value.
@@ -121,7 +121,7 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
      - At ff_hot the balanced outputs (0.785 V) lay below the VDDL inverter's trip point (0.797 V), so both DCVS pull-downs conducted.
      - minor
      - Pull-ups of 2/0.5 raise the balanced point to 0.85 to 0.90 V. The smallest margin to the trip point is 82 mV, at ff_hot.
-     - operating point of the loop with DA and DB at VDDL, recorded in the datasheet
+     - balanced_shifter_idle row (0.10 V at ff_hot against 0.25 V), tests/simulation.test balance-2 with the old pull-ups
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
      - minor

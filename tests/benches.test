@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches decision.tcl]
 source [file join $root benches energy.tcl]
+source [file join $root benches balance.tcl]
 
 # --------------------------------------------------------------------------
 # Helpers
@@ -131,6 +132,30 @@ test environment-1 {a missing header fails} -setup {
 } -cleanup {
     array set ::env $saved
 } -returnCodes error -match glob -result {*SIGNOFF_HEADER is not set*}
+
+# --------------------------------------------------------------------------
+# Balanced point figures
+# --------------------------------------------------------------------------
+
+test balance-1 {the larger inverter output is taken, opb larger} -body {
+    dict get [::riel::balance::figures "@balance outp=0.85 outn=0.8502 opb=0.3 onb=0.1"] shifter_idle_v
+} -result 0.3
+
+test balance-2 {the larger inverter output is taken, onb larger} -body {
+    dict get [::riel::balance::figures "@balance outp=0.85 outn=0.8502 opb=0.1 onb=0.3"] shifter_idle_v
+} -result 0.3
+
+test balance-3 {an unbalanced operating point fails} -body {
+    ::riel::balance::figures "@balance outp=1.2 outn=0.05 opb=0 onb=1.2"
+} -returnCodes error -match glob -result {*not balanced*}
+
+test balance-4 {a missing record fails} -body {
+    ::riel::balance::figures "@done"
+} -returnCodes error -match glob -result {*expected one balance record*}
+
+test balance-5 {a garbled value fails} -body {
+    ::riel::balance::figures "@balance outp=0.85 outn=0.85 opb=x onb=0.1"
+} -returnCodes error -match glob -result {*not a finite number*}
 
 # --------------------------------------------------------------------------
 # Energy figures

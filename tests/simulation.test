@@ -17,12 +17,14 @@ file mkdir $work
 # Helpers
 # --------------------------------------------------------------------------
 
-# The typical corner as the sign-off header gives it.
-proc header {folder} {
+# A corner as the sign-off header gives it, typical unless named.
+proc header {folder {corner tt}} {
+    set settings {tt {tt 27 1.2 1.8} ff_hot {ff 125 1.26 1.98}}
+    lassign [dict get $settings $corner] process temp vdd vddh
     set path [file join $folder header.spice]
     set channel [open $path w]
-    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    puts $channel ".temp 27\n.param vdd=1.2\n.param vddh=1.8"
+    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
+    puts $channel ".temp $temp\n.param vdd=$vdd\n.param vddh=$vddh"
     close $channel
     return $path
 }
@@ -38,12 +40,13 @@ proc patched {patch tag} {
 
 # Runs a bench as signoff would, and returns its exit status, its output
 # and the figures it printed.
-proc bench {name netlist tag} {
+proc bench {name netlist tag {corner tt}} {
     set folder [file join $::work $tag]
     file mkdir $folder
     set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_HEADER [header $folder] SIGNOFF_NETLIST $netlist \
-            SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_VDDH 1.8 SIGNOFF_CORNER tt]
+    lassign [dict get {tt {1.2 1.8} ff_hot {1.26 1.98}} $corner] vdd vddh
+    array set ::env [list SIGNOFF_HEADER [header $folder $corner] SIGNOFF_NETLIST $netlist \
+            SIGNOFF_DIR $folder SIGNOFF_VDD $vdd SIGNOFF_VDDH $vddh SIGNOFF_CORNER $corner]
     set status [catch {exec tclsh [file join $::root benches $name.tcl] 2>@1} output]
     foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
     array set ::env $saved
@@ -84,15 +87,32 @@ test asymmetry-3 {tau agrees with the symmetric schematic within 5 %} -body {
 
 set weak [patched weak_shifter.patch weak]
 
-test weak-1 {the decision bench fails} -body {
-    lassign [bench decision $weak weak_decision] status output
-    list $status [regexp {did not resolve|does not resolve|did not both change} $output]
+# The bench then either stops or prints no decision_ns, and either way the
+# decision-time row fails.
+test weak-1 {the decision bench gives no decision time} -body {
+    lassign [bench decision $weak weak_decision] status output figures
+    list [expr {$status != 0 || ![dict exists $figures decision_ns]}] \
+         [regexp {did not resolve|does not resolve|did not both change} $output]
 } -result {1 1}
 
 test weak-2 {the energy bench fails} -body {
     lassign [bench energy $weak weak_energy] status output
     list $status [regexp {did not toggle} $output]
 } -result {1 1}
+
+# --------------------------------------------------------------------------
+# Balanced point against the shifter's trip point
+# --------------------------------------------------------------------------
+
+test balance-1 {the schematic keeps both inverter outputs low at ff_hot} -body {
+    lassign [bench balance $schematic balance_good ff_hot] status output figures
+    list $status [expr {[dict get $figures shifter_idle_v] < 0.25}]
+} -result {0 1}
+
+test balance-2 {pull-ups of 1/0.5 fail the row at ff_hot} -body {
+    lassign [bench balance [patched weak_pullups.patch weak_pullups] balance_weak ff_hot] status output figures
+    list $status [expr {[dict get $figures shifter_idle_v] > 0.25}]
+} -result {0 1}
 
 # --------------------------------------------------------------------------
 # Second method for tau

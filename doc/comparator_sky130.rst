@@ -1,0 +1,194 @@
+==================================
+sky130 comparator (lg_comparator)
+==================================
+
+1. Design
+=========
+
+``lg_comparator`` is a Lewis-Gray dynamic comparator in its PMOS form with an NMOS-only regenerative loop and a full-swing level shifter. It runs from VDDL (1.2 V) and delivers its decision at VDDH (1.8 V). ``q`` is high when ``inp - inn > refp - refn``. The clock ``clk`` resets the block while high and lets it regenerate while low, and the level shifter holds the decision through the next reset.
+
+In reset MN5 and MN6 hold DA and DB at ground, so MP7 and MP8 hold OUTN and OUTP at VDDL, and the loop tail MN3/MN4 is off. When ``clk`` falls, MPT connects the four input devices to VDDL and DA and DB rise at rates set by the two current sums (side A: ``inp`` and ``refn``, side B: ``inn`` and ``refp``). The side that rises first turns its MP7 or MP8 off first, and the loop pulls that output down. The pull-ups MPU1 and MPU2 supply the loop once MP7 and MP8 are off, so an undecided loop settles at a balanced point above the shifter's trip point and keeps regenerating from there.
+
+The devices are listed in the following table (W and L in um, lvt is pfet_01v8_lvt, n is nfet_01v8, p is pfet_01v8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L
+     - Role
+   * - MPT
+     - lvt
+     - 16 / 0.35
+     - tail switch, gate latch_r
+   * - MP1, MP2, MP3, MP4
+     - lvt
+     - 25 / 1
+     - input devices (inp, refn on DA; inn, refp on DB)
+   * - MPN1 to MPN4
+     - lvt
+     - 2.2 / 1
+     - neutralisation, drain and source on the opposite side's node
+   * - MN5, MN6
+     - n
+     - 2 / 0.15
+     - DA and DB reset, gate latch_r
+   * - MP7, MP8
+     - lvt
+     - 18 / 0.5
+     - output hold and release, gates DA and DB
+   * - MPU1, MPU2
+     - lvt
+     - 2 / 0.5
+     - pull-ups, gate at vss
+   * - MN1, MN2
+     - n
+     - 2 / 0.15
+     - regenerative loop
+   * - MN3, MN4
+     - n
+     - 2 / 0.15 each
+     - loop tail, gate latch_e
+   * - level shifter
+     - lvt, n, p
+     - see schematic
+     - VDDL inverters (lvt 2/0.35, n 1/0.15), VDDH DCVS latch (n 2/0.15, p 0.42/0.15), VDDH output inverters
+   * - clock buffer
+     - lvt, n
+     - see schematic
+     - latch_r through two inverters, latch_e through three
+
+Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 delivers only 12 uA/um at ss, -40 C and 1.14 V against 31 uA/um for the lvt device at L = 0.35.
+
+2. Layout
+=========
+
+``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images.
+
+The extracted wiring capacitances of the matched nets are listed in the following table (Magic, parasitics "c", from ``signoff extract`` on the layout of this commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Capacitances
+     - Difference
+   * - da / db
+     - 25.557 / 25.553 fF
+     - 3.8 aF (0.015 %)
+   * - outn / outp
+     - 11.946 / 11.942 fF
+     - 3.8 aF (0.03 %)
+
+The cell measures 18.6 um by 68.43 um (1272.8 um^2, the area that ``signoff run`` reports).
+
+3. Benches
+==========
+
+Both benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Each writes one ngspice deck and starts ngspice once, because loading the sky130 models takes about 5 s. The clock is an XSPICE ``d_osc`` at 250 MHz through a ``dac_bridge`` with 50 ps edges, and ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops on the rising edge of the clock, 2.0 ns after the Latch edge. ngspice's XSPICE state is cleared only by ``reset``, so every transient is preceded by ``alterparam`` and ``reset``. Each transient holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
+
+The decision bench bisects the threshold at the centre tap and at the top tap (375 mV) in 12 steps from +-4 mV. Each step is run after a decision of either sign, and a step whose two runs disagree lies inside the band that does not resolve in the window, so the search stops there. It then applies +-1 mV, +-100 uV and +-10 uV about each threshold. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 inside the window, and an input counts only when the captured ``q`` and ``qb`` are complementary and correct. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - decision_ns
+     - slower sign at 1 mV, slower tap; not printed when 1 mV does not resolve at a tap
+   * - tau_ps
+     - slope of decision time against ln(input) over the three inputs, used only when the two segment slopes agree within 25 %
+   * - error_rate
+     - Eq 4.6 of the reference document for 31 comparators and a 0.8 V range, 62 v / 0.8 exp(-(2.0 ns - t(v)) / tau) at 10 uV; otherwise the bound 62 v / 0.8 of the smallest resolved input (20 mV when 1 mV does not resolve)
+   * - swing_pct
+     - the smaller of the high and low output margins, in % of VDDH, over the 1 mV decisions and the held opposite-sign decisions
+
+The energy bench bisects the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about it, alternating every cycle. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles.
+
+4. Figures
+==========
+
+The figures below come from ``signoff sim`` on the schematic and from ``signoff run`` on the extracted layout, both on the sources of commit 00cad74. A dash means that the bench did not print the figure at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_ns schematic / layout
+     - tau_ps schematic / layout
+     - error_rate schematic / layout
+     - energy_fj schematic / layout
+   * - tt
+     - 1.129 / 1.847
+     - 42.3 / -
+     - 8.7e-11 / 7.75e-2
+     - 1058 / 1305
+   * - ss_cold
+     - 1.320 / -
+     - 46.5 / -
+     - 3.4e-8 / 1.55
+     - 604 / -
+   * - ss_hot
+     - 1.593 / -
+     - 75.5 / -
+     - 3.1e-4 / 1.55
+     - 904 / -
+   * - ff_cold
+     - 0.836 / 1.342
+     - 27.2 / 61.7
+     - 1.9e-20 / 1.7e-6
+     - 1298 / 1586
+   * - ff_hot
+     - 1.092 / 1.664
+     - 40.5 / -
+     - 1.4e-11 / 7.75e-3
+     - 1725 / 2032
+
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with drc, lvs, pex and the lock. The decision time after extraction misses the 2.0 ns window at ss_cold and ss_hot, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure.
+
+5. Metastability at the balanced point
+======================================
+
+The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 41.9 ps at tt on the schematic against the bench's 42.3 ps (ratio 0.99, ``make unit`` on the sources of commit 00cad74).
+
+The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl``: 1 nV and 1 pV stay unresolved even in an 8 ns window at tt and ss_cold, and at ff_hot they resolve in a flat 1.52 ns because the previous decision leaves 10 to 100 nV of memory). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - tau at the balanced point (ps)
+     - 32.0
+     - 35.6
+     - 54.3
+     - 20.2
+     - 31.8
+
+These are below the bench's tau at every corner, so the extrapolation from 10 uV with the bench's tau does not understate the error rate. The balanced point lies at 0.85 to 0.90 V over the corners, at least 82 mV above the trip point of the VDDL inverters (at ff_hot).
+
+The project's own row ``balanced_shifter_idle`` holds this in sign-off. The balance bench sets ``clk`` low with equal inputs, finds the balanced operating point with a symmetric nodeset, and reports the larger VDDL inverter output, which must stay at or below 0.25 V so that neither DCVS pull-down conducts. It reads 0.10 V at ff_hot on the extracted layout and below 0.02 V at the other corners. With the pull-ups at 1/0.5 (``tests/cases/weak_pullups.patch``) the row fails at ff_hot, which ``tests/simulation.test`` checks.
+
+6. CI budget
+============
+
+The times in the following table were taken on two cores (``taskset -c 0,1``) for commit 00cad74.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - layout (make layout)
+     - 1 s
+   * - unit tests (make unit), of which tests/simulation.test about 2 min
+     - about 2.5 min
+   * - signoff run: drc, lvs, pex
+     - 5 s
+   * - signoff run: decision and energy benches at five corners
+     - 382 s
