@@ -20,7 +20,7 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
      - Role
    * - MPT
      - lvt
-     - 16 / 0.35
+     - 32 / 0.35
      - tail switch, gate latch_r
    * - MP1, MP2, MP3, MP4
      - lvt
@@ -32,7 +32,7 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
      - neutralisation, drain and source on the opposite side's node
    * - MN5, MN6
      - n
-     - 2 / 0.15
+     - 3 / 0.15
      - DA and DB reset, gate latch_r
    * - MP7, MP8
      - lvt
@@ -40,15 +40,15 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
      - output hold and release, gates DA and DB
    * - MPU1, MPU2
      - lvt
-     - 2 / 0.5
+     - 3 / 0.5
      - pull-ups, gate at vss
    * - MN1, MN2
      - n
-     - 2 / 0.15
+     - 3 / 0.15
      - regenerative loop
    * - MN3, MN4
      - n
-     - 2 / 0.15 each
+     - 3 / 0.15 each
      - loop tail, gate latch_e
    * - level shifter
      - lvt, n, p
@@ -57,7 +57,7 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
    * - clock buffer
      - lvt, n
      - see schematic
-     - latch_r through two inverters, latch_e through three
+     - latch_r through two inverters (lvt 8/0.35 and n 2/0.15, then lvt 16/0.35 and n 8/0.15), latch_e through three
 
 Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 delivers only 12 uA/um at ss, -40 C and 1.14 V against 31 uA/um for the lvt device at L = 0.35.
 
@@ -66,7 +66,7 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 delivers only 12 uA/um at
 
 ``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images.
 
-The extracted wiring capacitances of the matched nets are listed in the following table (Magic, parasitics "c", from ``signoff extract`` on the layout of this commit).
+The summed extracted capacitances of the matched nets are listed in the following table (Magic, parasitics "c", from ``signoff extract`` on the layout of this commit).
 
 .. list-table::
    :header-rows: 1
@@ -75,13 +75,15 @@ The extracted wiring capacitances of the matched nets are listed in the followin
      - Capacitances
      - Difference
    * - da / db
-     - 25.557 / 25.553 fF
-     - 3.8 aF (0.015 %)
+     - 23.277 / 23.276 fF
+     - 1.0 aF (0.004 %)
    * - outn / outp
-     - 11.946 / 11.942 fF
-     - 3.8 aF (0.03 %)
+     - 12.114 / 12.107 fF
+     - 6.5 aF (0.054 %)
 
-The cell measures 18.6 um by 68.43 um (1272.8 um^2, the area that ``signoff run`` reports).
+The cell covers 1471.9 um^2, the area that ``signoff run`` reports.
+
+Note that Magic gives each neutralisation device, whose drain and source are the same net, the whole diffusion area of DA or DB on one terminal (9.2 um^2 and 69 um of perimeter) while the input fingers keep their own. The extracted junction area of DA and DB is therefore about twice the drawn one, so the extracted figures are pessimistic on those two nodes.
 
 3. Benches
 ==========
@@ -109,7 +111,7 @@ The energy bench bisects the centre threshold in 8 steps, then runs twelve cycle
 4. Figures
 ==========
 
-The figures below come from ``signoff sim`` on the schematic and from ``signoff run`` on the extracted layout, both on the sources of commit 00cad74. A dash means that the bench did not print the figure at that corner.
+The figures below come from ``signoff sim`` on the schematic and from ``signoff run`` on the extracted layout, both on the sources of the commit that adds this table. A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -120,39 +122,39 @@ The figures below come from ``signoff sim`` on the schematic and from ``signoff 
      - error_rate schematic / layout
      - energy_fj schematic / layout
    * - tt
-     - 1.129 / 1.847
-     - 42.3 / -
-     - 8.7e-11 / 7.75e-2
-     - 1058 / 1305
+     - 0.965 / 1.519
+     - 32.9 / 69.3
+     - 1.7e-15 / 7.5e-5
+     - 1343 / 1654
    * - ss_cold
-     - 1.320 / -
-     - 46.5 / -
-     - 3.4e-8 / 1.55
-     - 604 / -
+     - 1.122 / 1.861
+     - 35.5 / -
+     - 1.4e-12 / 7.75e-2
+     - 790 / 1055
    * - ss_hot
-     - 1.593 / -
-     - 75.5 / -
-     - 3.1e-4 / 1.55
-     - 904 / -
+     - 1.361 / -
+     - 56.1 / -
+     - 8.7e-7 / 1.55
+     - 1179 / -
    * - ff_cold
-     - 0.836 / 1.342
-     - 27.2 / 61.7
-     - 1.9e-20 / 1.7e-6
-     - 1298 / 1586
+     - 0.718 / 1.121
+     - 21.6 / 45.0
+     - 1.3e-27 / 2.6e-10
+     - 1622 / 1958
    * - ff_hot
-     - 1.092 / 1.664
-     - 40.5 / -
-     - 1.4e-11 / 7.75e-3
-     - 1725 / 2032
+     - 0.900 / 1.337
+     - 34.1 / 67.8
+     - 7.4e-16 / 4.4e-6
+     - 2142 / 2526
 
-The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with drc, lvs, pex and the lock. The decision time after extraction misses the 2.0 ns window at ss_cold and ss_hot, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure.
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle``, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. On the extracted layout the bisected thresholds lie 47 to 88 uV below zero at tt and at the fast corners.
 
 5. Metastability at the balanced point
 ======================================
 
-The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 41.9 ps at tt on the schematic against the bench's 42.3 ps (ratio 0.99, ``make unit`` on the sources of commit 00cad74).
+The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.9 ps (ratio 0.995, ``make unit`` on the sources of the commit that adds this text).
 
-The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl``: 1 nV and 1 pV stay unresolved even in an 8 ns window at tt and ss_cold, and at ff_hot they resolve in a flat 1.52 ns because the previous decision leaves 10 to 100 nV of memory). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (schematic).
+The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl``: on the schematic 1 nV and 1 pV stay unresolved at tt even in an 8 ns window, and at ff_hot they resolve in a flat time because the previous decision leaves 10 to 100 nV of memory). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -164,20 +166,20 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A tra
      - ff_cold
      - ff_hot
    * - tau at the balanced point (ps)
-     - 32.0
-     - 35.6
-     - 54.3
-     - 20.2
-     - 31.8
+     - 26.2
+     - 28.5
+     - 44.7
+     - 17.0 to 19.7
+     - 27.5
 
-These are below the bench's tau at every corner, so the extrapolation from 10 uV with the bench's tau does not understate the error rate. The balanced point lies at 0.85 to 0.90 V over the corners, at least 82 mV above the trip point of the VDDL inverters (at ff_hot).
+These are below the bench's tau at every corner, so the extrapolation from 10 uV with the bench's tau does not understate the error rate.
 
-The project's own row ``balanced_shifter_idle`` holds this in sign-off. The balance bench sets ``clk`` low with equal inputs, finds the balanced operating point with a symmetric nodeset, and reports the larger VDDL inverter output, which must stay at or below 0.25 V so that neither DCVS pull-down conducts. It reads 0.10 V at ff_hot on the extracted layout and below 0.02 V at the other corners. With the pull-ups at 1/0.5 (``tests/cases/weak_pullups.patch``) the row fails at ff_hot, which ``tests/simulation.test`` checks.
+The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off. The balance bench sets ``clk`` low with equal inputs, finds the balanced operating point with a symmetric nodeset, and reports the larger VDDL inverter output, which must stay at or below 0.25 V so that neither DCVS pull-down conducts. The balanced point lies at 0.84 to 0.90 V, and the row reads 0.12 V at ff_hot and at most 0.02 V at the other corners on the extracted layout. With the pull-ups cut to 1/0.5 (``tests/cases/weak_pullups.patch``) the row fails at ff_hot, which ``tests/simulation.test`` checks.
 
 6. CI budget
 ============
 
-The times in the following table were taken on two cores (``taskset -c 0,1``) for commit 00cad74.
+The times in the following table were taken on two cores (``taskset -c 0,1``) on the sources of the commit that adds this table.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +189,10 @@ The times in the following table were taken on two cores (``taskset -c 0,1``) fo
    * - layout (make layout)
      - 1 s
    * - unit tests (make unit), of which tests/simulation.test about 2 min
-     - about 2.5 min
+     - 151 s
    * - signoff run: drc, lvs, pex
-     - 5 s
-   * - signoff run: decision and energy benches at five corners
-     - 382 s
+     - 11 s
+   * - signoff run: decision, energy and balance benches at five corners
+     - 644 s
+   * - .ci/run on a clean clone, install included
+     - 544 s on the previous sizing, see the closing run

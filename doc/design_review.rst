@@ -77,7 +77,7 @@ Three cases were raised by reading the plan and the specification. Each was run 
      - Covered by
    * - 1
      - Without pull-ups, an undecided NMOS loop discharges both outputs once DA and DB reach VDDL. With MPU1 and MPU2 removed, the decision bench at tt found that 100 uV no longer resolved in the window, so the error rate fell back to the 1 mV bound (7.75e-2).
-     - Always-on pull-ups MPU1 and MPU2 (2/0.5) hold the undecided loop at 0.85 to 0.90 V, above the shifter's trip point. A study run applies down to 1 pV on the symmetric schematic.
+     - Always-on pull-ups MPU1 and MPU2 (3/0.5, with the loop at 3/0.15) hold the undecided loop at 0.84 to 0.90 V, above the shifter's trip point. A study run shows exponential growth from about 8 pV at that point.
      - balanced_shifter_idle row, decision bench, tests/simulation.test (balance cases and tau from the growth of the output difference), study/metastability
    * - 2
      - A redraw of mismatch at each bisection step would make the offset sigma read low.
@@ -115,13 +115,13 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
    * - 3
      - Metastability misses 1e-10 at every corner but tt. Near the balanced point the loop runs on the pull-up current only (15 to 39 uA per side), so tau was 50 to 141 ps.
      - serious
-     - The pull-ups were doubled to 2/0.5, which raised the current at the balanced point and lowered tau at ss_cold from 60 to 47 ps. The row still misses at the slow corners.
+     - The pull-ups were raised to 3/0.5 and the loop to 3/0.15, which raised the current at the balanced point. On the schematic the bench's tau at ss_cold fell from 60 to 35 ps and the row is met except at ss_hot (8.7e-7). After extraction it is missed at every corner.
      - decision bench, metastability row pending
    * - 4
      - At ff_hot the balanced outputs (0.785 V) lay below the VDDL inverter's trip point (0.797 V), so both DCVS pull-downs conducted.
      - minor
-     - Pull-ups of 2/0.5 raise the balanced point to 0.85 to 0.90 V. The smallest margin to the trip point is 82 mV, at ff_hot.
-     - balanced_shifter_idle row (0.10 V at ff_hot against 0.25 V), tests/simulation.test balance-2 with the old pull-ups
+     - Larger pull-ups raise the balanced point to 0.84 to 0.90 V. The project's row balanced_shifter_idle requires the larger VDDL inverter output at that point to stay at or below 0.25 V. When the loop was widened to 3/0.15 with the pull-ups at 2/0.5, that row caught the same fault again (0.47 V at ff_hot on the schematic), and the pull-ups went to 3/0.5.
+     - balanced_shifter_idle row (0.12 V at ff_hot against 0.25 V on the extracted layout), tests/simulation.test balance-2 with pull-ups of 1/0.5
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
      - minor
@@ -134,3 +134,33 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
      - study/metastability
 
 The reviewer also reasoned, without simulation, that the decision-time search window needs an end. The bench ends it at the capture edge, 2.0 ns after the Latch edge. Points found sound include the sense of q, the recovery from a 20 mV opposite decision at every corner, the absence of a floating output with the pull-ups, the 25 % linearity rule, and the resolution rule.
+
+4. Findings after extraction
+============================
+
+The first sign-off runs on the extracted layout found the faults in the following table. They came from runs, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - On the first layout the 1 mV input did not resolve in 2.0 ns at ss_cold and ss_hot, and took 1.85 ns at tt. Removing the extracted wiring capacitors alone gave 1.94 ns at ss_hot, and removing the junction areas as well gave 1.65 ns.
+     - serious
+     - Clock buffer and tail switch doubled, loop and reset at 3/0.15, tail routing shortened, vddl columns moved away from DA/DB. ss_cold now resolves in 1.86 ns. ss_hot still does not resolve, because the output nodes carry about twice the schematic capacitance and regeneration there runs on the pull-up current.
+     - decision_time row pending with its figures
+   * - 2
+     - Magic gives each neutralisation device, whose drain and source are one net, the whole DA or DB diffusion (9.2 um^2, 69 um) on one terminal, while the input fingers keep their own, so the extracted junction area of DA and DB is about twice the drawn one.
+     - minor
+     - None in the design. The extracted figures are pessimistic on DA and DB.
+     - named in the decision_time pending row
+   * - 3
+     - A stronger loop with the reset devices left at 2/0.15 decided a 1 mV input after a -20 mV one with the wrong sign, because DA and DB were not fully reset.
+     - serious
+     - MN5 and MN6 were widened with the loop (3/0.15). On the final extracted layout DA is back at 0.01 V at the clock edge at ss_hot.
+     - decision bench (every timed point follows an opposite decision)

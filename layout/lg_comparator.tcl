@@ -212,10 +212,13 @@ foreach pattern $input_pattern row {0 1} {
             [expr {$sign * $ring_x}] [expr {$y_pad + $outward * $strip_half}]
     }
 
-    # tail strips up to the tail columns
+    # tail strips joined in metal2, up the centre column
+    set y_tail [dict get $level_y tail]
     foreach x $tail_x {
-        via12 $x [dict get $level_y tail]
+        via 1 $x $y_tail
     }
+    hwire m2 $y_tail [lindex $tail_x 0] [lindex $tail_x end]
+    via 2 0 $y_tail
 
     # Drains: the top row carries da on its outer level and db on its inner
     # one, the bottom row the other way round.  Each track spans every drain
@@ -301,9 +304,7 @@ dict for {net x} $line_x {
     vwire m4 $x -$gate_reach $gate_reach 0.4
     label_on $net metal4 $x 0
 }
-foreach x $tail_x {
-    vwire m3 $x -$tail_bus_y $tail_bus_y 0.4
-}
+vwire m3 0 [expr {-$row_pitch / 2.0 - $level_tail}] $tail_bus_y 0.4
 
 # --------------------------------------------------------------------------
 # Tail switch
@@ -313,8 +314,9 @@ device plvt $tail_w $tail_l $tail_fingers 0 $tail_y 1 0
 for {set k 0} {$k <= $tail_fingers} {incr k} {
     via 1 [strip_x $tail_l $tail_fingers 0 $k] [expr {$k % 2 ? $vddl_bus_y : $tail_bus_y}]
 }
-hwire m2 $tail_bus_y [lindex $tail_x 0] [lindex $tail_x end] 0.4
-foreach x $tail_x {via 2 $x $tail_bus_y}
+set tail_reach [strip_x $tail_l $tail_fingers 0 0]
+hwire m2 $tail_bus_y $tail_reach [expr {-$tail_reach}] 0.4
+via 2 0 $tail_bus_y
 hwire m2 $vddl_bus_y -$column_vddl $column_vddl 0.4
 set tail_pad  [pad_y plvt $tail_w $tail_y 1]
 set tail_bar  [bar_reach $tail_l $tail_fingers]
@@ -392,7 +394,7 @@ foreach {stage x p_w p_fingers n_w n_units} $clock_stages {
         via 1 $x_drain $y_n
         lappend drains $x_drain
     }
-    hwire m2 $y_n [tcl::mathfunc::min {*}$drains] $x_out
+    hwire m2 $y_n [tcl::mathfunc::min $x_out {*}$drains] [tcl::mathfunc::max $x_out {*}$drains]
     vwire m2 $x_out $y_drain $y_n 0.2
     dict set stage_in $stage [list $x $y_in]
     dict set stage_out $stage [list $x_out $y_drain]

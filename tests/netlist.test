@@ -32,7 +32,8 @@ test netlist-5 {swapped ports fail} -body {
 } -returnCodes error -match glob -result {*expected*}
 
 test netlist-6 {an unknown model fails} -body {
-    ::riel::netlist::check [string map {"sky130_fd_pr__nfet_01v8     W=2    L=0.15\nXMN6" "nokit_nfet W=2 L=0.15\nXMN6"} $schematic] lg_comparator
+    regsub {(XMN5\s+\S+\s+\S+\s+\S+\s+\S+\s+)sky130_fd_pr__nfet_01v8} $schematic {\1nokit_nfet} broken
+    ::riel::netlist::check $broken lg_comparator
 } -returnCodes error -match glob -result {*unknown subcircuit or model nokit_nfet*}
 
 cleanupTests

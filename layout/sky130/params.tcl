@@ -65,7 +65,7 @@ set gate_track_pitch     0.5
 set gate_track_order     {{a c b d} {c a d b}}
 
 # M3 columns beside the array (left and right by mirror)
-set column_vddl          8.4
+set column_vddl          10.4
 set column_drain         9.1
 
 # M4 lines over the centre: inputs, clocks and vss
@@ -82,13 +82,13 @@ set vss_drop_x           3.8
 
 set tail_w               4
 set tail_l               0.35
-set tail_fingers         4
+set tail_fingers         8
 set tail_y               17.1
 set tail_bus_y           15.7
 set vddl_bus_y           18.4
 
 set clock_tap_y          20.0
-set clock_tap_reach      6.5
+set clock_tap_reach      8.0
 set clock_p_y            21.55
 set clock_n_bottom       23.7
 set clock_vss_y          26.4
@@ -100,10 +100,10 @@ set latch_r_y            21.2
 set latch_e_y            21.8
 # name  x     p_w  p_fingers  n_w  n_units
 set clock_stages {
-    I1  -5.1  2    2          1    1
-    I2  -2.5  2    4          2    2
-    I3   0.9  2    1          1    1
-    I4   3.3  2    2          2    1
+    I1  -6.1  2    4          2    1
+    I2  -1.45 2    8          2    4
+    I3   2.7  2    2          2    1
+    I4   5.4  2    4          2    2
 }
 
 # --------------------------------------------------------------------------
@@ -115,7 +115,7 @@ set hold_l               0.5
 set hold_fingers         4
 set hold_x               3.2
 set hold_y              -17.6
-set pullup_w             2
+set pullup_w             3
 set pullup_l             0.5
 set pullup_x             6.2
 set hold_vddl_y         -16.2
@@ -123,17 +123,17 @@ set hold_out_y          -19.3
 set out_column           7.6
 set core_nwell_bottom   -20.4
 
-set loop_y              -24.6
-set loop_w               2
+set loop_y              -25.1
+set loop_w               3
 set loop_l               0.15
 set cross_x              1.0
 set loop_tail_x          3.0
 set reset_x              6.0
 set loop_ring_x          4.0
-set loop_ring_y          3.6
-set lane_near            1.825
-set lane_mid             2.4
-set lane_far             2.975
+set loop_ring_y          4.1
+set lane_near            2.325
+set lane_mid             2.9
+set lane_far             3.475
 set lane_z_x             0.5
 
 # --------------------------------------------------------------------------
@@ -150,16 +150,16 @@ set shift_out_w(n)       0.5
 set shift_out_w(p)       1
 set shift_l              0.15
 
-set shift_vddl_y        -29.3
-set shift_p_y           -30.9
-set shift_n_y           -33.6
-set shift_vss_y         -34.8
+set shift_vddl_y        -30.3
+set shift_p_y           -31.9
+set shift_n_y           -34.6
+set shift_vss_y         -35.8
 set shift_in_x           1.6
 set dcvs_n_x             1.6
 set dcvs_p_x             0.6
 set out_inv_x            3.4
-set dcvs_n_bottom       -37.5
-set cross_track_y       -38.4
-set vddh_p_top          -39.5
-set vddh_nwell_top      -38.0
-set vddh_tap_y          -41.3
+set dcvs_n_bottom       -38.5
+set cross_track_y       -39.4
+set vddh_p_top          -40.5
+set vddh_nwell_top      -39.0
+set vddh_tap_y          -42.3
