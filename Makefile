@@ -8,7 +8,7 @@ BUILD    := build/$(KIT)
 CELL     := lg_comparator
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := decision energy
+BENCHES  := decision energy balance
 
 .PHONY: all netlist layout datasheet unit test clean
 

@@ -30,22 +30,46 @@ proc ::riel::decision::control {} {
 
     # timed points about each threshold
     foreach {tap reference} $taps {
-        foreach magnitude $magnitudes {
-            foreach sign {1 -1} {
-                set name [format "point_%s_%s_%s.txt" $tap [expr {$sign > 0 ? "p" : "n"}] $magnitude]
-                append text [string map [list @TAP@ $tap @REF@ $reference @STEP@ [expr {$sign * $magnitude}] \
-                        @PRE@ [expr {-$sign * $step}] @FILE@ $name @SIGN@ $sign @MAG@ $magnitude @RUN@ [::riel::bench::transient]] {
+        append text [timed_points $tap $reference {$&thr_TAP} $magnitudes point]
+    }
+    append text "echo \"@done\"\n.endc\n.end\n"
+    return $text
+}
+
+# Timed points at one tap, each after a decision of the opposite sign. The
+# threshold is a number, or an expression naming the search's result.
+proc ::riel::decision::timed_points {tap reference threshold magnitudes prefix} {
+    set step $::riel::bench::pre_step
+    set text ""
+    foreach magnitude $magnitudes {
+        foreach sign {1 -1} {
+            set name [format "%s_%s_%s_%s.txt" $prefix $tap [expr {$sign > 0 ? "p" : "n"}] $magnitude]
+            append text [string map [list @TAP@ $tap @REF@ $reference @THR@ [string map [list TAP $tap] $threshold] \
+                    @STEP@ [expr {$sign * $magnitude}] @PRE@ [expr {-$sign * $step}] @FILE@ $name @SIGN@ $sign \
+                    @MAG@ $magnitude @RUN@ [::riel::bench::transient]] {
 setplot const
 alterparam vref = @REF@
-alterparam vthr = $&thr_@TAP@
+alterparam vthr = @THR@
 alterparam vstep = @STEP@
 alterparam vpre = @PRE@@RUN@
 wrdata @FILE@ v(q) v(qb) v(qcap) v(qbcap) v(clk)
 echo "@point tap=@TAP@ sign=@SIGN@ magnitude=@MAG@ file=@FILE@ pre_q=$&pre_q pre_qb=$&pre_qb"
 destroy $curplot
 }]
-            }
         }
+    }
+    return $text
+}
+
+# A 1 mV decision that misses the window is timed again with the
+# regeneration phase lengthened to 4.0 ns and the reset phase unchanged,
+# so that its row fails with a figure. Returns the control script.
+proc ::riel::decision::late_control {thresholds unresolved} {
+    variable taps
+    set text ".control\nsave v(q) v(qb) v(qcap) v(qbcap) v(clk)\n"
+    foreach {tap reference} $taps {
+        if {$tap ni $unresolved} continue
+        append text [timed_points $tap $reference [dict get $thresholds $tap] {1e-3} late]
     }
     append text "echo \"@done\"\n.endc\n.end\n"
     return $text
@@ -62,13 +86,19 @@ proc ::riel::decision::figures {text folder vdd vddh} {
     foreach {tap reference} $taps {
         if {![dict exists $found $tap]} { error "riel: no threshold for tap $tap" }
     }
+    lassign [points $text $folder $vdd $vddh [expr {[llength $taps] * [llength $magnitudes]}]] times swings
+    return [combine $times $swings]
+}
 
-    # every timed point
+# Decision times per tap, input and sign, and the output levels, from the
+# timed points of one run.
+proc ::riel::decision::points {text folder vdd vddh expected} {
+    variable magnitudes
     set times {}
     set swings {}
     set points [::riel::measure::records $text point]
-    if {[llength $points] != [llength $taps] / 2 * [llength $magnitudes] * 2} {
-        error "riel: expected [expr {[llength $taps] * [llength $magnitudes]}] timed points, got [llength $points]"
+    if {[llength $points] != $expected} {
+        error "riel: expected $expected timed points, got [llength $points]"
     }
     foreach record $points {
         set tap [dict get $record tap]
@@ -79,14 +109,15 @@ proc ::riel::decision::figures {text folder vdd vddh} {
             error "riel: the opposite-sign decision before $tap [expr {$sign > 0 ? "+" : "-"}]$magnitude V did not resolve"
         }
         set wave [::riel::measure::read_wrdata [file join $folder [dict get $record file]] {q qb qcap qbcap clk}]
+        set nominal [expr {2 * $::riel::bench::period + $::riel::bench::reset}]
         set edge [::riel::measure::first_crossing [dict get $wave time] [dict get $wave clk] \
-                [expr {$vdd / 2.0}] 9.5e-9 10.5e-9]
+                [expr {$vdd / 2.0}] [expr {$nominal - 0.5e-9}] [expr {$nominal + 0.5e-9}]]
         if {$edge eq ""} { error "riel: no Latch edge in [dict get $record file]" }
         set result [::riel::measure::decision $wave $vddh $sign $edge]
         dict set times $tap $magnitude $sign [dict get $result time]
 
         # levels held from the opposite-sign decision
-        set at [expr {$edge - 2.05e-9}]
+        set at [expr {$edge - $::riel::bench::reset - 0.05e-9}]
         set q_level  [::riel::measure::value_at [dict get $wave time] [dict get $wave q] $at]
         set qb_level [::riel::measure::value_at [dict get $wave time] [dict get $wave qb] $at]
         lappend swings [expr {100.0 * max($q_level, $qb_level) / $vddh}]
@@ -96,7 +127,21 @@ proc ::riel::decision::figures {text folder vdd vddh} {
             lappend swings [expr {100.0 * (1.0 - [dict get $result low] / $vddh)}]
         }
     }
-    return [combine $times $swings]
+    return [list $times $swings]
+}
+
+# The slower of the late 1 mV decisions, or "" when one still misses the
+# longer window.
+proc ::riel::decision::late {text folder vdd vddh unresolved} {
+    lassign [points $text $folder $vdd $vddh [expr {2 * [llength $unresolved]}]] times
+    set slowest {}
+    dict for {tap by_magnitude} $times {
+        foreach time [dict values [dict get $by_magnitude 1e-3]] {
+            if {$time eq ""} { return "" }
+            lappend slowest $time
+        }
+    }
+    return [::riel::measure::worst $slowest max]
 }
 
 # The slower sign at each input, then the worse tap.
@@ -139,6 +184,9 @@ proc ::riel::decision::combine {times swings} {
     set figures {}
     if {[llength $unresolved] == 0} {
         dict set figures decision_ns [expr {1e9 * [::riel::measure::worst $decision max]}]
+    } else {
+        dict set figures unresolved $unresolved
+        dict set figures resolved_ns [lmap time $decision {expr {1e9 * $time}}]
     }
     if {[llength $taus] == [dict size $times]} {
         dict set figures tau_ps [expr {1e12 * [::riel::measure::worst $taus max]}]
@@ -158,8 +206,29 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
         set settings [::riel::bench::environment]
         set deck "* decision bench\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::control]"
         set text [::riel::bench::run $settings decision.sp $deck]
-        set figures [::riel::decision::figures $text [dict get $settings SIGNOFF_DIR] \
-                [dict get $settings SIGNOFF_VDD] [dict get $settings SIGNOFF_VDDH]]
+        set folder [dict get $settings SIGNOFF_DIR]
+        set vdd [dict get $settings SIGNOFF_VDD]
+        set vddh [dict get $settings SIGNOFF_VDDH]
+        set figures [::riel::decision::figures $text $folder $vdd $vddh]
+
+        # late 1 mV decisions, timed in a longer regeneration phase
+        if {[dict exists $figures unresolved]} {
+            set ::riel::bench::period 6.0e-9
+            set ::riel::measure::window 4.0e-9
+            set late_deck "* decision bench, late points\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::late_control \
+                    [::riel::bench::thresholds $text] [dict get $figures unresolved]]"
+            set late_text [::riel::bench::run $settings late.sp $late_deck]
+            set slowest [::riel::decision::late $late_text $folder $vdd $vddh [dict get $figures unresolved]]
+            if {$slowest ne ""} {
+                set candidates [concat [list [expr {1e9 * $slowest}]] [dict get $figures resolved_ns]]
+                dict set figures decision_ns [::riel::measure::worst $candidates max]
+                puts stderr "note: decision_ns is timed in a 4.0 ns regeneration phase at tap [dict get $figures unresolved]"
+            } else {
+                puts stderr "note: the 1 mV input does not resolve in 4.0 ns either"
+            }
+            dict unset figures unresolved
+            dict unset figures resolved_ns
+        }
         foreach record [::riel::measure::records $text threshold] {
             puts [format "threshold_%s_uv = %.3f" [dict get $record tap] [expr {1e6 * [dict get $record offset]}]]
         }

@@ -108,8 +108,24 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "energy.tcl"} {
         ::riel::bench::thresholds $text
         set wave [::riel::measure::read_wrdata [file join [dict get $settings SIGNOFF_DIR] energy.txt] \
                 {q qb qcap qbcap ivddl ivddh}]
-        ::riel::energy::toggles $wave
-        set energy [::riel::energy::per_decision $wave [dict get $settings SIGNOFF_VDD] [dict get $settings SIGNOFF_VDDH]]
+        set vdd [dict get $settings SIGNOFF_VDD]
+        set vddh [dict get $settings SIGNOFF_VDDH]
+
+        # When q misses a toggle, the same cycles with 20 mV steps give the
+        # pending record a figure, and the bench still fails.
+        if {[catch {::riel::energy::toggles $wave} missed]} {
+            set ::riel::energy::step 0.02
+            set deck "* energy bench, 20 mV steps\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control]"
+            ::riel::bench::run $settings energy_large.sp $deck
+            set large [::riel::measure::read_wrdata [file join [dict get $settings SIGNOFF_DIR] energy.txt] \
+                    {q qb qcap qbcap ivddl ivddh}]
+            if {[catch {::riel::energy::toggles $large}] == 0} {
+                puts stderr [format "note: with 20 mV steps q toggles and the energy is %.4g fJ per decision" \
+                        [expr {1e15 * [::riel::energy::per_decision $large $vdd $vddh]}]]
+            }
+            error $missed
+        }
+        set energy [::riel::energy::per_decision $wave $vdd $vddh]
         puts [format "energy_fj = %.4g" [expr {$energy * 1e15}]]
     } message]} {
         puts stderr "energy bench failed: $message"

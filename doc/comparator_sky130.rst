@@ -98,7 +98,7 @@ The decision bench bisects the threshold at the centre tap and at the top tap (3
    * - Figure
      - Definition
    * - decision_ns
-     - slower sign at 1 mV, slower tap; not printed when 1 mV does not resolve at a tap
+     - slower sign at 1 mV, slower tap; a 1 mV decision that misses the window is timed again with the regeneration phase lengthened to 4.0 ns (reset phase unchanged), so that the row fails with a figure
    * - tau_ps
      - slope of decision time against ln(input) over the three inputs, used only when the two segment slopes agree within 25 %
    * - error_rate
@@ -106,7 +106,7 @@ The decision bench bisects the threshold at the centre tap and at the top tap (3
    * - swing_pct
      - the smaller of the high and low output margins, in % of VDDH, over the 1 mV decisions and the held opposite-sign decisions
 
-The energy bench bisects the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about it, alternating every cycle. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles.
+The energy bench bisects the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about it, alternating every cycle. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
 
 4. Figures
 ==========
@@ -132,10 +132,10 @@ The figures below come from ``signoff sim`` on the schematic and from ``signoff 
      - 1.4e-12 / 7.75e-2
      - 790 / 1055
    * - ss_hot
-     - 1.361 / -
+     - 1.361 / 2.209 (4.0 ns window)
      - 56.1 / -
      - 8.7e-7 / 1.55
-     - 1179 / -
+     - 1179 / - (1441 with 20 mV steps)
    * - ff_cold
      - 0.718 / 1.121
      - 21.6 / 45.0
@@ -147,7 +147,7 @@ The figures below come from ``signoff sim`` on the schematic and from ``signoff 
      - 7.4e-16 / 4.4e-6
      - 2142 / 2526
 
-The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle``, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. On the extracted layout the bisected thresholds lie 47 to 88 uV below zero at tt and at the fast corners.
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle``, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot and resolves 2.21 ns after the Latch edge in the longer window, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. On the extracted layout the bisected thresholds lie 47 to 88 uV below zero at tt and at the fast corners.
 
 5. Metastability at the balanced point
 ======================================

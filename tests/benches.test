@@ -204,18 +204,21 @@ test energy-4 {a waveform shorter than the measured cycles fails} -body {
 
 # Writes one timed point as wrdata would: q, qb, the captured levels and
 # clk, with the Latch edge at 10.025 ns and q crossing at the given delay.
-proc point_file {folder name sign delay} {
+proc point_file {folder name sign delay {period 4e-9}} {
+    set fall [expr {2 * $period + 2e-9}]
+    set rise [expr {3 * $period}]
     set channel [open [file join $folder $name] w]
-    for {set step 0} {$step <= 1700} {incr step} {
-        set time [expr {7.5e-9 + $step * 3e-12}]
-        set fraction [expr {min(1.0, max(0.0, ($time - 10.025e-9 - $delay) / 20e-12 + 0.5))}]
+    for {set step 0} {$step <= 1700 + 1000 * ($period > 4e-9)} {incr step} {
+        set time [expr {$fall - 2.5e-9 + $step * 3e-12}]
+        set fraction [expr {min(1.0, max(0.0, ($time - $fall - 0.025e-9 - $delay) / 20e-12 + 0.5))}]
         set rising [expr {1.8 * $fraction}]
         set falling [expr {1.8 - $rising}]
         set q  [expr {$sign > 0 ? $rising : $falling}]
         set qb [expr {$sign > 0 ? $falling : $rising}]
-        set captured [expr {$time > 12.02e-9 ? ($sign > 0) : ($sign < 0)}]
-        set clk [expr {$time < 8.0e-9 || $time > 12.0e-9 ? 1.2 : ($time < 10.0e-9 ? 1.2 : 0.0)}]
-        if {$time > 10.0e-9 && $time < 10.05e-9} { set clk [expr {1.2 * (10.05e-9 - $time) / 0.05e-9}] }
+        set in_time [expr {$delay < $rise - $fall}]
+        set captured [expr {$time > $rise + 0.02e-9 && $in_time ? ($sign > 0) : ($sign < 0)}]
+        set clk [expr {$time > $fall && $time < $rise ? 0.0 : 1.2}]
+        if {$time > $fall && $time < $fall + 0.05e-9} { set clk [expr {1.2 * ($fall + 0.05e-9 - $time) / 0.05e-9}] }
         puts $channel [format "%g %g %g %g %g %g %g %g %g %g" $time $q $time $qb $time $captured $time [expr {1 - $captured}] $time $clk]
     }
     close $channel
@@ -248,6 +251,44 @@ test figures-2 {a missing waveform file fails} -setup {
 } -body {
     ::riel::decision::figures [bench_output $folder point_top_-1_1e-4.txt] $folder 1.2 1.8
 } -returnCodes error -match glob -result {*waveform file missing*}
+
+# Late points in a 6 ns period with a 4.0 ns regeneration phase
+proc late_output {folder first second} {
+    set text ""
+    foreach sign {1 -1} delay [list $first $second] {
+        set name "late_top_${sign}.txt"
+        point_file $folder $name $sign $delay 6e-9
+        append text "@point tap=top sign=$sign magnitude=1e-3 file=$name pre_q=[expr {$sign < 0}] pre_qb=[expr {$sign > 0}]\n"
+    }
+    return "$text@done\n"
+}
+
+proc with_long_window {script} {
+    set ::riel::bench::period 6e-9
+    set ::riel::measure::window 4e-9
+    set code [catch {uplevel 1 $script} result]
+    set ::riel::bench::period 4e-9
+    set ::riel::measure::window 2e-9
+    return -code $code $result
+}
+
+test late-1 {the slower late decision is taken, slower sign first} -setup {
+    set folder [makeDirectory late1]
+} -body {
+    with_long_window { format %.3f [expr {1e9 * [::riel::decision::late [late_output $folder 2.4e-9 2.2e-9] $folder 1.2 1.8 top]}] }
+} -result 2.400
+
+test late-2 {the slower late decision is taken, slower sign last} -setup {
+    set folder [makeDirectory late2]
+} -body {
+    with_long_window { format %.3f [expr {1e9 * [::riel::decision::late [late_output $folder 2.2e-9 2.4e-9] $folder 1.2 1.8 top]}] }
+} -result 2.400
+
+test late-3 {a late decision past the longer window gives no figure} -setup {
+    set folder [makeDirectory late3]
+} -body {
+    with_long_window { ::riel::decision::late [late_output $folder 2.2e-9 4.1e-9] $folder 1.2 1.8 top }
+} -result {}
 
 test figures-3 {a missing timed point fails} -setup {
     set folder [makeDirectory figures3]

@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval ::riel::bench {
     variable period   4.0e-9
+    variable reset    2.0e-9
     variable pre_step 0.02
 }
 
@@ -58,11 +59,18 @@ proc ::riel::bench::cycle_value {polarity cycle} {
     return "{0.2${polarity}(vref+vthr+(1-sel)*${search}+sel*${alternate})/2}"
 }
 
+# The clock is high for the reset time at the start of every period, so a
+# longer period lengthens only the regeneration phase.
 proc ::riel::bench::stimulus {settings cycles} {
+    variable period
+    variable reset
     set header  [dict get $settings SIGNOFF_HEADER]
     set netlist [dict get $settings SIGNOFF_NETLIST]
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist \
-            @INP@ [input_pwl + $cycles] @INN@ [input_pwl - $cycles]] {
+    set frequency [format %.6g [expr {1.0 / $period}]]
+    set duty [format %.6g [expr {$reset / $period}]]
+    set phase [format %.6g [expr {360.0 * (1.0 - $reset / $period)}]]
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @FREQUENCY@ $frequency \
+            @DUTY@ $duty @PHASE@ $phase @INP@ [input_pwl + $cycles] @INN@ [input_pwl - $cycles]] {
 .include @HEADER@
 .include @NETLIST@
 
@@ -80,8 +88,8 @@ Vddh vddh 0 {vddh}
 * clock phases
 Vcntl cntl 0 0
 Aosc  cntl dclk clock_osc
-.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[250e6 250e6] duty_cycle=0.5
-+ init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
+.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[@FREQUENCY@ @FREQUENCY@] duty_cycle=@DUTY@
++ init_phase=@PHASE@ rise_delay=1e-12 fall_delay=1e-12)
 Aclk  [dclk] [clk] clock_dac
 .model clock_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
 
@@ -113,13 +121,18 @@ Xdut inp inn refp refn clk q qb vddl vddh 0 lg_comparator
 # One transient is three cycles: power-up (never measured), the decision
 # of the opposite sign, and the decision under test.
 proc ::riel::bench::transient {} {
-    return {
+    variable period
+    set nanoseconds [expr {$period * 1e9}]
+    set stop    [format %.4gn [expr {3 * $nanoseconds + 0.3}]]
+    set capture [format %.4gn [expr {3 * $nanoseconds + 0.15}]]
+    set held    [format %.4gn [expr {2 * $nanoseconds + 1.0}]]
+    return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $held] {
   reset
-  tran 2p 12.3n
-  meas tran cap_q   find v(qcap)  at=12.15n
-  meas tran cap_qb  find v(qbcap) at=12.15n
-  meas tran pre_q   find v(qcap)  at=9n
-  meas tran pre_qb  find v(qbcap) at=9n}
+  tran 2p @STOP@
+  meas tran cap_q   find v(qcap)  at=@CAPTURE@
+  meas tran cap_qb  find v(qbcap) at=@CAPTURE@
+  meas tran pre_q   find v(qcap)  at=@HELD@
+  meas tran pre_qb  find v(qbcap) at=@HELD@}]
 }
 
 # Bisection of the threshold at one tap, each step after a decision of

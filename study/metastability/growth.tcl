@@ -5,8 +5,8 @@
 # Runs outside CI: tclsh study/metastability/growth.tcl WINDOW_NS CORNER ...
 # The schematic is symmetric, so its threshold is exactly zero and inputs
 # far below the bisection resolution can be applied. A window longer than
-# the 2.0 ns of the specification slows the clock to show the growth that
-# the specification's window cuts off.
+# the 2.0 ns of the specification lengthens the regeneration phase, with
+# the reset phase unchanged, to show the growth that the window cuts off.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches lib bench.tcl]
@@ -22,9 +22,9 @@ if {[info exists ::env(GROWTH_INPUTS)]} { set inputs $::env(GROWTH_INPUTS) }
 
 set window [expr {[lindex $::argv 0] * 1e-9}]
 set ::riel::measure::window $window
-set ::riel::bench::period [expr {2 * $window}]
-set stop [format %.4gn [expr {(3 * 2 * $window + 0.3e-9) * 1e9}]]
-set edge [expr {5 * $window}]
+set ::riel::bench::period [expr {$window + $::riel::bench::reset}]
+set stop [format %.4gn [expr {(3 * $::riel::bench::period + 0.3e-9) * 1e9}]]
+set edge [expr {2 * $::riel::bench::period + $::riel::bench::reset}]
 
 foreach corner [lrange $::argv 1 end] {
     lassign [dict get $corners $corner] process temp vdd vddh
@@ -53,10 +53,7 @@ foreach corner [lrange $::argv 1 end] {
         }
     }
     append control "echo \"@done\"\n.endc\n.end\n"
-    set stimulus [string map [list {freq_array=[250e6 250e6]} \
-            [format {freq_array=[%g %g]} [expr {1.0 / (2 * $window)}] [expr {1.0 / (2 * $window)}]]] \
-            [::riel::bench::stimulus $settings 3]]
-    set text [::riel::bench::run $settings growth.sp "* growth\n$stimulus\n$control"]
+    set text [::riel::bench::run $settings growth.sp "* growth\n[::riel::bench::stimulus $settings 3]\n$control"]
 
     # later of q and qb per input, slower sign
     foreach record [::riel::measure::records $text point] {

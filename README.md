@@ -10,7 +10,7 @@ The two commands below are run from the repository root.
 
 | Command | Action |
 |---------|--------|
-| `make` | checks the sky130 netlist, draws the layout into `build/sky130/lg_comparator.gds`, runs the decision and energy benches on the schematic at tt and prints their figures |
+| `make` | checks the sky130 netlist, draws the layout into `build/sky130/lg_comparator.gds`, runs the decision, energy and balance benches on the schematic at tt and prints their figures |
 | `make test` | runs the unit tests (`make unit`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `make layout`, `make unit` and `make datasheet` run the single steps. `.ci/run` installs the packages it needs and calls `make test`.
@@ -46,3 +46,7 @@ The pins of `lg_comparator` are listed in the following table.
 | vss | ground | ground and substrate |
 
 The schematic is `cells/sky130/lg_comparator.spice` and the layout generator is `layout/lg_comparator.tcl` with `layout/sky130/params.tcl`. The specification is the locked `signoff/comparator_sky130.limits.toml`, and the figures not yet met are in `signoff/pending`. The design and its open points are described in `doc/`.
+
+## 4. Status
+
+The sky130 block is clean in DRC and LVS and is extracted by `signoff`. Its figures at every corner, on the schematic and after extraction, are in `doc/comparator_sky130.rst`, and the review findings with the runs that cover them are in `doc/design_review.rst`. The rows that are not met yet (decision time at ss_hot after extraction, metastability, energy) and the benches not built yet (offset, noise, kickback) stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN and the block is not signed off.
