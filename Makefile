@@ -3,7 +3,9 @@
 # ==========================================================================
 
 KIT      ?= sky130
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 BUILD    := build/$(KIT)
 CELL     := lg_comparator
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -111,7 +111,7 @@ The energy bench bisects the centre threshold in 8 steps, then runs twelve cycle
 4. Figures
 ==========
 
-The figures below come from ``signoff sim`` on the schematic and from ``signoff run`` on the extracted layout, both on the sources of the commit that adds this table. A dash means that the bench did not print the figure at that corner.
+The figures below come from ``signoff sim`` on the schematic and from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 7665ba2 (extracted layout). A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +132,10 @@ The figures below come from ``signoff sim`` on the schematic and from ``signoff 
      - 1.4e-12 / 7.75e-2
      - 790 / 1055
    * - ss_hot
-     - 1.361 / 2.209 (4.0 ns window)
+     - 1.361 / 2.211 (4.0 ns window)
      - 56.1 / -
      - 8.7e-7 / 1.55
-     - 1179 / - (1441 with 20 mV steps)
+     - 1179 / - (1442 with 20 mV steps)
    * - ff_cold
      - 0.718 / 1.121
      - 21.6 / 45.0
@@ -154,7 +154,7 @@ The output swing is above 99.9 % of VDDH at every corner on the layout, and that
 
 The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.9 ps (ratio 0.995, ``make unit`` on the sources of the commit that adds this text).
 
-The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl``: on the schematic 1 nV and 1 pV stay unresolved at tt even in an 8 ns window, and at ff_hot they resolve in a flat time because the previous decision leaves 10 to 100 nV of memory). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (schematic).
+The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl`` on the schematic: 1 mV and 1 uV resolve, while 1 nV and 1 pV stay unresolved at tt and ff_hot even with an 8 ns regeneration phase, and at tt, ss_cold, ss_hot and ff_hot with the 2.0 ns one). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -179,20 +179,20 @@ The project's own row ``balanced_shifter_idle`` holds the balanced point against
 6. CI budget
 ============
 
-The times in the following table were taken on two cores (``taskset -c 0,1``) on the sources of the commit that adds this table.
+The times in the following table come from ``.ci/run`` on a clean clone of commit 7665ba2 with an empty HOME, pinned to two cores (``taskset``) of a shared machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
+   * - unit tests (make unit), of which tests/simulation.test about 3 min
+     - 227 s
    * - layout (make layout)
      - 1 s
-   * - unit tests (make unit), of which tests/simulation.test about 2 min
-     - 151 s
    * - signoff run: drc, lvs, pex
-     - 11 s
+     - 7 s
    * - signoff run: decision, energy and balance benches at five corners
-     - 644 s
-   * - .ci/run on a clean clone, install included
-     - 544 s on the previous sizing, see the closing run
+     - 713 s
+   * - whole .ci/run, install included
+     - 945 s

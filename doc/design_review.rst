@@ -5,7 +5,7 @@ Comparator design review
 1. Plan review before design
 ============================
 
-The plan was reviewed before design work by reviewers who had no part in it. The table below keeps each finding with the fix that was taken and the test or run that covers it on sky130. A row marked open is not yet covered, and its figure or item stands in ``signoff/pending``.
+The architecture went through a design review before design work, by reviewers who had no part in it. The table below keeps each finding with the fix that was taken and the test or run that covers it on sky130. A row marked open is not yet covered, and its figure or item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,10 +62,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Phases are latch_r (two inverters from clk) and latch_e (three).
      - schematic and LVS
 
-2. Cases from a second reading of the plan
+2. Cases from a second reading of the architecture
 ==========================================
 
-Three cases were raised by reading the plan and the specification. Each was run on the sky130 schematic at one corner.
+Three cases were raised by reading the architecture and the specification. Each was run on the sky130 schematic at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ Three cases were raised by reading the plan and the specification. Each was run 
 3. Review of the changed core and decision bench
 =================================================
 
-The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip VDDL inverters) and to the decision bench were reviewed by one reviewer given only the requirements and the changed plan. The faults found, on the netlist of that time with MPU1 and MPU2 at 1/0.5, are listed below.
+The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip VDDL inverters) and to the decision bench went to one reviewer who was given only the requirements and the changed architecture, and who worked cases at the worst corners in scratch decks. The faults found, on the netlist of that time with MPU1 and MPU2 at 1/0.5, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -125,12 +125,12 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
      - minor
-     - No fix. The memory moves the threshold by less than 0.1 uV, far below the offset rows, and the picovolt study is read only where it is free of it.
+     - No fix. The memory moves the threshold by less than 0.1 uV, far below the offset rows. On the final sizing the study run no longer resolves 1 nV or 1 pV at ff_hot after an opposite decision, and the picovolt growth is shown at the balanced point instead.
      - study/metastability
    * - 6
      - In a 2.0 ns window the picovolt inputs do not resolve at the slow corners, so the study could only report unresolved.
      - minor
-     - The study is kept as run, and the result is read as the statement that the 10 uV extrapolation does not hold below the memory and window limits.
+     - The whole-block study is kept as run. Growth from picovolts is shown instead at the loop's balanced point (study/metastability/balanced.tcl), where it is exponential down to about 8 pV with a tau below the bench's at every corner.
      - study/metastability
 
 The reviewer also reasoned, without simulation, that the decision-time search window needs an end. The bench ends it at the capture edge, 2.0 ns after the Latch edge. Points found sound include the sense of q, the recovery from a 20 mV opposite decision at every corner, the absence of a floating output with the pull-ups, the 25 % linearity rule, and the resolution rule.
