@@ -24,13 +24,13 @@ The architecture went through a design review before design work, by reviewers w
    * - 2
      - Stage two's offset share was underestimated, because only one device per side carries the signal.
      - serious
-     - MP7 and MP8 are 9 um^2 each. The review of section 2 (fault 1) found that the loop devices dominate the offset, so the budget is not closed.
+     - MP7 and MP8 are 9 um^2 each. The review in section 3 (fault 1) found that the loop devices dominate the offset, so the budget is not closed.
      - open: offset rows pending, no offset bench yet
    * - 3
      - A CMOS latch has a slow metastable point at ss_cold, and a switching point with MP7 and MP8 conducting halves tau.
      - serious
      - NMOS-only loop. The sizer's switching point is not built yet.
-     - decision bench at ss_cold (tau 47 ps on the schematic); RIEL's tau is open
+     - decision bench at ss_cold (tau 35.5 ps on the schematic; after extraction the fit there is not linear and the bound stands); RIEL's tau is open
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
@@ -45,7 +45,7 @@ The architecture went through a design review before design work, by reviewers w
      - No bench made q leave a held decision, so a level shifter that cannot flip passed.
      - serious
      - Every timed or captured decision follows one of the opposite sign, q and qb are both timed, and the energy bench fails unless q toggles.
-     - tests/simulation.test, weak-shifter cases (both benches fail)
+     - tests/simulation.test, weak-shifter cases (the decision bench gives no decision time and the energy bench fails)
    * - 7
      - CI over budget.
      - serious
