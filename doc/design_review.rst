@@ -30,7 +30,7 @@ The architecture went through a design review before design work, by reviewers w
      - A CMOS latch has a slow metastable point at ss_cold, and a switching point with MP7 and MP8 conducting halves tau.
      - serious
      - NMOS-only loop. The sizer's switching point is not built yet.
-     - decision bench at ss_cold (tau 35.5 ps on the schematic; after extraction the fit there is not linear and the bound stands); RIEL's tau is open
+     - decision bench at ss_cold (tau 35.5 ps on the schematic; after extraction 100 uV does not resolve there and the bound stands); RIEL's tau is open
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
