@@ -20,7 +20,6 @@ proc ::riel::decision::control {} {
     variable magnitudes
     variable bracket
     variable steps
-    set step $::riel::bench::pre_step
     set text ".control\nsave v(q) v(qb) v(qcap) v(qbcap) v(clk)\n"
 
     # threshold search
@@ -87,7 +86,7 @@ proc ::riel::decision::figures {text folder vdd vddh} {
         if {![dict exists $found $tap]} { error "riel: no threshold for tap $tap" }
     }
     lassign [points $text $folder $vdd $vddh [expr {[llength $taps] * [llength $magnitudes]}]] times swings
-    return [combine $times $swings]
+    return [list [combine $times $swings] $times]
 }
 
 # Decision times per tap, input and sign, and the output levels, from the
@@ -144,6 +143,40 @@ proc ::riel::decision::late {text folder vdd vddh unresolved} {
     return [::riel::measure::worst $slowest max]
 }
 
+# Taps whose 1 mV input does not resolve in either sign
+proc ::riel::decision::unresolved {times} {
+    set taps {}
+    dict for {tap by_magnitude} $times {
+        if {"" in [dict values [dict get $by_magnitude 1e-3]]} { lappend taps $tap }
+    }
+    return $taps
+}
+
+# The decision time when some taps miss the window: their late decisions
+# against the slower sign of the taps that resolved. The longer period
+# and window hold only for the late run.
+proc ::riel::decision::late_decision {settings text times} {
+    set missed [unresolved $times]
+    set saved [list $::riel::bench::period $::riel::measure::window]
+    set ::riel::bench::period 6.0e-9
+    set ::riel::measure::window 4.0e-9
+    set code [catch {
+        set deck "* decision bench, late points\n[::riel::bench::stimulus $settings 3]\n[late_control \
+                [::riel::bench::thresholds $text] $missed]"
+        set late_text [::riel::bench::run $settings late.sp $deck]
+        late $late_text [dict get $settings SIGNOFF_DIR] [dict get $settings SIGNOFF_VDD] \
+                [dict get $settings SIGNOFF_VDDH] $missed
+    } slowest options]
+    lassign $saved ::riel::bench::period ::riel::measure::window
+    if {$code} { return -options $options $slowest }
+    if {$slowest eq ""} { return "" }
+    set candidates [list $slowest]
+    dict for {tap by_magnitude} $times {
+        if {$tap ni $missed} { lappend candidates {*}[dict values [dict get $by_magnitude 1e-3]] }
+    }
+    return [::riel::measure::worst $candidates max]
+}
+
 # The slower sign at each input, then the worse tap.
 proc ::riel::decision::combine {times swings} {
     variable magnitudes
@@ -184,9 +217,6 @@ proc ::riel::decision::combine {times swings} {
     set figures {}
     if {[llength $unresolved] == 0} {
         dict set figures decision_ns [expr {1e9 * [::riel::measure::worst $decision max]}]
-    } else {
-        dict set figures unresolved $unresolved
-        dict set figures resolved_ns [lmap time $decision {expr {1e9 * $time}}]
     }
     if {[llength $taus] == [dict size $times]} {
         dict set figures tau_ps [expr {1e12 * [::riel::measure::worst $taus max]}]
@@ -206,28 +236,19 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
         set settings [::riel::bench::environment]
         set deck "* decision bench\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::control]"
         set text [::riel::bench::run $settings decision.sp $deck]
-        set folder [dict get $settings SIGNOFF_DIR]
-        set vdd [dict get $settings SIGNOFF_VDD]
-        set vddh [dict get $settings SIGNOFF_VDDH]
-        set figures [::riel::decision::figures $text $folder $vdd $vddh]
+        lassign [::riel::decision::figures $text [dict get $settings SIGNOFF_DIR] \
+                [dict get $settings SIGNOFF_VDD] [dict get $settings SIGNOFF_VDDH]] figures times
 
         # late 1 mV decisions, timed in a longer regeneration phase
-        if {[dict exists $figures unresolved]} {
-            set ::riel::bench::period 6.0e-9
-            set ::riel::measure::window 4.0e-9
-            set late_deck "* decision bench, late points\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::late_control \
-                    [::riel::bench::thresholds $text] [dict get $figures unresolved]]"
-            set late_text [::riel::bench::run $settings late.sp $late_deck]
-            set slowest [::riel::decision::late $late_text $folder $vdd $vddh [dict get $figures unresolved]]
+        set missed [::riel::decision::unresolved $times]
+        if {[llength $missed] > 0} {
+            set slowest [::riel::decision::late_decision $settings $text $times]
             if {$slowest ne ""} {
-                set candidates [concat [list [expr {1e9 * $slowest}]] [dict get $figures resolved_ns]]
-                dict set figures decision_ns [::riel::measure::worst $candidates max]
-                puts stderr "note: decision_ns is timed in a 4.0 ns regeneration phase at tap [dict get $figures unresolved]"
+                dict set figures decision_ns [expr {1e9 * $slowest}]
+                puts stderr "note: decision_ns is timed in a 4.0 ns regeneration phase at tap $missed"
             } else {
                 puts stderr "note: the 1 mV input does not resolve in 4.0 ns either"
             }
-            dict unset figures unresolved
-            dict unset figures resolved_ns
         }
         foreach record [::riel::measure::records $text threshold] {
             puts [format "threshold_%s_uv = %.3f" [dict get $record tap] [expr {1e6 * [dict get $record offset]}]]

@@ -16,23 +16,27 @@ namespace eval ::riel::energy {
 # Control script
 # --------------------------------------------------------------------------
 
-proc ::riel::energy::control {} {
+# The cycles use the threshold of a fresh search unless one is given, and
+# write their waveform to the file named.
+proc ::riel::energy::control {step file {threshold ""}} {
     variable cycles
-    variable step
     variable bracket
     variable steps
     set stop [format %.4gn [expr {($cycles * $::riel::bench::period + 0.3e-9) * 1e9}]]
     set text ".control\nsave v(q) v(qb) v(qcap) v(qbcap) i(vddl) i(vddh)\n"
-    append text [::riel::bench::bisection centre 0 $bracket $steps]
-    append text [string map [list @STEP@ $step @STOP@ $stop] {
+    if {$threshold eq ""} {
+        append text [::riel::bench::bisection centre 0 $bracket $steps]
+        set threshold {$&thr_centre}
+    }
+    append text [string map [list @STEP@ $step @STOP@ $stop @THR@ $threshold @FILE@ $file] {
 setplot const
 alterparam sel = 1
 alterparam vref = 0
-alterparam vthr = $&thr_centre
+alterparam vthr = @THR@
 alterparam vstep = @STEP@
 reset
 tran 2p @STOP@
-wrdata energy.txt v(q) v(qb) v(qcap) v(qbcap) i(vddl) i(vddh)
+wrdata @FILE@ v(q) v(qb) v(qcap) v(qbcap) i(vddl) i(vddh)
 echo "@done"
 .endc
 .end
@@ -103,22 +107,22 @@ proc ::riel::energy::per_decision {wave vdd vddh} {
 if {[info exists ::argv0] && [file tail $::argv0] eq "energy.tcl"} {
     if {[catch {
         set settings [::riel::bench::environment]
-        set deck "* energy bench\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control]"
+        set folder [dict get $settings SIGNOFF_DIR]
+        set deck "* energy bench\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control $::riel::energy::step energy.txt]"
         set text [::riel::bench::run $settings energy.sp $deck]
-        ::riel::bench::thresholds $text
-        set wave [::riel::measure::read_wrdata [file join [dict get $settings SIGNOFF_DIR] energy.txt] \
-                {q qb qcap qbcap ivddl ivddh}]
+        set threshold [dict get [::riel::bench::thresholds $text] centre]
+        set wave [::riel::measure::read_wrdata [file join $folder energy.txt] {q qb qcap qbcap ivddl ivddh}]
         set vdd [dict get $settings SIGNOFF_VDD]
         set vddh [dict get $settings SIGNOFF_VDDH]
 
-        # When q misses a toggle, the same cycles with 20 mV steps give the
-        # pending record a figure, and the bench still fails.
+        # When q misses a toggle, the same cycles with 20 mV steps about the
+        # same threshold give the pending record a figure, and the bench
+        # still fails.
         if {[catch {::riel::energy::toggles $wave} missed]} {
-            set ::riel::energy::step 0.02
-            set deck "* energy bench, 20 mV steps\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control]"
+            set deck "* energy bench, 20 mV steps\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control \
+                    $::riel::bench::pre_step energy_large.txt $threshold]"
             ::riel::bench::run $settings energy_large.sp $deck
-            set large [::riel::measure::read_wrdata [file join [dict get $settings SIGNOFF_DIR] energy.txt] \
-                    {q qb qcap qbcap ivddl ivddh}]
+            set large [::riel::measure::read_wrdata [file join $folder energy_large.txt] {q qb qcap qbcap ivddl ivddh}]
             if {[catch {::riel::energy::toggles $large}] == 0} {
                 puts stderr [format "note: with 20 mV steps q toggles and the energy is %.4g fJ per decision" \
                         [expr {1e15 * [::riel::energy::per_decision $large $vdd $vddh]}]]

@@ -68,6 +68,12 @@ test combine-5 {an unresolved 10 uV point gives the bound of the 100 uV point} -
     list [format %.4g [dict get $figures error_rate]] [dict exists $figures tau_ps]
 } -result {0.00775 0}
 
+test unresolved-1 {a tap with an unresolved 1 mV sign is named, in either order} -body {
+    list [::riel::decision::unresolved [times $fast {{"" 1.2e-9} {1.3e-9 1.3e-9} {1.4e-9 1.4e-9}}]] \
+         [::riel::decision::unresolved [times {{1.2e-9 ""} {1.3e-9 1.3e-9} {1.4e-9 1.4e-9}} $fast]] \
+         [::riel::decision::unresolved [times $fast $slow]]
+} -result {top centre {}}
+
 test combine-6 {an unresolved 1 mV point leaves decision_ns out and gives the 20 mV bound} -body {
     set figures [::riel::decision::combine [times $fast {{"" 1.2e-9} {1.3e-9 1.3e-9} {1.4e-9 1.4e-9}}] {99}]
     list [dict exists $figures decision_ns] [format %.4g [dict get $figures error_rate]] [dict exists $figures tau_ps]
@@ -242,7 +248,7 @@ proc bench_output {folder {drop ""}} {
 test figures-1 {figures from written points: slower tap and its tau} -setup {
     set folder [makeDirectory figures1]
 } -body {
-    set figures [::riel::decision::figures [bench_output $folder] $folder 1.2 1.8]
+    set figures [lindex [::riel::decision::figures [bench_output $folder] $folder 1.2 1.8] 0]
     list [format %.3f [dict get $figures decision_ns]] [format %.1f [dict get $figures tau_ps]]
 } -result {1.100 49.9}
 

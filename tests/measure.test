@@ -115,6 +115,14 @@ test crossing-2 {no crossing gives an empty result} -body {
     last_crossing {0 1 2} {0 0.2 0.4} 0.5 0 2
 } -result {}
 
+test crossing-4 {the first of two crossings is taken} -body {
+    format %.3g [first_crossing {0 1 2 3 4} {0 1 0 1 1} 0.5 0 4]
+} -result 0.5
+
+test crossing-5 {unequal time and value lists fail} -body {
+    last_crossing {0 1 2} {0 1} 0.5 0 2
+} -returnCodes error -match glob -result {*differ in length*}
+
 test crossing-3 {a crossing before the window is ignored} -body {
     last_crossing {0 1 2 3} {0 1 1 1} 0.5 1.5 3
 } -result {}

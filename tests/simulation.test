@@ -17,16 +17,10 @@ file mkdir $work
 # Helpers
 # --------------------------------------------------------------------------
 
-# A corner as the sign-off header gives it, typical unless named.
+# A corner header, typical unless named
 proc header {folder {corner tt}} {
     set settings {tt {tt 27 1.2 1.8} ff_hot {ff 125 1.26 1.98}}
-    lassign [dict get $settings $corner] process temp vdd vddh
-    set path [file join $folder header.spice]
-    set channel [open $path w]
-    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
-    puts $channel ".temp $temp\n.param vdd=$vdd\n.param vddh=$vddh"
-    close $channel
-    return $path
+    return [::riel::bench::header $folder {*}[dict get $settings $corner]]
 }
 
 # A copy of the schematic with a deliberate test bug applied.

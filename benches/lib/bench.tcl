@@ -33,6 +33,16 @@ proc ::riel::bench::environment {} {
     return $settings
 }
 
+# A corner header in the form signoff writes, for runs outside it
+proc ::riel::bench::header {folder process temp vdd vddh} {
+    set path [file join $folder header.spice]
+    set channel [open $path w]
+    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
+    puts $channel ".temp $temp\n.param vdd=$vdd\n.param vddh=$vddh"
+    close $channel
+    return $path
+}
+
 # --------------------------------------------------------------------------
 # Common stimulus
 # --------------------------------------------------------------------------

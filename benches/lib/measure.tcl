@@ -92,46 +92,34 @@ proc ::riel::measure::read_wrdata {path names} {
 # Crossings
 # --------------------------------------------------------------------------
 
-# Last crossing of level by y in [from, to], linearly interpolated, or ""
-# when there is none.
-proc ::riel::measure::last_crossing {times values level from to} {
+# Every crossing of level by y in [from, to], linearly interpolated.
+proc ::riel::measure::crossings {times values level from to} {
     if {[llength $times] != [llength $values]} {
         error "riel: time and value lists differ in length"
     }
-    set last ""
+    set found {}
     set previous_time ""
     set previous_value ""
     foreach time $times value $values {
-        if {$previous_time ne "" && $time >= $from && $previous_time <= $to} {
-            set below_before [expr {$previous_value < $level}]
-            set below_now [expr {$value < $level}]
-            if {$below_before != $below_now && $value != $previous_value} {
-                set at [expr {$previous_time + ($level - $previous_value) \
-                        * ($time - $previous_time) / ($value - $previous_value)}]
-                if {$at >= $from && $at <= $to} { set last $at }
-            }
+        if {$previous_time ne "" && $time >= $from && $previous_time <= $to
+                && ($previous_value < $level) != ($value < $level) && $value != $previous_value} {
+            set at [expr {$previous_time + ($level - $previous_value) \
+                    * ($time - $previous_time) / ($value - $previous_value)}]
+            if {$at >= $from && $at <= $to} { lappend found $at }
         }
         set previous_time $time
         set previous_value $value
     }
-    return $last
+    return $found
 }
 
+# First and last crossing, or "" when there is none
 proc ::riel::measure::first_crossing {times values level from to} {
-    set previous_time ""
-    set previous_value ""
-    foreach time $times value $values {
-        if {$previous_time ne "" && $time >= $from && $previous_time <= $to} {
-            if {($previous_value < $level) != ($value < $level) && $value != $previous_value} {
-                set at [expr {$previous_time + ($level - $previous_value) \
-                        * ($time - $previous_time) / ($value - $previous_value)}]
-                if {$at >= $from && $at <= $to} { return $at }
-            }
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return ""
+    return [lindex [crossings $times $values $level $from $to] 0]
+}
+
+proc ::riel::measure::last_crossing {times values level from to} {
+    return [lindex [crossings $times $values $level $from $to] end]
 }
 
 # Value of y at time, linearly interpolated.

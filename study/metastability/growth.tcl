@@ -31,12 +31,7 @@ foreach corner [lrange $::argv 1 end] {
     set folder [file join $root build study growth [lindex $::argv 0]_$corner]
     file mkdir $folder
 
-    # corner header
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
-    puts $channel ".temp $temp\n.param vdd=$vdd\n.param vddh=$vddh"
-    close $channel
+    set header [::riel::bench::header $folder $process $temp $vdd $vddh]
     set settings [dict create SIGNOFF_HEADER $header \
             SIGNOFF_NETLIST [file join $root cells sky130 lg_comparator.spice] \
             SIGNOFF_DIR $folder SIGNOFF_VDD $vdd SIGNOFF_VDDH $vddh SIGNOFF_CORNER $corner]
