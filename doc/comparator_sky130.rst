@@ -66,7 +66,7 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 delivers only 12 uA/um at
 
 ``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images.
 
-The summed extracted capacitances of the matched nets are listed in the following table (Magic, parasitics "c", from ``signoff extract`` on the layout of this commit).
+The summed extracted capacitances of the matched nets are listed in the following table (Magic, parasitics "c", from ``signoff extract`` on the layout of commit 2016496, which later commits leave unchanged).
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The energy bench bisects the centre threshold in 8 steps, then runs twelve cycle
 4. Figures
 ==========
 
-The figures below come from ``signoff sim`` on the schematic and from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 7665ba2 (extracted layout). A dash means that the bench did not print the figure at that corner.
+The schematic figures below come from ``signoff sim`` on the schematic of commit 2016496, and the layout figures from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit 7665ba2 (extracted layout). The schematic and the layout are the same in both commits. A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +152,9 @@ The output swing is above 99.9 % of VDDH at every corner on the layout, and that
 5. Metastability at the balanced point
 ======================================
 
-The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.9 ps (ratio 0.995, ``make unit`` on the sources of the commit that adds this text).
+The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.9 ps (ratio 0.995, printed by the ``.ci/run`` of a clean clone of commit c99470d).
 
-The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl`` on the schematic: 1 mV and 1 uV resolve, while 1 nV and 1 pV stay unresolved at tt and ff_hot even with an 8 ns regeneration phase, and at tt, ss_cold, ss_hot and ff_hot with the 2.0 ns one). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (schematic).
+The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl`` on the schematic of commit 2016496: 1 mV and 1 uV resolve, while 1 nV and 1 pV stay unresolved at tt and ff_hot even with an 8 ns regeneration phase, and at tt, ss_cold, ss_hot and ff_hot with the 2.0 ns one). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (``study/metastability/balanced.tcl`` on the schematic of commit 2016496).
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A tra
 
 These are below the bench's tau at every corner, so the extrapolation from 10 uV with the bench's tau does not understate the error rate.
 
-The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off. The balance bench sets ``clk`` low with equal inputs, finds the balanced operating point with a symmetric nodeset, and reports the larger VDDL inverter output, which must stay at or below 0.25 V so that neither DCVS pull-down conducts. The balanced point lies at 0.84 to 0.90 V, and the row reads 0.12 V at ff_hot and at most 0.02 V at the other corners on the extracted layout. With the pull-ups cut to 1/0.5 (``tests/cases/weak_pullups.patch``) the row fails at ff_hot, which ``tests/simulation.test`` checks.
+The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off. The balance bench sets ``clk`` low with equal inputs, finds the balanced operating point with a symmetric nodeset, and reports the larger VDDL inverter output, which must stay at or below 0.25 V so that neither DCVS pull-down conducts. The balanced point lies at 0.84 to 0.90 V, and the row reads 0.12 V at ff_hot and at most 0.02 V at the other corners on the extracted layout (``signoff run`` of commit 7665ba2). With the pull-ups cut to 1/0.5 (``tests/cases/weak_pullups.patch``) the row fails at ff_hot, which ``tests/simulation.test`` checks.
 
 6. CI budget
 ============

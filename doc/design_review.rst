@@ -30,7 +30,7 @@ The architecture went through a design review before design work, by reviewers w
      - A CMOS latch has a slow metastable point at ss_cold, and a switching point with MP7 and MP8 conducting halves tau.
      - serious
      - NMOS-only loop. The sizer's switching point is not built yet.
-     - decision bench at ss_cold (tau 35.5 ps on the schematic; after extraction 100 uV does not resolve there and the bound stands); RIEL's tau is open
+     - decision bench at ss_cold (tau 35.5 ps on the schematic of commit 2016496; after extraction 100 uV does not resolve there and the bound stands); RIEL's tau is open
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
@@ -120,8 +120,8 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
    * - 4
      - At ff_hot the balanced outputs (0.785 V) lay below the VDDL inverter's trip point (0.797 V), so both DCVS pull-downs conducted.
      - minor
-     - Larger pull-ups raise the balanced point to 0.84 to 0.90 V. The project's row balanced_shifter_idle requires the larger VDDL inverter output at that point to stay at or below 0.25 V. When the loop was widened to 3/0.15 with the pull-ups at 2/0.5, that row caught the same fault again (0.47 V at ff_hot on the schematic), and the pull-ups went to 3/0.5.
-     - balanced_shifter_idle row (0.12 V at ff_hot against 0.25 V on the extracted layout), tests/simulation.test balance-2 with pull-ups of 1/0.5
+     - Larger pull-ups raise the balanced point to 0.84 to 0.90 V. The project's row balanced_shifter_idle requires the larger VDDL inverter output at that point to stay at or below 0.25 V. When the loop was widened to 3/0.15 with the pull-ups at 2/0.5, that row caught the same fault again (0.47 V at ff_hot in a ``signoff sim`` run on that intermediate schematic), and the pull-ups went to 3/0.5.
+     - balanced_shifter_idle row (0.12 V at ff_hot against 0.25 V on the extracted layout, ``signoff run`` of commit 7665ba2), tests/simulation.test balance-2 with pull-ups of 1/0.5
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
      - minor

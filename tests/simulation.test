@@ -66,6 +66,8 @@ set asymmetric [bench decision [patched asymmetry_500uv.patch asymmetric] asymme
 
 test asymmetry-2 {the search finds the 0.5 mV threshold} -body {
     lassign $asymmetric status output figures
+    puts "asymmetric threshold [dict get $figures threshold_centre_uv] uV, tau [dict get $figures tau_ps] ps\
+            against [dict get [lindex $symmetric 2] tau_ps] ps"
     expr {$status == 0 && abs([dict get $figures threshold_centre_uv] + 500.0) < 5.0}
 } -result 1
 
