@@ -59,7 +59,7 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
      - see schematic
      - latch_r through two inverters (lvt 8/0.35 and n 2/0.15, then lvt 16/0.35 and n 8/0.15), latch_e through three
 
-Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 delivers only 12 uA/um at ss, -40 C and 1.14 V against 31 uA/um for the lvt device at L = 0.35.
+Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 12.0 uA/um at ss, -40 C and 1.14 V, with the gate at VDDL and the drain at VDDL/2, against 30.8 uA/um for the lvt device at L = 0.35 (``study/devices/drive.tcl``).
 
 2. Layout
 =========
@@ -152,7 +152,7 @@ The output swing is above 99.9 % of VDDH at every corner on the layout, and that
 5. Metastability at the balanced point
 ======================================
 
-The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.9 ps (ratio 0.995, printed by the ``.ci/run`` of a clean clone of commit c99470d).
+The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.9 ps (ratio 0.995, printed by the ``.ci/run`` of clean clones of commits c99470d and c18e875).
 
 The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl`` on the schematic of commit 2016496: 1 mV and 1 uV resolve, while 1 nV and 1 pV stay unresolved at tt and ff_hot even with an 8 ns regeneration phase, and at tt, ss_cold, ss_hot and ff_hot with the 2.0 ns one). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (``study/metastability/balanced.tcl`` on the schematic of commit 2016496).
 

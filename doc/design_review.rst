@@ -40,7 +40,7 @@ The architecture went through a design review before design work, by reviewers w
      - Small inputs about the nominal threshold resolve the wrong way when the block has a systematic offset.
      - serious
      - The decision bench bisects the threshold first and applies 1 mV, 100 uV and 10 uV about it.
-     - tests/simulation.test, asymmetry cases (threshold found at -501 uV, tau within 5 %)
+     - tests/simulation.test, asymmetry cases (threshold found at -501.0 uV, tau 33.4 ps against 32.9 ps symmetric, printed by the clean-clone .ci/run of commit c18e875)
    * - 6
      - No bench made q leave a held decision, so a level shifter that cannot flip passed.
      - serious
@@ -138,7 +138,7 @@ The reviewer also reasoned, without simulation, that the decision-time search wi
 4. Findings after extraction
 ============================
 
-The first sign-off runs on the extracted layout found the faults in the following table. They came from runs, not from a review.
+The first sign-off runs on the extracted layout (commit f686e5f and the runs after it) found the faults in the following table. They came from runs, not from a review.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The first sign-off runs on the extracted layout found the faults in the followin
      - Fix, or reason for none
      - Covered by
    * - 1
-     - On the first layout the 1 mV input did not resolve in 2.0 ns at ss_cold and ss_hot, and took 1.85 ns at tt. Removing the extracted wiring capacitors alone gave 1.94 ns at ss_hot, and removing the junction areas as well gave 1.65 ns.
+     - On the first layout the 1 mV input did not resolve in 2.0 ns at ss_cold and ss_hot, and took 1.85 ns at tt. In scratch runs of the decision bench on edited copies of that extracted netlist, removing the wiring capacitors alone gave 1.94 ns at ss_hot, and removing the junction areas as well gave 1.65 ns.
      - serious
      - Clock buffer and tail switch doubled, loop and reset at 3/0.15, tail routing shortened, vddl columns moved away from DA/DB. ss_cold now resolves in 1.86 ns. ss_hot still does not resolve, because the output nodes carry about twice the schematic capacitance and regeneration there runs on the pull-up current.
      - decision_time row pending with its figures
