@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 namespace eval ::riel::decision {
+    variable basis      ""
     variable taps       {centre 0.0 top 0.375}
     variable magnitudes {1e-3 1e-4 1e-5}
     variable bracket    0.004
@@ -15,35 +16,26 @@ namespace eval ::riel::decision {
 # Control script
 # --------------------------------------------------------------------------
 
-proc ::riel::decision::control {} {
+proc ::riel::decision::control {thresholds} {
     variable taps
     variable magnitudes
-    variable bracket
-    variable steps
     set text ".control\nsave v(q) v(qb) v(qcap) v(qbcap) v(clk)\n"
-
-    # threshold search
     foreach {tap reference} $taps {
-        append text [::riel::bench::bisection $tap $reference $bracket $steps]
-    }
-
-    # timed points about each threshold
-    foreach {tap reference} $taps {
-        append text [timed_points $tap $reference {$&thr_TAP} $magnitudes point]
+        append text [timed_points $tap $reference [dict get $thresholds $tap] $magnitudes point]
     }
     append text "echo \"@done\"\n.endc\n.end\n"
     return $text
 }
 
-# Timed points at one tap, each after a decision of the opposite sign. The
-# threshold is a number, or an expression naming the search's result.
+# Timed points at one tap about its threshold, each after a decision of
+# the opposite sign
 proc ::riel::decision::timed_points {tap reference threshold magnitudes prefix} {
     set step $::riel::bench::pre_step
     set text ""
     foreach magnitude $magnitudes {
         foreach sign {1 -1} {
             set name [format "%s_%s_%s_%s.txt" $prefix $tap [expr {$sign > 0 ? "p" : "n"}] $magnitude]
-            append text [string map [list @TAP@ $tap @REF@ $reference @THR@ [string map [list TAP $tap] $threshold] \
+            append text [string map [list @TAP@ $tap @REF@ $reference @THR@ $threshold \
                     @STEP@ [expr {$sign * $magnitude}] @PRE@ [expr {-$sign * $step}] @FILE@ $name @SIGN@ $sign \
                     @MAG@ $magnitude @RUN@ [::riel::bench::transient]] {
 setplot const
@@ -78,15 +70,11 @@ proc ::riel::decision::late_control {thresholds unresolved} {
 # Figures
 # --------------------------------------------------------------------------
 
-proc ::riel::decision::figures {text folder vdd vddh} {
+proc ::riel::decision::figures {text folder vdd vddh {balanced_tau ""}} {
     variable taps
     variable magnitudes
-    set found [::riel::bench::thresholds $text]
-    foreach {tap reference} $taps {
-        if {![dict exists $found $tap]} { error "riel: no threshold for tap $tap" }
-    }
-    lassign [points $text $folder $vdd $vddh [expr {[llength $taps] * [llength $magnitudes]}]] times swings
-    return [list [combine $times $swings] $times]
+    lassign [points $text $folder $vdd $vddh [expr {[llength $taps] / 2 * [llength $magnitudes] * 2}]] times swings
+    return [list [combine $times $swings $balanced_tau] $times]
 }
 
 # Decision times per tap, input and sign, and the output levels, from the
@@ -143,6 +131,17 @@ proc ::riel::decision::late {text folder vdd vddh unresolved} {
     return [::riel::measure::worst $slowest max]
 }
 
+# A point that missed the capture in the window must also be timed past
+# it, or capture and timing disagree and the figure cannot stand.
+proc ::riel::decision::outside_window {times} {
+    foreach time $times {
+        if {$time <= $::riel::measure::window} {
+            error [format "riel: a 1 mV decision was not captured but timed at %.3f ns, inside the window" \
+                    [expr {$time * 1e9}]]
+        }
+    }
+}
+
 # Taps whose 1 mV input does not resolve in either sign
 proc ::riel::decision::unresolved {times} {
     set taps {}
@@ -155,21 +154,17 @@ proc ::riel::decision::unresolved {times} {
 # The decision time when some taps miss the window: their late decisions
 # against the slower sign of the taps that resolved. The longer period
 # and window hold only for the late run.
-proc ::riel::decision::late_decision {settings text times} {
+proc ::riel::decision::late_decision {settings thresholds times} {
     set missed [unresolved $times]
-    set saved [list $::riel::bench::period $::riel::measure::window]
-    set ::riel::bench::period 6.0e-9
-    set ::riel::measure::window 4.0e-9
-    set code [catch {
+    set slowest [::riel::bench::with_period 6.0e-9 {
         set deck "* decision bench, late points\n[::riel::bench::stimulus $settings 3]\n[late_control \
-                [::riel::bench::thresholds $text] $missed]"
+                $thresholds $missed]"
         set late_text [::riel::bench::run $settings late.sp $deck]
         late $late_text [dict get $settings SIGNOFF_DIR] [dict get $settings SIGNOFF_VDD] \
                 [dict get $settings SIGNOFF_VDDH] $missed
-    } slowest options]
-    lassign $saved ::riel::bench::period ::riel::measure::window
-    if {$code} { return -options $options $slowest }
+    }]
     if {$slowest eq ""} { return "" }
+    outside_window [list $slowest]
     set candidates [list $slowest]
     dict for {tap by_magnitude} $times {
         if {$tap ni $missed} { lappend candidates {*}[dict values [dict get $by_magnitude 1e-3]] }
@@ -177,13 +172,20 @@ proc ::riel::decision::late_decision {settings text times} {
     return [::riel::measure::worst $candidates max]
 }
 
-# The slower sign at each input, then the worse tap.
-proc ::riel::decision::combine {times swings} {
+# The slower sign at each input, then the worse tap. Inputs below the
+# smallest resolved one regenerate from the loop's balanced point, so the
+# error rate extrapolates with the larger of the fitted tau and the tau
+# at that point, when it is given. The basis of the worst error rate is
+# kept for the bench's note.
+proc ::riel::decision::combine {times swings {balanced_tau ""}} {
     variable magnitudes
+    variable basis
+    set basis ""
     set decision {}
     set unresolved {}
     set taus {}
     set rates {}
+    set bases {}
     dict for {tap by_magnitude} $times {
         set resolved {}
         foreach magnitude $magnitudes {
@@ -198,6 +200,7 @@ proc ::riel::decision::combine {times swings} {
             puts stderr "note: the 1 mV input does not resolve at tap $tap"
             lappend unresolved $tap
             lappend rates [::riel::measure::error_bound $::riel::bench::pre_step]
+            lappend bases "tap=$tap bound_input_v=$::riel::bench::pre_step"
             continue
         }
         lappend decision [lindex $resolved 0 1]
@@ -207,11 +210,16 @@ proc ::riel::decision::combine {times swings} {
         if {[llength $resolved] == [llength $magnitudes]
                 && [catch {::riel::measure::tau $resolved} tau] == 0} {
             lappend taus $tau
+            set used $tau
+            if {$balanced_tau ne ""} { set used [::riel::measure::worst [list $tau $balanced_tau] max] }
             lassign [lindex $resolved end] smallest time
-            lappend rates [::riel::measure::error_rate $tau $smallest $time]
+            lappend rates [::riel::measure::error_rate $used $smallest $time]
+            lappend bases [format "tap=%s tau_ps=%.4g input_v=%g time_ns=%.6g" $tap \
+                    [expr {$used * 1e12}] $smallest [expr {$time * 1e9}]]
         } else {
             if {$tau ne ""} { puts stderr "note: tap $tap, $tau" }
             lappend rates [::riel::measure::error_bound [lindex $resolved end 0]]
+            lappend bases "tap=$tap bound_input_v=[lindex $resolved end 0]"
         }
     }
     set figures {}
@@ -221,10 +229,54 @@ proc ::riel::decision::combine {times swings} {
     if {[llength $taus] == [dict size $times]} {
         dict set figures tau_ps [expr {1e12 * [::riel::measure::worst $taus max]}]
     }
-    dict set figures error_rate [::riel::measure::worst $rates max]
+    set worst_rate [::riel::measure::worst $rates max]
+    dict set figures error_rate $worst_rate
+    set basis [lindex $bases [lsearch -exact -real $rates $worst_rate]]
     if {[llength $swings] == 0} { error "riel: no output levels were read" }
     dict set figures swing_pct [::riel::measure::worst $swings min]
     return $figures
+}
+
+# --------------------------------------------------------------------------
+# Balanced point
+# --------------------------------------------------------------------------
+
+# With clk low and equal inputs, DA and DB sit at VDDL and the loop has a
+# balanced point held by the pull-ups alone. The transient starts 1 uV
+# either side of it and the growth of outp - outn from 10 uV to 10 mV
+# gives tau there.
+proc ::riel::decision::balanced_deck {settings} {
+    return [string map [list @HEADER@ [dict get $settings SIGNOFF_HEADER] \
+            @NETLIST@ [dict get $settings SIGNOFF_NETLIST] @MAXSTEP@ 10p] {* decision bench, balanced point
+.include @HEADER@
+.include @NETLIST@
+.param balanced=0.85 kick=1u
+Vddl vddl 0 {vdd}
+Vddh vddh 0 {vddh}
+Vclk clk  0 0
+Vin  in   0 0.2
+Xdut in in in in clk q qb vddl vddh 0 lg_comparator
+.nodeset v(xdut.outp)=0.85 v(xdut.outn)=0.85
+.ic v(xdut.outp)={balanced+kick} v(xdut.outn)={balanced-kick}
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear
+.control
+op
+let middle = (v(xdut.outp) + v(xdut.outn)) / 2
+echo "@balance outp=$&v(xdut.outp) outn=$&v(xdut.outn)"
+alterparam balanced = $&middle
+reset
+tran 1p 3n 0 @MAXSTEP@
+wrdata growth.txt v(xdut.outp) v(xdut.outn)
+echo "@done"
+.endc
+.end
+}]
+}
+
+proc ::riel::decision::balanced_tau {settings} {
+    ::riel::bench::run $settings balanced.sp [balanced_deck $settings]
+    set wave [::riel::measure::read_wrdata [file join [dict get $settings SIGNOFF_DIR] growth.txt] {outp outn}]
+    return [::riel::measure::growth_tau [dict get $wave time] [dict get $wave outp] [dict get $wave outn] 1e-5 1e-2 0]
 }
 
 # --------------------------------------------------------------------------
@@ -234,15 +286,20 @@ proc ::riel::decision::combine {times swings} {
 if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
     if {[catch {
         set settings [::riel::bench::environment]
-        set deck "* decision bench\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::control]"
+        lassign [::riel::bench::search $settings $::riel::decision::taps $::riel::decision::bracket \
+                $::riel::decision::steps] thresholds
+        set deck "* decision bench\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::control $thresholds]"
         set text [::riel::bench::run $settings decision.sp $deck]
+        set balanced_tau [::riel::decision::balanced_tau $settings]
         lassign [::riel::decision::figures $text [dict get $settings SIGNOFF_DIR] \
-                [dict get $settings SIGNOFF_VDD] [dict get $settings SIGNOFF_VDDH]] figures times
+                [dict get $settings SIGNOFF_VDD] [dict get $settings SIGNOFF_VDDH] $balanced_tau] figures times
+        dict set figures tau_balanced_ps [expr {1e12 * $balanced_tau}]
+        puts stderr "note: error_rate from $::riel::decision::basis"
 
         # late 1 mV decisions, timed in a longer regeneration phase
         set missed [::riel::decision::unresolved $times]
         if {[llength $missed] > 0} {
-            set slowest [::riel::decision::late_decision $settings $text $times]
+            set slowest [::riel::decision::late_decision $settings $thresholds $times]
             if {$slowest ne ""} {
                 dict set figures decision_ns [expr {1e9 * $slowest}]
                 puts stderr "note: decision_ns is timed in a 4.0 ns regeneration phase at tap $missed"
@@ -250,8 +307,8 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
                 puts stderr "note: the 1 mV input does not resolve in 4.0 ns either"
             }
         }
-        foreach record [::riel::measure::records $text threshold] {
-            puts [format "threshold_%s_uv = %.3f" [dict get $record tap] [expr {1e6 * [dict get $record offset]}]]
+        dict for {tap threshold} $thresholds {
+            puts [format "threshold_%s_uv = %.3f" $tap [expr {1e6 * $threshold}]]
         }
         dict for {name value} $figures {
             puts [format "%s = %.6g" $name $value]

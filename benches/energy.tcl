@@ -16,26 +16,21 @@ namespace eval ::riel::energy {
 # Control script
 # --------------------------------------------------------------------------
 
-# The cycles use the threshold of a fresh search unless one is given, and
-# write their waveform to the file named.
-proc ::riel::energy::control {step file {threshold ""}} {
+# The cycles alternate about the threshold and write their waveform to
+# the file named.
+proc ::riel::energy::control {step file threshold} {
     variable cycles
-    variable bracket
-    variable steps
     set stop [format %.4gn [expr {($cycles * $::riel::bench::period + 0.3e-9) * 1e9}]]
     set text ".control\nsave v(q) v(qb) v(qcap) v(qbcap) i(vddl) i(vddh)\n"
-    if {$threshold eq ""} {
-        append text [::riel::bench::bisection centre 0 $bracket $steps]
-        set threshold {$&thr_centre}
-    }
-    append text [string map [list @STEP@ $step @STOP@ $stop @THR@ $threshold @FILE@ $file] {
+    append text [string map [list @STEP@ $step @STOP@ $stop @THR@ $threshold @FILE@ $file \
+            @MAXSTEP@ $::riel::bench::max_step] {
 setplot const
-alterparam sel = 1
+alterparam alternating = 1
 alterparam vref = 0
 alterparam vthr = @THR@
 alterparam vstep = @STEP@
 reset
-tran 2p @STOP@
+tran 2p @STOP@ 0 @MAXSTEP@
 wrdata @FILE@ v(q) v(qb) v(qcap) v(qbcap) i(vddl) i(vddh)
 echo "@done"
 .endc
@@ -108,9 +103,12 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "energy.tcl"} {
     if {[catch {
         set settings [::riel::bench::environment]
         set folder [dict get $settings SIGNOFF_DIR]
-        set deck "* energy bench\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control $::riel::energy::step energy.txt]"
-        set text [::riel::bench::run $settings energy.sp $deck]
-        set threshold [dict get [::riel::bench::thresholds $text] centre]
+        lassign [::riel::bench::search $settings {centre 0} $::riel::energy::bracket \
+                $::riel::energy::steps] thresholds
+        set threshold [dict get $thresholds centre]
+        set deck "* energy bench\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control \
+                $::riel::energy::step energy.txt $threshold]"
+        ::riel::bench::run $settings energy.sp $deck
         set wave [::riel::measure::read_wrdata [file join $folder energy.txt] {q qb qcap qbcap ivddl ivddh}]
         set vdd [dict get $settings SIGNOFF_VDD]
         set vddh [dict get $settings SIGNOFF_VDDH]

@@ -25,8 +25,10 @@ proc ::riel::netlist::lines {text} {
     return $joined
 }
 
-# Returns the subcircuits as a dict of name to ports. Fails on an ideal
-# element, an unknown subcircuit or model, or an m= on an own subcircuit.
+# Returns the subcircuits as a dict of name to ports. Only what the sign-off
+# does not judge is checked here: no m= on an own subcircuit, and the top
+# cell's ports. Any line other than a subcircuit boundary or an X or M
+# instance inside one is not read, and fails rather than being skipped.
 proc ::riel::netlist::check {text top} {
     variable ports
     variable required
@@ -38,12 +40,16 @@ proc ::riel::netlist::check {text top} {
         set first [string tolower [lindex $words 0]]
         switch -glob -- $first {
             .subckt {
+                if {$current ne ""} { error "riel: subcircuit inside $current: $line" }
                 set current [lindex $words 1]
+                if {[dict exists $subcircuits $current]} { error "riel: subcircuit $current is defined twice" }
                 dict set subcircuits $current [lrange $words 2 end]
             }
-            .ends { set current "" }
-            .* { }
-            x* {
+            .ends {
+                if {$current eq ""} { error "riel: .ends outside a subcircuit" }
+                set current ""
+            }
+            x* - m* {
                 if {$current eq ""} { error "riel: instance outside a subcircuit: $line" }
                 set positional {}
                 set parameters {}
@@ -53,10 +59,11 @@ proc ::riel::netlist::check {text top} {
                 lappend instances [list $current [lindex $words 0] [lindex $positional end] $parameters]
             }
             default {
-                error "riel: element that is not a kit device or own subcircuit: $line"
+                error "riel: line not read by the netlist check: $line"
             }
         }
     }
+    if {$current ne ""} { error "riel: subcircuit $current has no .ends" }
     foreach name $required {
         if {![dict exists $subcircuits $name]} { error "riel: subcircuit $name is missing" }
     }
@@ -65,14 +72,11 @@ proc ::riel::netlist::check {text top} {
     }
     foreach instance $instances {
         lassign $instance parent name model parameters
-        if {[dict exists $subcircuits $model]} {
-            foreach parameter $parameters {
-                if {[string match -nocase m=* $parameter]} {
-                    error "riel: $name in $parent puts m= on own subcircuit $model"
-                }
+        if {![dict exists $subcircuits $model]} continue
+        foreach parameter $parameters {
+            if {[string match -nocase m=* $parameter]} {
+                error "riel: $name in $parent puts m= on own subcircuit $model"
             }
-        } elseif {![string match sky130_fd_pr__* $model]} {
-            error "riel: $name in $parent uses unknown subcircuit or model $model"
         }
     }
     return $subcircuits

@@ -88,9 +88,11 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 3. Benches
 ==========
 
-Both benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Each writes one ngspice deck and starts ngspice once, because loading the sky130 models takes about 5 s. The clock is an XSPICE ``d_osc`` at 250 MHz through a ``dac_bridge`` with 50 ps edges, and ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops on the rising edge of the clock, 2.0 ns after the Latch edge. ngspice's XSPICE state is cleared only by ``reset``, so every transient is preceded by ``alterparam`` and ``reset``. Each transient holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
+The three benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient is preceded by ``alterparam`` and ``reset``. Each transient holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
 
-The decision bench bisects the threshold at the centre tap and at the top tap (375 mV) in 12 steps from +-4 mV. Each step is run after a decision of either sign, and a step whose two runs disagree lies inside the band that does not resolve in the window, so the search stops there. It then applies +-1 mV, +-100 uV and +-10 uV about each threshold. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 inside the window, and an input counts only when the captured ``q`` and ``qb`` are complementary and correct. The figures are listed in the following table.
+The threshold search runs in its own deck with a 10 ns period (the 2.0 ns reset and 8 ns of regeneration), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side from +-4 mV, one with every step after a negative decision and one after a positive decision. An input that does not resolve leaves ``q`` where the earlier decision put it, so the two results bound the band of hysteresis and metastability, and their mean is the threshold. A result at the edge of the bracket fails the bench.
+
+The decision bench searches the centre tap and the top tap (375 mV) in 10 steps, which resolves the threshold to 4 uV. It then applies +-1 mV, +-100 uV and +-10 uV about each threshold at 250 MS/s. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -98,15 +100,19 @@ The decision bench bisects the threshold at the centre tap and at the top tap (3
    * - Figure
      - Definition
    * - decision_ns
-     - slower sign at 1 mV, slower tap; a 1 mV decision that misses the window is timed again with the regeneration phase lengthened to 4.0 ns (reset phase unchanged), so that the row fails with a figure
+     - slower sign at 1 mV, slower tap. A 1 mV decision that misses the window is timed again with the regeneration phase lengthened to 4.0 ns (reset phase unchanged), so that the row fails with a figure, and a late decision timed inside 2.0 ns fails the bench
    * - tau_ps
      - slope of decision time against ln(input) over the three inputs, used only when the two segment slopes agree within 25 %
+   * - tau_balanced_ps
+     - tau from the growth at the loop's balanced point
    * - error_rate
-     - Eq 4.6 of the reference document for 31 comparators and a 0.8 V range, 62 v / 0.8 exp(-(2.0 ns - t(v)) / tau) at 10 uV; otherwise the bound 62 v / 0.8 of the smallest resolved input (20 mV when 1 mV does not resolve)
+     - Eq 4.6 of the reference document for 31 comparators and a 0.8 V range, 62 v / 0.8 exp(-(2.0 ns - t(v)) / tau) at 10 uV, with the larger of tau_ps and tau_balanced_ps. Otherwise the bound 62 v / 0.8 of the smallest resolved input (20 mV when 1 mV does not resolve). The bench notes the basis in its log
    * - swing_pct
      - the smaller of the high and low output margins, in % of VDDH, over the 1 mV decisions and the held opposite-sign decisions
 
-The energy bench bisects the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about it, alternating every cycle. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
+The energy bench searches the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about it, alternating every cycle. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
+
+The balance bench solves the operating point with ``clk`` low, equal inputs and a symmetric nodeset, and reports the balanced level (balance_v) and the larger VDDL inverter output (shifter_idle_v) for the project's row ``balanced_shifter_idle``.
 
 4. Figures
 ==========

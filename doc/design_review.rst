@@ -5,7 +5,7 @@ Comparator design review
 1. Plan review before design
 ============================
 
-The architecture went through a design review before design work, by reviewers who had no part in it. The table below keeps each finding with the fix that was taken and the test or run that covers it on sky130. A row marked open is not yet covered, and its figure or item stands in ``signoff/pending``.
+The architecture was reviewed before design work, from the specification and the architecture alone, by a review that had no part in writing it. The table below keeps each finding with the fix that was taken and the check that covers it on sky130. A row marked open is not yet covered by a check that gates CI, and its figure or item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The architecture went through a design review before design work, by reviewers w
      - A CMOS latch has a slow metastable point at ss_cold, and a switching point with MP7 and MP8 conducting halves tau.
      - serious
      - NMOS-only loop. The sizer's switching point is not built yet.
-     - decision bench at ss_cold (tau 35.5 ps on the schematic of commit 2016496; after extraction 100 uV does not resolve there and the bound stands); RIEL's tau is open
+     - open: RIEL's switching point is not built. The decision bench's tau and the tau at the loop's balanced point are printed at every corner, and the metastability row is pending
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
@@ -40,27 +40,27 @@ The architecture went through a design review before design work, by reviewers w
      - Small inputs about the nominal threshold resolve the wrong way when the block has a systematic offset.
      - serious
      - The decision bench bisects the threshold first and applies 1 mV, 100 uV and 10 uV about it.
-     - tests/simulation.test, asymmetry cases (threshold found at -501.0 uV, tau 33.4 ps against 32.9 ps symmetric, printed by the clean-clone .ci/run of commit c18e875)
+     - tests/simulation.test, asymmetry and search cases (the search runs in an 8 ns regeneration phase and finds a 0.5 mV asymmetry within 20 uV at ss_hot on a loop slowed until it misses the window)
    * - 6
      - No bench made q leave a held decision, so a level shifter that cannot flip passed.
      - serious
      - Every timed or captured decision follows one of the opposite sign, q and qb are both timed, and the energy bench fails unless q toggles.
-     - tests/simulation.test, weak-shifter cases (the decision bench gives no decision time and the energy bench fails)
+     - open: the faults weak_shifter_decision and weak_shifter_energy in the sign-off configuration cannot catch while their rows fail without them (pending rows)
    * - 7
      - CI over budget.
      - serious
-     - Both benches start ngspice once per corner and loop inside it. Times are in the CI budget of the datasheet.
-     - the CI time printed by .ci/run
+     - Each bench starts ngspice once per deck (the decision bench runs a threshold search, the timed points, the balanced point and, when 1 mV misses the window, a late run) and loops inside it. Times are in the CI budget of the datasheet.
+     - open: nothing gates the CI time; .ci/run prints it
    * - 8
      - Small inputs that do not resolve void the run.
      - serious
      - An unresolved input is recorded, and the error rate falls back to the bound from the smallest resolved input.
-     - tests/benches.test (combine-5, combine-8) and the decision bench at ss_hot
+     - tests/benches.test (combine-5, combine-8)
    * - 9
      - The phase latch_b had the wrong polarity.
      - minor
      - Phases are latch_r (two inverters from clk) and latch_e (three).
-     - schematic and LVS
+     - LVS in sign-off
 
 2. Cases from a second reading of the architecture
 ==========================================
@@ -78,7 +78,7 @@ Three cases were raised by reading the architecture and the specification. Each 
    * - 1
      - Without pull-ups, an undecided NMOS loop discharges both outputs once DA and DB reach VDDL. With MPU1 and MPU2 removed, the decision bench at tt found that 100 uV no longer resolved in the window, so the error rate fell back to the 1 mV bound (7.75e-2).
      - Always-on pull-ups MPU1 and MPU2 (3/0.5, with the loop at 3/0.15) hold the undecided loop at 0.84 to 0.90 V, above the shifter's trip point. A study run shows exponential growth from about 8 pV at that point.
-     - balanced_shifter_idle row, decision bench, tests/simulation.test (balance cases and tau from the growth of the output difference), study/metastability
+     - balanced_shifter_idle row and its fault weak_pullups in the sign-off configuration
    * - 2
      - A redraw of mismatch at each bisection step would make the offset sigma read low.
      - Not built yet. The rule is written for the offset bench: within a sample the mismatch must stay fixed, and a repeated threshold search must return the same value.
@@ -86,12 +86,12 @@ Three cases were raised by reading the architecture and the specification. Each 
    * - 3
      - Timing only q could record a decision that q and qb do not both show.
      - The decision time is the later of the last q and qb crossings inside the 2.0 ns window, and an input counts only when the captured q and qb are complementary and correct.
-     - tests/measure.test (decision-1 to decision-6)
+     - tests/measure.test (decision-1 to decision-8)
 
 3. Review of the changed core and decision bench
 =================================================
 
-The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip VDDL inverters) and to the decision bench went to one reviewer who was given only the requirements and the changed architecture, and who worked cases at the worst corners in scratch decks. The faults found, on the netlist of that time with MPU1 and MPU2 at 1/0.5, are listed below.
+The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip VDDL inverters) and to the decision bench were reviewed from the specification and the changed architecture alone, with cases worked at the worst corners in scratch decks that are not kept. An independent review from those two documents found the faults below, on the netlist of that time with MPU1 and MPU2 at 1/0.5.
 
 .. list-table::
    :header-rows: 1
@@ -111,29 +111,29 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
      - Energy per decision 0.93 to 1.77 pJ over corners. The tail switch charges about 500 fC per cycle at tt, and the pull-ups alone drew 150 fJ at ff_hot.
      - serious
      - None yet. The energy row is pending, and the first-stage study takes it up.
-     - energy bench, energy row pending
+     - open: energy row pending
    * - 3
      - Metastability misses 1e-10 at every corner but tt. Near the balanced point the loop runs on the pull-up current only (15 to 39 uA per side), so tau was 50 to 141 ps.
      - serious
-     - The pull-ups were raised to 3/0.5 and the loop to 3/0.15, which raised the current at the balanced point. On the schematic the bench's tau at ss_cold fell from 60 to 35 ps and the row is met except at ss_hot (8.7e-7). After extraction it is missed at every corner.
-     - decision bench, metastability row pending
+     - The pull-ups were raised to 3/0.5 and the loop to 3/0.15, which raised the current at the balanced point. On the schematic the row is met except at ss_hot (datasheet, section 4). After extraction it is missed at every corner.
+     - open: metastability row pending
    * - 4
      - At ff_hot the balanced outputs (0.785 V) lay below the VDDL inverter's trip point (0.797 V), so both DCVS pull-downs conducted.
      - minor
      - Larger pull-ups raise the balanced point to 0.84 to 0.90 V. The project's row balanced_shifter_idle requires the larger VDDL inverter output at that point to stay at or below 0.25 V. When the loop was widened to 3/0.15 with the pull-ups at 2/0.5, that row caught the same fault again (0.47 V at ff_hot in a ``signoff sim`` run on that intermediate schematic), and the pull-ups went to 3/0.5.
-     - balanced_shifter_idle row (0.12 V at ff_hot against 0.25 V on the extracted layout, ``signoff run`` of commit 7665ba2), tests/simulation.test balance-2 with pull-ups of 1/0.5
+     - balanced_shifter_idle row and its fault weak_pullups (1.05 V at ff_hot with the pull-ups at 1/0.5) in the sign-off configuration
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
      - minor
      - No fix. The memory moves the threshold by less than 0.1 uV, far below the offset rows. On the final sizing the study run no longer resolves 1 nV or 1 pV at ff_hot after an opposite decision, and the picovolt growth is shown at the balanced point instead.
-     - study/metastability
+     - open: study/metastability runs outside CI
    * - 6
      - In a 2.0 ns window the picovolt inputs do not resolve at the slow corners, so the study could only report unresolved.
      - minor
-     - The whole-block study is kept as run. Growth from picovolts is shown instead at the loop's balanced point (study/metastability/balanced.tcl), where it is exponential down to about 8 pV with a tau below the bench's at every corner.
-     - study/metastability
+     - The whole-block study is kept as run. Growth from picovolts is shown instead at the loop's balanced point (study/metastability/balanced.tcl), where it is exponential down to about 8 pV.
+     - decision bench: tau at the balanced point, printed as tau_balanced_ps, and the larger of it and the fitted tau sets the error rate
 
-The reviewer also reasoned, without simulation, that the decision-time search window needs an end. The bench ends it at the capture edge, 2.0 ns after the Latch edge. Points found sound include the sense of q, the recovery from a 20 mV opposite decision at every corner, the absence of a floating output with the pull-ups, the 25 % linearity rule, and the resolution rule.
+The same review found by reading, without simulation, that the decision-time search window needs an end. The bench ends it at the end of the regeneration phase, where the capture flops are clocked by the analog clock. The review found no fault in the sense of q, the recovery from a 20 mV opposite decision at every corner, the absence of a floating output with the pull-ups, the 25 % linearity rule, or the resolution rule.
 
 4. Findings after extraction
 ============================
@@ -150,17 +150,71 @@ The first sign-off runs on the extracted layout (commit f686e5f and the runs aft
      - Fix, or reason for none
      - Covered by
    * - 1
-     - On the first layout the 1 mV input did not resolve in 2.0 ns at ss_cold and ss_hot, and took 1.85 ns at tt. In scratch runs of the decision bench on edited copies of that extracted netlist, removing the wiring capacitors alone gave 1.94 ns at ss_hot, and removing the junction areas as well gave 1.65 ns.
+     - On the first layout the 1 mV input did not resolve in 2.0 ns at ss_cold and ss_hot, and took 1.85 ns at tt. In scratch runs of the decision bench on edited copies of that extracted netlist (not kept), removing the wiring capacitors alone gave 1.94 ns at ss_hot, and removing the junction areas as well gave 1.65 ns.
      - serious
      - Clock buffer and tail switch doubled, loop and reset at 3/0.15, tail routing shortened, vddl columns moved away from DA/DB. ss_cold now resolves in 1.86 ns. ss_hot still does not resolve, because the output nodes carry about twice the schematic capacitance and regeneration there runs on the pull-up current.
-     - decision_time row pending with its figures
+     - open: decision_time row pending with its figures
    * - 2
      - Magic gives each neutralisation device, whose drain and source are one net, the whole DA or DB diffusion (9.2 um^2, 69 um) on one terminal, while the input fingers keep their own, so the extracted junction area of DA and DB is about twice the drawn one.
      - minor
      - None in the design. The extracted figures are pessimistic on DA and DB.
-     - named in the decision_time pending row
+     - open: named in the decision_time pending row
    * - 3
      - A stronger loop with the reset devices left at 2/0.15 decided a 1 mV input after a -20 mV one with the wrong sign, because DA and DB were not fully reset.
      - serious
      - MN5 and MN6 were widened with the loop (3/0.15). On the final extracted layout DA is back at 0.01 V at the clock edge at ss_hot.
      - decision bench (every timed point follows an opposite decision)
+
+5. Review of the first landing
+==============================
+
+A rerun of the first landing from a clean clone and a reading of its code found the defects in the following table. Each has a test that failed before its mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Mend
+     - Covered by
+   * - 1
+     - The unit test runner counted only failed tests, so a test file that raised an error while loading passed.
+     - Each file runs in its own tclsh, and a file that errors or prints no summary counts as failed. The runner ends with the line 'N passed, N failed'.
+     - tests/runner.test on planted files in tests/cases/runner
+   * - 2
+     - decision-6 passed captured levels that were already wrong, so it held whatever the crossing window did.
+     - Crossings are searched up to the reading point, and a decision counts only when both crossings lie inside the window.
+     - tests/measure.test (decision-6 to decision-8)
+   * - 3
+     - The capture flops took the digital oscillator's edge, 25 ps before the end of the window on the analog clock, so a decision at 1.99 ns was missed and then timed below 2.0 ns in the late run.
+     - The flops are clocked by the analog clock at VDDL/2, and a late decision timed inside the window fails the bench.
+     - tests/capture.test, on a stand-in comparator with a set delay
+   * - 4
+     - At ss_cold and ss_hot on the extracted layout the threshold search stopped at its first step, because that step did not resolve in 2.0 ns.
+     - The search runs in a 10 ns period (8 ns regeneration) as two bisections, one after negative and one after positive decisions, and reports their mean.
+     - tests/simulation.test, search-1
+   * - 5
+     - At ff_hot on the extracted layout the tau at the loop's balanced point was above the fitted tau, so the error rate read low.
+     - The decision bench measures the tau at the balanced point (tau_balanced_ps) and extrapolates with the larger of the two.
+     - tests/benches.test (combine-9 to combine-12), tests/simulation.test (tau-balanced-1)
+   * - 6
+     - energy_fj, decision_ns, swing_pct and error_rate had no second method.
+     - Plain decks with a PULSE clock and ordinary .meas, and Eq 4.6 by hand from the printed basis.
+     - tests/second_methods.test
+   * - 7
+     - A garbled record such as '@thresh0ld' was skipped.
+     - Records of an unknown kind fail.
+     - tests/measure.test (records-3 to records-6)
+   * - 8
+     - The datasheet dropped the exit status of ``signoff sim``.
+     - A bench that was not measured fails ``make``. A non-zero exit stands only with a missed row.
+     - tests/datasheet.test
+   * - 9
+     - The netlist check repeated what sign-off judges and skipped .include and .lib lines.
+     - It checks only m= on own subcircuits and the top cell's ports, reads sg13g2 devices, and fails on a line it does not read. The planted shifter and pull-up cases are faults in the sign-off configuration.
+     - tests/netlist.test, faults in the sign-off configuration
+   * - 10
+     - ngspice runs outside sign-off used two threads.
+     - Every run folder holds a ``.spiceinit`` with one thread.
+     - open: no check reads the thread count. ::riel::bench::run and the study scripts write the file

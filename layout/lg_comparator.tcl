@@ -17,14 +17,14 @@ box values 0 0 0 0
 
 # Every edge lands on the 5 nm grid, rounded away from zero so that mirrored
 # shapes stay mirrored.
-proc fmt {value} {
+proc microns {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    box values [microns $x1]um [microns $y1]um [microns $x2]um [microns $y2]um
     paint $layer
 }
 
@@ -32,13 +32,13 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc hwire {layer y x1 x2 {width 0.32}} {
+proc horizontal_wire {layer y x1 x2 {width 0.32}} {
     set half [expr {$width / 2.0}]
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
 }
 
-proc vwire {layer x y1 y2 {width 0.32}} {
+proc vertical_wire {layer x y1 y2 {width 0.32}} {
     set half [expr {$width / 2.0}]
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
@@ -65,7 +65,7 @@ proc via12 {x y} {
 }
 
 proc label_on {text layer x y} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    box values [microns $x]um [microns $y]um [microns $x]um [microns $y]um
     label $text c $layer
 }
 
@@ -125,7 +125,7 @@ proc device {kind w l fingers x y {top 1} {bottom 1}} {
     set reach_bottom [expr {$bottom ? $pad_offset($kind) + $pad_half : $gate_extension}]
     set shift [expr {round(($reach_top - $reach_bottom) / 2.0 / 0.005) * 0.005}]
     box values 0 0 0 0
-    getcell $unit_cells($key) child 0 0 parent [fmt $x]um [fmt [expr {$y + $shift}]]um
+    getcell $unit_cells($key) child 0 0 parent [microns $x]um [microns [expr {$y + $shift}]]um
 }
 
 # Contact strip k of a device centred on x, counted from the left.
@@ -217,7 +217,7 @@ foreach pattern $input_pattern row {0 1} {
     foreach x $tail_x {
         via 1 $x $y_tail
     }
-    hwire m2 $y_tail [lindex $tail_x 0] [lindex $tail_x end]
+    horizontal_wire m2 $y_tail [lindex $tail_x 0] [lindex $tail_x end]
     via 2 0 $y_tail
 
     # Drains: the top row carries da on its outer level and db on its inner
@@ -236,8 +236,8 @@ foreach pattern $input_pattern row {0 1} {
     }
     set y_da [dict get $level_y [dict get $level_of da]]
     set y_db [dict get $level_y [dict get $level_of db]]
-    hwire m2 $y_da -$column_drain $reach
-    hwire m2 $y_db -$reach $column_drain
+    horizontal_wire m2 $y_da -$column_drain $reach
+    horizontal_wire m2 $y_db -$reach $column_drain
     via 2 -$column_drain $y_da
     via 2 $column_drain $y_db
 
@@ -254,7 +254,7 @@ foreach pattern $input_pattern row {0 1} {
             if {$track > 0} {riser $x $y_pad $y_track $outward}
             via 1 $x $y_track
         }
-        hwire m2 $y_track -$row_edge $row_edge
+        horizontal_wire m2 $y_track -$row_edge $row_edge
         via 2 [dict get $line_x $net] $y_track
         via 3 [dict get $line_x $net] $y_track
         incr track
@@ -281,7 +281,7 @@ foreach outward {1 -1} {
             via 1 [strip_x $input_l 2 $x_island $k] $y
         }
         set x_column [expr {$sign * $column_drain}]
-        hwire m2 $y [strip_x $input_l 2 $x_island [expr {$sign < 0 ? 2 : 0}]] $x_column
+        horizontal_wire m2 $y [strip_x $input_l 2 $x_island [expr {$sign < 0 ? 2 : 0}]] $x_column
         via 2 $x_column $y
         for {set k 0} {$k < 2} {incr k} {
             set net [dict get $gate_net [lindex $neutral_pattern [expr {$half + $k}]]]
@@ -290,7 +290,7 @@ foreach outward {1 -1} {
             set y_track [expr {$y_pad + $outward * $track * $gate_track_pitch}]
             if {$track > 0} {riser $x $y_pad $y_track $outward}
             via 1 $x $y_track
-            hwire m2 $y_track $x [dict get $line_x $net]
+            horizontal_wire m2 $y_track $x [dict get $line_x $net]
             via 2 [dict get $line_x $net] $y_track
             via 3 [dict get $line_x $net] $y_track
         }
@@ -301,10 +301,10 @@ foreach outward {1 -1} {
 tap_ring n $ring_x -$ring_y $ring_y
 set gate_reach [expr {$neutral_y + $neutral_w / 2.0 + $pad_offset(plvt) + $gate_track_pitch}]
 dict for {net x} $line_x {
-    vwire m4 $x -$gate_reach $gate_reach 0.4
+    vertical_wire m4 $x -$gate_reach $gate_reach 0.4
     label_on $net metal4 $x 0
 }
-vwire m3 0 [expr {-$row_pitch / 2.0 - $level_tail}] $tail_bus_y 0.4
+vertical_wire m3 0 [expr {-$row_pitch / 2.0 - $level_tail}] $tail_bus_y 0.4
 
 # --------------------------------------------------------------------------
 # Tail switch
@@ -315,22 +315,22 @@ for {set k 0} {$k <= $tail_fingers} {incr k} {
     via 1 [strip_x $tail_l $tail_fingers 0 $k] [expr {$k % 2 ? $vddl_bus_y : $tail_bus_y}]
 }
 set tail_reach [strip_x $tail_l $tail_fingers 0 0]
-hwire m2 $tail_bus_y $tail_reach [expr {-$tail_reach}] 0.4
+horizontal_wire m2 $tail_bus_y $tail_reach [expr {-$tail_reach}] 0.4
 via 2 0 $tail_bus_y
-hwire m2 $vddl_bus_y -$column_vddl $column_vddl 0.4
+horizontal_wire m2 $vddl_bus_y -$column_vddl $column_vddl 0.4
 set tail_pad  [pad_y plvt $tail_w $tail_y 1]
 set tail_bar  [bar_reach $tail_l $tail_fingers]
-hwire m1 $tail_pad -$tail_bar $tail_bar 0.23
+horizontal_wire m1 $tail_pad -$tail_bar $tail_bar 0.23
 via 1 0 $tail_pad
 
 # ring to both vddl buses
 foreach sign {-1 1} {
     set x [expr {$sign * $ring_link_x}]
     via 1 $x $ring_y
-    vwire m2 $x $ring_y $vddl_bus_y 0.3
+    vertical_wire m2 $x $ring_y $vddl_bus_y 0.3
 }
 via 1 0 -$ring_y
-vwire m2 0 -$ring_y $hold_vddl_y 0.3
+vertical_wire m2 0 -$ring_y $hold_vddl_y 0.3
 
 # --------------------------------------------------------------------------
 # Clock buffer  (PMOS on the vddl tap, NMOS under the vss rail)
@@ -341,7 +341,7 @@ tap_stripe p -$clock_tap_reach $clock_vss_y $clock_tap_reach $clock_vss_y
 foreach sign {-1 1} {
     set x [expr {$sign * ($clock_tap_reach - 0.5)}]
     via 1 $x $clock_tap_y
-    vwire m2 $x $clock_tap_y $vddl_bus_y 0.3
+    vertical_wire m2 $x $clock_tap_y $vddl_bus_y 0.3
 }
 foreach x [list -$vss_line_x $vss_line_x] {
     via12 $x $clock_vss_y
@@ -363,7 +363,7 @@ foreach {stage x p_w p_fingers n_w n_units} $clock_stages {
     device plvt $p_w $pl $p_fingers $x $clock_p_y 1 0
     if {$p_fingers > 1} {
         set bar [bar_reach $pl $p_fingers]
-        hwire m1 $p_pad [expr {$x - $bar}] [expr {$x + $bar}] 0.23
+        horizontal_wire m1 $p_pad [expr {$x - $bar}] [expr {$x + $bar}] 0.23
     }
     rect m1 [expr {$x - 0.16}] [expr {$p_pad - 0.115}] [expr {$x + 0.16}] $y_in
     via 1 $x $y_in
@@ -380,7 +380,7 @@ foreach {stage x p_w p_fingers n_w n_units} $clock_stages {
             lappend drains $xs
         }
     }
-    hwire m2 $y_drain [lindex $drains 0] [tcl::mathfunc::max $x_out {*}$drains]
+    horizontal_wire m2 $y_drain [lindex $drains 0] [tcl::mathfunc::max $x_out {*}$drains]
 
     # NMOS units, sources up to the vss rail, drains towards the stage centre
     set drains {}
@@ -394,15 +394,15 @@ foreach {stage x p_w p_fingers n_w n_units} $clock_stages {
         via 1 $x_drain $y_n
         lappend drains $x_drain
     }
-    hwire m2 $y_n [tcl::mathfunc::min $x_out {*}$drains] [tcl::mathfunc::max $x_out {*}$drains]
-    vwire m2 $x_out $y_drain $y_n 0.2
+    horizontal_wire m2 $y_n [tcl::mathfunc::min $x_out {*}$drains] [tcl::mathfunc::max $x_out {*}$drains]
+    vertical_wire m2 $x_out $y_drain $y_n 0.2
     dict set stage_in $stage [list $x $y_in]
     dict set stage_out $stage [list $x_out $y_drain]
 }
 
 # clk into the first stage, n1 on metal3 to the second and third, n3 to the fourth
 lassign [dict get $stage_in I1] x y
-hwire m2 $y [expr {$x - 1.2}] $x
+horizontal_wire m2 $y [expr {$x - 1.2}] $x
 label_on clk metal2 [expr {$x - 1.2}] $y
 
 lassign [dict get $stage_out I1] x_out y_drain
@@ -411,26 +411,26 @@ foreach stage {I2 I3} {
     lassign [dict get $stage_in $stage] x y
     via 2 $x $y
 }
-hwire m3 $y $x_out $x 0.4
+horizontal_wire m3 $y $x_out $x 0.4
 
 lassign [dict get $stage_out I3] x_out y_drain
 lassign [dict get $stage_in I4] x y
 set y_n3 [expr {$y + 0.45}]
 rect m2 [expr {$x_out - 0.1}] [expr {$y_n3 - 0.16}] [expr {$x + 0.16}] [expr {$y_n3 + 0.16}]
-vwire m2 $x $y $y_n3
+vertical_wire m2 $x $y $y_n3
 
 # latch_r to the tail switch gate and its metal4 line, latch_e to its line
 lassign [dict get $stage_out I2] x_out y_drain
-vwire m2 $x_out $y_drain $latch_r_y 0.2
-hwire m2 $latch_r_y $x_out 0
-vwire m2 0 $tail_pad $latch_r_y 0.2
+vertical_wire m2 $x_out $y_drain $latch_r_y 0.2
+horizontal_wire m2 $latch_r_y $x_out 0
+vertical_wire m2 0 $tail_pad $latch_r_y 0.2
 via 2 $latch_r_x $latch_r_y
 via 3 $latch_r_x $latch_r_y
 
 lassign [dict get $stage_out I4] x_out y_drain
-vwire m2 $x_out $y_drain $latch_e_y 0.2
+vertical_wire m2 $x_out $y_drain $latch_e_y 0.2
 via 2 $x_out $latch_e_y
-hwire m3 $latch_e_y $latch_e_x $x_out 0.4
+horizontal_wire m3 $latch_e_y $latch_e_x $x_out 0.4
 via 3 $latch_e_x $latch_e_y
 
 # --------------------------------------------------------------------------
@@ -442,30 +442,30 @@ set pullup_y      [expr {$hold_y - $hold_w / 2.0 + $pullup_w / 2.0}]
 set pullup_offset [expr {$pullup_l / 2.0 + 0.145}]
 set loop_ring_top [expr {$loop_y + $loop_ring_y}]
 set hold_bar      [expr {[bar_reach $hold_l $hold_fingers] + 0.045}]
-hwire m2 $hold_vddl_y -$column_vddl $column_vddl 0.4
+horizontal_wire m2 $hold_vddl_y -$column_vddl $column_vddl 0.4
 foreach sign {-1 1} {
     set x0 [expr {$sign * $hold_x}]
     device plvt $hold_w $hold_l $hold_fingers $x0 $hold_y 1 0
     for {set k 0} {$k <= $hold_fingers} {incr k} {
         via 1 [strip_x $hold_l $hold_fingers $x0 $k] [expr {$k % 2 ? $hold_vddl_y : $hold_out_y}]
     }
-    hwire m1 $hold_pad [expr {$x0 - $hold_bar}] [expr {$x0 + $hold_bar}] 0.23
+    horizontal_wire m1 $hold_pad [expr {$x0 - $hold_bar}] [expr {$x0 + $hold_bar}] 0.23
     via 1 $x0 $hold_pad
-    hwire m2 $hold_pad [expr {$sign * $column_drain}] $x0
+    horizontal_wire m2 $hold_pad [expr {$sign * $column_drain}] $x0
     via 2 [expr {$sign * $column_drain}] $hold_pad
 
     # pull-up, gate on vss at the loop ring, drain outward
-    set xp [expr {$sign * $pullup_x}]
-    device plvt $pullup_w $pullup_l 1 $xp $pullup_y 0 1
-    set x_source [expr {$xp - $sign * $pullup_offset}]
-    via 1 [expr {$xp + $sign * $pullup_offset}] $hold_out_y
+    set x_pullup [expr {$sign * $pullup_x}]
+    device plvt $pullup_w $pullup_l 1 $x_pullup $pullup_y 0 1
+    set x_source [expr {$x_pullup - $sign * $pullup_offset}]
+    via 1 [expr {$x_pullup + $sign * $pullup_offset}] $hold_out_y
     strip_to $x_source [expr {$pullup_y + $pullup_w / 2.0}] $hold_vddl_y
     via 1 $x_source $hold_vddl_y
-    rect m1 [expr {$xp - 0.13}] $loop_ring_top [expr {$xp + 0.13}] [pad_y plvt $pullup_w $pullup_y -1]
+    rect m1 [expr {$x_pullup - 0.13}] $loop_ring_top [expr {$x_pullup + 0.13}] [pad_y plvt $pullup_w $pullup_y -1]
 
     set x_out   [expr {$sign * $out_column}]
     set x_inner [strip_x $hold_l $hold_fingers $x0 [expr {$sign < 0 ? $hold_fingers : 0}]]
-    hwire m2 $hold_out_y $x_out $x_inner
+    horizontal_wire m2 $hold_out_y $x_out $x_inner
     via 2 $x_out $hold_out_y
 }
 
@@ -485,15 +485,15 @@ foreach sign {-1 1} {
     set x [expr {$sign * $vss_line_x}]
     via12 $x $loop_ring_top
     via 3 $x $loop_ring_top
-    vwire m4 $x $loop_ring_top $clock_vss_y 0.4
+    vertical_wire m4 $x $loop_ring_top $clock_vss_y 0.4
     set x [expr {$sign * $vss_drop_x}]
     via12 $x $loop_bottom
     via12 $x $shift_vss_y
-    vwire m3 $x $loop_bottom $shift_vss_y 0.4
+    vertical_wire m3 $x $loop_bottom $shift_vss_y 0.4
 }
 
 set lt_reach [expr {$loop_tail_x - $loop_offset}]
-hwire m2 $loop_y -$lt_reach $lt_reach 0.2
+horizontal_wire m2 $loop_y -$lt_reach $lt_reach 0.2
 foreach sign {-1 1} {
     # loop tail: drain lt inward, source to the ring, gate latch_e from above
     set x [expr {$sign * $loop_tail_x}]
@@ -514,7 +514,7 @@ foreach sign {-1 1} {
     foreach side {1 -1} {
         set y_via [expr {$loop_y + $side * 0.5}]
         via 1 $x_drain $y_via
-        vwire m2 $x_drain $y_via [expr {$loop_y + $side * $lane_near}] 0.2
+        vertical_wire m2 $x_drain $y_via [expr {$loop_y + $side * $lane_near}] 0.2
         set y_far [expr {$loop_y + $side * $lane_far}]
         riser $x [expr {$loop_y + $side * $loop_pad}] $y_far $side
         via 1 $x $y_far
@@ -525,7 +525,7 @@ foreach sign {-1 1} {
     device n $loop_w $loop_l 1 $x $loop_y 0 1
     set x_drain [expr {$x - $sign * $loop_offset}]
     via 1 $x_drain $loop_y
-    hwire m2 $loop_y $x_drain [expr {$sign * $column_drain}]
+    horizontal_wire m2 $loop_y $x_drain [expr {$sign * $column_drain}]
     via 2 [expr {$sign * $column_drain}] $loop_y
     strip_to [expr {$x + $sign * $loop_offset}] [expr {$loop_y + $loop_w / 2.0}] $loop_ring_top
     via 1 $x [expr {$loop_y - $loop_pad}] 1
@@ -544,40 +544,40 @@ foreach side {1 -1} jog {outn outp} {
     set x_z     [expr {-$s * $lane_z_x}]
     via 1 0 $y_near
     via 1 0 $y_far
-    vwire m1 0 $y_near $y_far 0.26
-    hwire m2 $y_near $x_drain 0
-    hwire m2 $y_far 0 [expr {-$s * $cross_x}]
-    hwire m2 $y_near [expr {-$x_drain}] $x_z
-    vwire m2 $x_z $y_near $y_mid 0.2
-    hwire m2 $y_mid $x_z [expr {-$x_z}] 0.2
-    vwire m2 [expr {-$x_z}] $y_mid $y_far 0.2
-    hwire m2 $y_far [expr {-$x_z}] [expr {$s * $cross_x}]
+    vertical_wire m1 0 $y_near $y_far 0.26
+    horizontal_wire m2 $y_near $x_drain 0
+    horizontal_wire m2 $y_far 0 [expr {-$s * $cross_x}]
+    horizontal_wire m2 $y_near [expr {-$x_drain}] $x_z
+    vertical_wire m2 $x_z $y_near $y_mid 0.2
+    horizontal_wire m2 $y_mid $x_z [expr {-$x_z}] 0.2
+    vertical_wire m2 [expr {-$x_z}] $y_mid $y_far 0.2
+    horizontal_wire m2 $y_far [expr {-$x_z}] [expr {$s * $cross_x}]
 }
 set y_near [expr {$loop_y + $lane_near}]
 foreach sign {-1 1} {
-    hwire m2 $y_near [expr {$sign * $out_column}] [expr {$sign * ($cross_x + $loop_offset)}]
+    horizontal_wire m2 $y_near [expr {$sign * $out_column}] [expr {$sign * ($cross_x + $loop_offset)}]
     via 2 [expr {$sign * $out_column}] $y_near
 }
 
 # clock lines down the centre onto the loop tail and reset gates
 set y_latch_e [expr {$loop_y + $loop_pad}]
 set y_latch_r [expr {$loop_y - $loop_pad}]
-vwire m4 $latch_e_x $y_latch_e $latch_e_y 0.4
-vwire m4 $latch_r_x $y_latch_r $latch_r_y 0.4
+vertical_wire m4 $latch_e_x $y_latch_e $latch_e_y 0.4
+vertical_wire m4 $latch_r_x $y_latch_r $latch_r_y 0.4
 via 3 $latch_e_x $y_latch_e
 via 3 $latch_r_x $y_latch_r
-hwire m3 $y_latch_e -$loop_tail_x $loop_tail_x 0.4
-hwire m3 $y_latch_r -$reset_x $reset_x 0.4
+horizontal_wire m3 $y_latch_e -$loop_tail_x $loop_tail_x 0.4
+horizontal_wire m3 $y_latch_r -$reset_x $reset_x 0.4
 
 # --------------------------------------------------------------------------
 # Level shifter
 # --------------------------------------------------------------------------
 
 tap_stripe n -[expr {$shift_in_x + 1.0}] $shift_vddl_y [expr {$shift_in_x + 1.0}] $shift_vddl_y
-hwire m1 $shift_vddl_y -$column_vddl $column_vddl 0.23
+horizontal_wire m1 $shift_vddl_y -$column_vddl $column_vddl 0.23
 tap_stripe p -[expr {$out_inv_x + 1.0}] $shift_vss_y [expr {$out_inv_x + 1.0}] $shift_vss_y
 tap_stripe n -[expr {$out_inv_x + 1.0}] $vddh_tap_y [expr {$out_inv_x + 1.0}] $vddh_tap_y
-hwire m1 $vddh_tap_y -[expr {$out_inv_x + 2.5}] [expr {$out_inv_x + 2.5}] 0.23
+horizontal_wire m1 $vddh_tap_y -[expr {$out_inv_x + 2.5}] [expr {$out_inv_x + 2.5}] 0.23
 
 set short_offset [expr {$shift_l / 2.0 + 0.145}]
 set p_offset     [expr {$shift_in_l(p) / 2.0 + 0.145}]
@@ -585,9 +585,9 @@ set n_offset     [expr {$shift_in_l(n) / 2.0 + 0.145}]
 set in_pad_p     [pad_y plvt $shift_in_w(p) $shift_p_y -1]
 set in_pad_n     [pad_y n $shift_in_w(n) $shift_n_y 1]
 set shift_in_y   [expr {($in_pad_p + $in_pad_n) / 2.0}]
-set y_dn         [expr {$dcvs_n_bottom + $dcvs_w(n) / 2.0}]
+set y_dcvs_n         [expr {$dcvs_n_bottom + $dcvs_w(n) / 2.0}]
 set y_up         [expr {$vddh_p_top - $dcvs_w(p) / 2.0}]
-set dn_pad       [pad_y n $dcvs_w(n) $y_dn -1]
+set dn_pad       [pad_y n $dcvs_w(n) $y_dcvs_n -1]
 set up_pad       [pad_y p $dcvs_w(p) $y_up 1]
 set y_on         [expr {$dcvs_n_bottom + $shift_out_w(n) / 2.0}]
 set y_op         [expr {$vddh_p_top - $shift_out_w(p) / 2.0}]
@@ -601,23 +601,23 @@ foreach sign {-1 1} out {qb q} {
     set x_in [expr {$x + $sign * 0.8}]
     rect m1 $x_in [expr {$shift_in_y - 0.15}] $x [expr {$shift_in_y + 0.15}]
     via 1 $x_in $shift_in_y
-    hwire m2 $shift_in_y [expr {$sign * $out_column}] $x_in
+    horizontal_wire m2 $shift_in_y [expr {$sign * $out_column}] $x_in
     via 2 [expr {$sign * $out_column}] $shift_in_y
     strip_to [expr {$x + $sign * $p_offset}] [expr {$shift_p_y + $shift_in_w(p) / 2.0}] $shift_vddl_y
     strip_to [expr {$x + $sign * $n_offset}] [expr {$shift_n_y - $shift_in_w(n) / 2.0}] $shift_vss_y
-    set x_pd [expr {$x - $sign * $p_offset}]
-    via 1 $x_pd $shift_p_y
+    set x_pmos_drain [expr {$x - $sign * $p_offset}]
+    via 1 $x_pmos_drain $shift_p_y
     via 1 [expr {$x - $sign * $n_offset}] $shift_n_y
 
     # DCVS pull-down, gated by the inverter
-    set xd [expr {$sign * $dcvs_n_x}]
-    device n $dcvs_w(n) $shift_l 1 $xd $y_dn 0 1
-    vwire m2 $x_pd $shift_p_y $dn_pad 0.2
-    hwire m2 $dn_pad $xd $x_pd 0.26
-    via 1 $xd $dn_pad 1
-    strip_to [expr {$xd - $sign * $short_offset}] [expr {$dcvs_n_bottom + $dcvs_w(n)}] $shift_vss_y
-    set x_node_n [expr {$xd + $sign * $short_offset}]
-    via 1 $x_node_n $y_dn
+    set x_dcvs [expr {$sign * $dcvs_n_x}]
+    device n $dcvs_w(n) $shift_l 1 $x_dcvs $y_dcvs_n 0 1
+    vertical_wire m2 $x_pmos_drain $shift_p_y $dn_pad 0.2
+    horizontal_wire m2 $dn_pad $x_dcvs $x_pmos_drain 0.26
+    via 1 $x_dcvs $dn_pad 1
+    strip_to [expr {$x_dcvs - $sign * $short_offset}] [expr {$dcvs_n_bottom + $dcvs_w(n)}] $shift_vss_y
+    set x_node_n [expr {$x_dcvs + $sign * $short_offset}]
+    via 1 $x_node_n $y_dcvs_n
 
     # DCVS pull-up in the VDDH well, its drain joined to the pull-down
     set xu [expr {$sign * $dcvs_p_x}]
@@ -626,9 +626,9 @@ foreach sign {-1 1} out {qb q} {
     strip_to [expr {$xu - $sign * $short_offset}] [expr {$vddh_p_top - $dcvs_w(p)}] $vddh_tap_y
     via 1 $x_node_p $y_up 1
     set x_node [expr {$sign * ($dcvs_n_x + 0.8)}]
-    hwire m2 $y_dn $x_node_n $x_node 0.26
-    vwire m2 $x_node $y_dn $y_up 0.2
-    hwire m2 $y_up $x_node $x_node_p 0.26
+    horizontal_wire m2 $y_dcvs_n $x_node_n $x_node 0.26
+    vertical_wire m2 $x_node $y_dcvs_n $y_up 0.2
+    horizontal_wire m2 $y_up $x_node $x_node_p 0.26
 
     # output inverter on VDDH
     set xo [expr {$sign * $out_inv_x}]
@@ -643,20 +643,20 @@ foreach sign {-1 1} out {qb q} {
     set x_q_wire [expr {$xo + $sign * 0.8}]
     via 1 $x_q $y_on
     via 1 $x_q $y_op
-    hwire m2 $y_on $x_q $x_q_wire 0.26
-    hwire m2 $y_op $x_q $x_q_wire 0.26
-    vwire m2 $x_q_wire $y_on $y_op 0.2
+    horizontal_wire m2 $y_on $x_q $x_q_wire 0.26
+    horizontal_wire m2 $y_op $x_q $x_q_wire 0.26
+    vertical_wire m2 $x_q_wire $y_on $y_op 0.2
     label_on $out metal2 $x_q_wire [expr {($y_on + $y_op) / 2.0}]
 }
 
 # s2 on metal2 from the left, s1 on metal3 from the right, each onto the
 # other pull-up's gate
-hwire m2 $cross_track_y -$out_inv_x $dcvs_p_x
+horizontal_wire m2 $cross_track_y -$out_inv_x $dcvs_p_x
 via 1 -$out_inv_x $cross_track_y
-vwire m2 $dcvs_p_x $cross_track_y $up_pad 0.2
+vertical_wire m2 $dcvs_p_x $cross_track_y $up_pad 0.2
 via 1 $dcvs_p_x $up_pad 1
-hwire m3 $cross_track_y $out_inv_x -$dcvs_p_x 0.4
-vwire m3 -$dcvs_p_x $cross_track_y $up_pad 0.4
+horizontal_wire m3 $cross_track_y $out_inv_x -$dcvs_p_x 0.4
+vertical_wire m3 -$dcvs_p_x $cross_track_y $up_pad 0.4
 via12 $out_inv_x $cross_track_y
 via 2 [expr {$dcvs_n_x + 0.8}] $cross_track_y
 via 2 -$dcvs_p_x $up_pad
@@ -676,12 +676,12 @@ rect $layer(well) -[expr {$out_inv_x + 1.4}] [expr {$vddh_tap_y - 0.4}] [expr {$
 # --------------------------------------------------------------------------
 
 foreach sign {-1 1} {
-    vwire m3 [expr {$sign * $column_drain}] $loop_y $neutral_y 0.4
-    vwire m3 [expr {$sign * $column_vddl}] $shift_vddl_y $vddl_bus_y 0.4
+    vertical_wire m3 [expr {$sign * $column_drain}] $loop_y $neutral_y 0.4
+    vertical_wire m3 [expr {$sign * $column_vddl}] $shift_vddl_y $vddl_bus_y 0.4
     via 2 [expr {$sign * $column_vddl}] $vddl_bus_y
     via 2 [expr {$sign * $column_vddl}] $hold_vddl_y
     via12 [expr {$sign * $column_vddl}] $shift_vddl_y
-    vwire m3 [expr {$sign * $out_column}] $shift_in_y $hold_out_y 0.4
+    vertical_wire m3 [expr {$sign * $out_column}] $shift_in_y $hold_out_y 0.4
 }
 
 label_on vddl metal2 0 $vddl_bus_y

@@ -62,6 +62,25 @@ test combine-4 {larger tau and error rate in both tap orders} -body {
          [expr {[dict get $a tau_ps] > 55}]
 } -result {1 1 1}
 
+# Eq 4.6 by hand for the slow tap: 62 * 1e-5 V * exp(-(2.0 - 1.476) ns / tau) / 0.8 V,
+# where the fitted tau is (1.476 - 1.200) ns / ln(100) = 59.93 ps
+test combine-9 {without a balanced-point tau the fitted 60 ps is used} -body {
+    format %.4g [dict get [::riel::decision::combine [times $fast $slow] {99}] error_rate]
+} -result 1.237e-07
+
+test combine-10 {a larger balanced-point tau replaces the fit} -body {
+    format %.4g [dict get [::riel::decision::combine [times $fast $slow] {99} 80e-12] error_rate]
+} -result 1.108e-06
+
+test combine-11 {a smaller balanced-point tau leaves the fit} -body {
+    format %.4g [dict get [::riel::decision::combine [times $slow $fast] {99} 30e-12] error_rate]
+} -result 1.237e-07
+
+test combine-12 {the basis of the worst error rate names its tap and tau} -body {
+    ::riel::decision::combine [times $slow $fast] {99} 80e-12
+    set ::riel::decision::basis
+} -result {tap=centre tau_ps=80 input_v=1e-05 time_ns=1.476}
+
 test combine-5 {an unresolved 10 uV point gives the bound of the 100 uV point} -body {
     set top {{1.19e-9 1.2e-9} {1.338e-9 1.32e-9} {"" 1.47e-9}}
     set figures [::riel::decision::combine [times $fast $top] {99}]
@@ -90,13 +109,49 @@ test combine-8 {a bent fit uses the bound instead of tau} -body {
 } -result 0.000775
 
 test thresholds-1 {a threshold per tap is read} -body {
-    set found [::riel::bench::thresholds "@threshold tap=centre offset=5e-4 split=0\n@threshold tap=top offset=-1e-6 split=1"]
+    set found [::riel::bench::thresholds "@threshold tap=centre offset=5e-4 band=0 edge=0\n@threshold tap=top offset=-1e-6 band=2e-6 edge=0"]
     list [expr {[dict get $found centre] == 5e-4}] [expr {[dict get $found top] == -1e-6}]
 } -result {1 1}
 
 test thresholds-2 {a garbled threshold fails} -body {
-    ::riel::bench::thresholds "@threshold tap=centre offset=nan split=0"
+    ::riel::bench::thresholds "@threshold tap=centre offset=nan band=0 edge=0"
 } -returnCodes error -match glob -result {*not a finite number*}
+
+test thresholds-3 {a threshold at the edge of the search fails} -body {
+    ::riel::bench::thresholds "@threshold tap=top offset=3.999e-3 band=0 edge=1"
+} -returnCodes error -match glob -result {*edge of the search (3999.0 uV)*}
+
+test thresholds-4 {a threshold record without its edge flag fails} -body {
+    ::riel::bench::thresholds "@threshold tap=top offset=1e-6 band=0"
+} -returnCodes error -match glob -result {*has no edge*}
+
+test thresholds-5 {two thresholds for one tap fail} -body {
+    ::riel::bench::thresholds "@threshold tap=top offset=1e-6 band=0 edge=0\n@threshold tap=top offset=2e-6 band=0 edge=0"
+} -returnCodes error -match glob -result {*two thresholds for tap top*}
+
+# --------------------------------------------------------------------------
+# Corners of a limits file
+# --------------------------------------------------------------------------
+
+test corners-1 {the five corners of the sky130 limits are read} -body {
+    ::riel::bench::corners [file join $root signoff comparator_sky130.limits.toml]
+} -result {tt {tt 27 1.2 1.8} ss_cold {ss -40 1.14 1.98} ss_hot {ss 125 1.14 1.62} ff_cold {ff -40 1.26 1.62} ff_hot {ff 125 1.26 1.98}}
+
+test corners-2 {a corner without its VDDH fails} -setup {
+    set path [write_file [makeFile {} limits1.toml] "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n"]
+} -body {
+    ::riel::bench::corners $path
+} -returnCodes error -match glob -result {*has no vddh*}
+
+test corners-3 {a file without corners fails} -setup {
+    set path [write_file [makeFile {} limits2.toml] "\[\[spec\]\]\nname = \"offset\"\n"]
+} -body {
+    ::riel::bench::corners $path
+} -returnCodes error -match glob -result {*no corners*}
+
+test corners-4 {a missing limits file fails} -body {
+    ::riel::bench::corners /nonexistent/limits.toml
+} -returnCodes error -match glob -result {*couldn't open*}
 
 # --------------------------------------------------------------------------
 # ngspice output checks
@@ -231,7 +286,7 @@ proc point_file {folder name sign delay {period 4e-9}} {
 }
 
 proc bench_output {folder {drop ""}} {
-    set text "@threshold tap=centre offset=0 split=1\n@threshold tap=top offset=0 split=1\n"
+    set text ""
     foreach tap {centre top} extra {0 0.1e-9} {
         foreach magnitude {1e-3 1e-4 1e-5} delay {1.0e-9 1.115e-9 1.230e-9} {
             foreach sign {1 -1} {

@@ -71,6 +71,22 @@ test records-2 {a garbled record fails} -body {
     records "@point tap=top sign" point
 } -returnCodes error -match glob -result {*garbled record*}
 
+test records-3 {a misspelt kind fails while another kind is read} -body {
+    records "@thresh0ld tap=centre offset=1e-5\n@point tap=top sign=1" point
+} -returnCodes error -match glob -result {*garbled record '@thresh0ld*}
+
+test records-4 {a bare @ line fails} -body {
+    records "@\n@done" done
+} -returnCodes error -match glob -result {*garbled record*}
+
+test records-5 {a repeated key fails} -body {
+    records "@point tap=top tap=centre" point
+} -returnCodes error -match glob -result {*garbled record*}
+
+test records-6 {asking for an unknown kind fails} -body {
+    records "@done" dne
+} -returnCodes error -match glob -result {*unknown record kind*}
+
 # --------------------------------------------------------------------------
 # Waveform files
 # --------------------------------------------------------------------------
@@ -153,8 +169,19 @@ test decision-5 {a captured decision without an output change fails} -body {
     decision [wave "" "" 1 0] 1.8 1 10e-9
 } -returnCodes error -match glob -result {*did not both change*}
 
-test decision-6 {a crossing just after the window does not count} -body {
-    dict get [decision [wave 2.005e-9 1.1e-9 0 1] 1.8 1 10e-9] resolved
+# The captured levels below are correct in both cases, so only the time
+# of the later crossing decides.
+test decision-6 {a crossing 5 ps past the window does not count} -body {
+    dict get [decision [wave 2.005e-9 1.1e-9 1 0] 1.8 1 10e-9] resolved
+} -result 0
+
+test decision-7 {a crossing 5 ps inside the window counts} -body {
+    set result [decision [wave 1.995e-9 1.1e-9 1 0] 1.8 1 10e-9]
+    format "%d %.3f" [dict get $result resolved] [expr {[dict get $result time] * 1e9}]
+} -result {1 1.995}
+
+test decision-8 {a late qb crossing counts against the window too} -body {
+    dict get [decision [wave 1.1e-9 2.005e-9 1 0] 1.8 1 10e-9] resolved
 } -result 0
 
 # --------------------------------------------------------------------------

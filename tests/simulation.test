@@ -1,5 +1,5 @@
 # ==========================================================================
-# simulation.test  bench cases on the sky130 schematic at tt
+# simulation.test  threshold search and tau on the sky130 schematic
 # ==========================================================================
 
 package require tcltest 2
@@ -18,18 +18,29 @@ file mkdir $work
 # --------------------------------------------------------------------------
 
 # A corner header, typical unless named
+set corners [::riel::bench::corners [file join $root signoff comparator_sky130.limits.toml]]
 proc header {folder {corner tt}} {
-    set settings {tt {tt 27 1.2 1.8} ff_hot {ff 125 1.26 1.98}}
-    return [::riel::bench::header $folder {*}[dict get $settings $corner]]
+    return [::riel::bench::header $folder {*}[dict get $::corners $corner]]
 }
 
-# A copy of the schematic with a deliberate test bug applied.
-proc patched {patch tag} {
+# A copy of the schematic with deliberate test bugs applied
+proc patched {tag args} {
     set copy [file join $::work $tag source]
     file mkdir [file join $copy cells sky130]
     file copy -force $::schematic [file join $copy cells sky130]
-    exec patch -s -p1 -d $copy < [file join $::root tests cases $patch]
+    foreach patch $args {
+        exec patch -s -p1 -d $copy < [file join $::root tests cases $patch]
+    }
     return [file join $copy cells sky130 lg_comparator.spice]
+}
+
+# Settings as signoff gives them, for a run outside it
+proc settings {netlist tag {corner tt}} {
+    set folder [file join $::work $tag]
+    file mkdir $folder
+    lassign [dict get $::corners $corner] process temp vdd vddh
+    return [dict create SIGNOFF_HEADER [header $folder $corner] SIGNOFF_NETLIST $netlist \
+            SIGNOFF_DIR $folder SIGNOFF_VDD $vdd SIGNOFF_VDDH $vddh SIGNOFF_CORNER $corner]
 }
 
 # Runs a bench as signoff would, and returns its exit status, its output
@@ -38,7 +49,7 @@ proc bench {name netlist tag {corner tt}} {
     set folder [file join $::work $tag]
     file mkdir $folder
     set saved [array get ::env SIGNOFF_*]
-    lassign [dict get {tt {1.2 1.8} ff_hot {1.26 1.98}} $corner] vdd vddh
+    lassign [dict get $::corners $corner] process temp vdd vddh
     array set ::env [list SIGNOFF_HEADER [header $folder $corner] SIGNOFF_NETLIST $netlist \
             SIGNOFF_DIR $folder SIGNOFF_VDD $vdd SIGNOFF_VDDH $vddh SIGNOFF_CORNER $corner]
     set status [catch {exec tclsh [file join $::root benches $name.tcl] 2>@1} output]
@@ -51,64 +62,48 @@ proc bench {name netlist tag {corner tt}} {
     return [list $status $output $figures]
 }
 
-set symmetric [bench decision $schematic symmetric]
-
 # --------------------------------------------------------------------------
 # Design review row 5: built-in asymmetry
 # --------------------------------------------------------------------------
 
 test asymmetry-1 {the symmetric schematic gives every figure} -body {
-    lassign $symmetric status output figures
+    set ::symmetric [bench decision $::schematic symmetric]
+    lassign $::symmetric status output figures
     list $status [lsort [dict keys $figures]]
-} -result {0 {decision_ns error_rate swing_pct tau_ps threshold_centre_uv threshold_top_uv}}
-
-set asymmetric [bench decision [patched asymmetry_500uv.patch asymmetric] asymmetric]
+} -result {0 {decision_ns error_rate swing_pct tau_balanced_ps tau_ps threshold_centre_uv threshold_top_uv}}
 
 test asymmetry-2 {the search finds the 0.5 mV threshold} -body {
-    lassign $asymmetric status output figures
+    set ::asymmetric [bench decision [patched asymmetric asymmetry_500uv.patch] asymmetric]
+    lassign $::asymmetric status output figures
     puts "asymmetric threshold [dict get $figures threshold_centre_uv] uV, tau [dict get $figures tau_ps] ps\
-            against [dict get [lindex $symmetric 2] tau_ps] ps"
+            against [dict get [lindex $::symmetric 2] tau_ps] ps"
     expr {$status == 0 && abs([dict get $figures threshold_centre_uv] + 500.0) < 5.0}
 } -result 1
 
 test asymmetry-3 {tau agrees with the symmetric schematic within 5 %} -body {
-    set tau_symmetric [dict get [lindex $symmetric 2] tau_ps]
-    set tau_asymmetric [dict get [lindex $asymmetric 2] tau_ps]
+    set tau_symmetric [dict get [lindex $::symmetric 2] tau_ps]
+    set tau_asymmetric [dict get [lindex $::asymmetric 2] tau_ps]
     expr {abs($tau_asymmetric / $tau_symmetric - 1.0) < 0.05}
 } -result 1
 
 # --------------------------------------------------------------------------
-# Design review row 6: a level shifter that cannot flip
+# Threshold search where the window is missed
 # --------------------------------------------------------------------------
 
-set weak [patched weak_shifter.patch weak]
-
-# The bench then either stops or prints no decision_ns, and either way the
-# decision-time row fails.
-test weak-1 {the decision bench gives no decision time} -body {
-    lassign [bench decision $weak weak_decision] status output figures
-    list [expr {$status != 0 || ![dict exists $figures decision_ns]}] \
-         [regexp {did not resolve|does not resolve|did not both change} $output]
-} -result {1 1}
-
-test weak-2 {the energy bench fails} -body {
-    lassign [bench energy $weak weak_energy] status output
-    list $status [regexp {did not toggle} $output]
-} -result {1 1}
-
-# --------------------------------------------------------------------------
-# Balanced point against the shifter's trip point
-# --------------------------------------------------------------------------
-
-test balance-1 {the schematic keeps both inverter outputs low at ff_hot} -body {
-    lassign [bench balance $schematic balance_good ff_hot] status output figures
-    list $status [expr {[dict get $figures shifter_idle_v] < 0.25}]
-} -result {0 1}
-
-test balance-2 {pull-ups of 1/0.5 fail the row at ff_hot} -body {
-    lassign [bench balance [patched weak_pullups.patch weak_pullups] balance_weak ff_hot] status output figures
-    list $status [expr {[dict get $figures shifter_idle_v] > 0.25}]
-} -result {0 1}
+# With 40 fF on each output the loop at ss_hot misses the 2.0 ns window
+# for inputs near the threshold, as the extracted layout does. The search
+# regenerates for 8 ns, so both searches resolve and the asymmetry moves
+# the threshold by its 0.5 mV.
+test search-1 {the 0.5 mV asymmetry is found within 20 uV at ss_hot on a slow loop} -body {
+    set taps {centre 0}
+    lassign [::riel::bench::search [settings [patched slow slow_loop.patch] slow ss_hot] $taps 0.004 10] slow
+    lassign [::riel::bench::search [settings [patched slow_asymmetric slow_loop.patch asymmetry_500uv.patch] \
+            slow_asymmetric ss_hot] $taps 0.004 10] shifted
+    set moved [expr {1e6 * ([dict get $shifted centre] - [dict get $slow centre])}]
+    puts [format "slow loop at ss_hot: threshold %.1f uV, with the asymmetry %.1f uV, moved %.1f uV" \
+            [expr {1e6 * [dict get $slow centre]}] [expr {1e6 * [dict get $shifted centre]}] $moved]
+    expr {abs($moved + 500.0) < 20.0}
+} -result 1
 
 # --------------------------------------------------------------------------
 # Second method for tau
@@ -120,8 +115,7 @@ test balance-2 {pull-ups of 1/0.5 fail the row at ff_hot} -body {
 test tau-second-1 {growth of the output difference against the bench tau} -body {
     set folder [file join $work growth]
     file mkdir $folder
-    set settings [dict create SIGNOFF_HEADER [header $folder] SIGNOFF_NETLIST $schematic \
-            SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_VDDH 1.8 SIGNOFF_CORNER tt]
+    set settings [settings $schematic growth]
     set control {
 .control
 save v(xdut.outp) v(xdut.outn)
@@ -138,9 +132,23 @@ echo "@done"
     set wave [::riel::measure::read_wrdata [file join $folder growth.txt] {outp outn}]
     set tau_growth [::riel::measure::growth_tau [dict get $wave time] [dict get $wave outp] \
             [dict get $wave outn] 3e-3 0.1 10e-9]
-    set ratio [expr {1e12 * $tau_growth / [dict get [lindex $symmetric 2] tau_ps]}]
+    set ratio [expr {1e12 * $tau_growth / [dict get [lindex $::symmetric 2] tau_ps]}]
     puts "tau from growth [format %.1f [expr {1e12 * $tau_growth}]] ps, ratio [format %.3f $ratio]"
     expr {$ratio > 0.75 && $ratio < 1.33}
 } -result 1
+
+# The decision bench extrapolates its error rate with the larger of the
+# fitted tau and the tau at the balanced point. At tt on the schematic the
+# two must lie within a factor of 1.6 of each other, and the note must
+# name the larger.
+test tau-balanced-1 {the balanced-point tau against the fitted tau} -body {
+    lassign $::symmetric status output figures
+    set fitted [dict get $figures tau_ps]
+    set balanced [dict get $figures tau_balanced_ps]
+    regexp {error_rate from tap=\S+ tau_ps=(\S+)} $output -> used
+    puts [format "tau fitted %.1f ps, at the balanced point %.1f ps, used %s ps" $fitted $balanced $used]
+    list [expr {max($fitted, $balanced) / min($fitted, $balanced) < 1.6}] \
+         [expr {abs($used - max($fitted, $balanced)) < 0.01 * $used}]
+} -result {1 1}
 
 cleanupTests

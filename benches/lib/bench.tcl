@@ -6,9 +6,18 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval ::riel::bench {
-    variable period   4.0e-9
-    variable reset    2.0e-9
-    variable pre_step 0.02
+    variable period        4.0e-9
+    variable reset         2.0e-9
+    variable pre_step      0.02
+
+    # The threshold search regenerates for 8 ns, so that an input a few
+    # microvolts from the threshold still resolves at the slow corners
+    # after extraction.
+    variable search_period 10.0e-9
+
+    # A step limit keeps ngspice from landing on a clock edge after a long
+    # quiet phase with a step it cannot shrink from (timestep too small).
+    variable max_step      50p
 }
 
 # --------------------------------------------------------------------------
@@ -33,6 +42,40 @@ proc ::riel::bench::environment {} {
     return $settings
 }
 
+# Corners of a limits file as a dict of name to process, temperature,
+# VDDL and VDDH, for runs outside signoff
+proc ::riel::bench::corners {limits} {
+    set channel [open $limits r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            if {$inside} { lappend found {} }
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp {^(name|process|vdd|temp)\s*=\s*"?([^"\s]+)"?$} $line -> key value]} {
+            lset found end [dict replace [lindex $found end] $key $value]
+        } elseif {[regexp {^params\s*=\s*\{\s*vddh\s*=\s*([0-9.]+)\s*\}$} $line -> value]} {
+            lset found end [dict replace [lindex $found end] vddh $value]
+        }
+    }
+    set corners {}
+    foreach corner $found {
+        foreach key {name process temp vdd vddh} {
+            if {![dict exists $corner $key]} { error "riel: a corner in $limits has no $key" }
+        }
+        dict set corners [dict get $corner name] [list [dict get $corner process] [dict get $corner temp] \
+                [dict get $corner vdd] [dict get $corner vddh]]
+    }
+    if {[dict size $corners] == 0} { error "riel: no corners in $limits" }
+    return $corners
+}
+
 # A corner header in the form signoff writes, for runs outside it
 proc ::riel::bench::header {folder process temp vdd vddh} {
     set path [file join $folder header.spice]
@@ -49,9 +92,9 @@ proc ::riel::bench::header {folder process temp vdd vddh} {
 
 # The input is the tap (vref) plus the threshold offset (vthr) plus a step.
 # Keeping the small terms apart stops ngspice's six-digit printing from
-# rounding a microvolt step at the 375 mV tap. With sel = 0 the inputs
+# rounding a microvolt step at the 375 mV tap. With alternating = 0 the inputs
 # give two cycles at vpre and then vstep (a search or a timed point),
-# with sel = 1 they alternate between +vstep and -vstep every cycle.
+# with alternating = 1 they alternate between +vstep and -vstep every cycle.
 proc ::riel::bench::input_pwl {polarity cycles} {
     variable period
     set points [list 0 [cycle_value $polarity 0]]
@@ -66,7 +109,7 @@ proc ::riel::bench::input_pwl {polarity cycles} {
 proc ::riel::bench::cycle_value {polarity cycle} {
     set search [expr {$cycle < 2 ? "vpre" : "vstep"}]
     set alternate [expr {$cycle % 2 == 0 ? "vstep" : "(-vstep)"}]
-    return "{0.2${polarity}(vref+vthr+(1-sel)*${search}+sel*${alternate})/2}"
+    return "{0.2${polarity}(vref+vthr+(1-alternating)*${search}+alternating*${alternate})/2}"
 }
 
 # The clock is high for the reset time at the start of every period, so a
@@ -85,7 +128,7 @@ proc ::riel::bench::stimulus {settings cycles} {
 .include @NETLIST@
 
 * inputs
-.param vref=0 vthr=0 vpre=-0.02 vstep=0 sel=0
+.param vref=0 vthr=0 vpre=-0.02 vstep=0 alternating=0
 Vinp inp  0 @INP@
 Vinn inn  0 @INN@
 Vrfp refp 0 {0.2+vref/2}
@@ -104,12 +147,17 @@ Aclk  [dclk] [clk] clock_dac
 .model clock_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
 
 * capture
+* The flops are clocked by the analog clk at VDDL/2, not by the digital
+* oscillator, whose edge comes half a clock edge before the end of the
+* regeneration phase and would miss a decision in its last 25 ps.
 Aout   [q qb] [dq dqb] out_adc
 .model out_adc adc_bridge(in_low={vddh/2} in_high={vddh/2} rise_delay=1e-12 fall_delay=1e-12)
+Aedge  [clk] [cclk] edge_adc
+.model edge_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 Atie   zero tie_low
 .model tie_low d_pulldown
-Acapq  dq  dclk zero zero dqcap  dqcap_n  capture
-Acapqb dqb dclk zero zero dqbcap dqbcap_n capture
+Acapq  dq  cclk zero zero dqcap  dqcap_n  capture
+Acapqb dqb cclk zero zero dqbcap dqbcap_n capture
 .model capture d_dff(clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11 rise_delay=1e-11
 + fall_delay=1e-11 ic=0)
 Aread  [dqcap dqbcap] [qcap qbcap] read_dac
@@ -132,80 +180,138 @@ Xdut inp inn refp refn clk q qb vddl vddh 0 lg_comparator
 # of the opposite sign, and the decision under test.
 proc ::riel::bench::transient {} {
     variable period
+    variable max_step
     set nanoseconds [expr {$period * 1e9}]
     set stop    [format %.4gn [expr {3 * $nanoseconds + 0.3}]]
     set capture [format %.4gn [expr {3 * $nanoseconds + 0.15}]]
     set held    [format %.4gn [expr {2 * $nanoseconds + 1.0}]]
-    return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $held] {
+    return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $held @MAXSTEP@ $max_step] {
   reset
-  tran 2p @STOP@
+  tran 2p @STOP@ 0 @MAXSTEP@
   meas tran cap_q   find v(qcap)  at=@CAPTURE@
   meas tran cap_qb  find v(qbcap) at=@CAPTURE@
   meas tran pre_q   find v(qcap)  at=@HELD@
   meas tran pre_qb  find v(qbcap) at=@HELD@}]
 }
 
-# Bisection of the threshold at one tap, each step after a decision of
-# either sign. A step that ends where it started after both lies inside
-# the band that does not resolve in the window, so the search stops
-# there. A level shifter that cannot flip also stops it, and then fails
-# at the timed points or the toggle check.
+# Runs a script with the clock period, and with it the regeneration phase
+# and the measured window, lengthened. The reset phase keeps its length.
+proc ::riel::bench::with_period {length script} {
+    variable period
+    variable reset
+    set saved [list $period $::riel::measure::window]
+    set period $length
+    set ::riel::measure::window [expr {$length - $reset}]
+    set code [catch {uplevel 1 $script} result options]
+    lassign $saved period ::riel::measure::window
+    return -options $options $result
+}
+
+# Threshold search at every tap in one ngspice run, in the longer
+# regeneration phase. Returns the thresholds by tap and the run's output.
+proc ::riel::bench::search {settings taps bracket steps {deck_name search.sp}} {
+    variable search_period
+    set output [with_period $search_period {
+        set control ".control\nsave v(qcap) v(qbcap)\n"
+        foreach {tap reference} $taps {
+            append control [bisection $tap $reference $bracket $steps]
+        }
+        append control "echo \"@done\"\n.endc\n.end\n"
+        run $settings $deck_name "* threshold search\n[stimulus $settings 3]\n$control"
+    }]
+    set found [thresholds $output]
+    foreach {tap reference} $taps {
+        if {![dict exists $found $tap]} { error "riel: no threshold for tap $tap" }
+    }
+    return [list $found $output]
+}
+
+# Two bisections of the threshold at one tap run side by side, one with
+# every step after a negative decision and one after a positive decision.
+# An input that does not resolve leaves q where the earlier decision put
+# it, so the two thresholds bound the band of hysteresis and metastability
+# and their mean is reported. A level shifter that cannot flip drives both
+# searches to opposite edges, which fails.
 proc ::riel::bench::bisection {tap reference bracket steps} {
     variable pre_step
     return [string map [list @TAP@ $tap @REF@ $reference @LOW@ -$bracket @HIGH@ $bracket \
             @STEPS@ $steps @PRE@ $pre_step @RUN@ [transient]] {
 setplot const
-let lo = @LOW@
-let hi = @HIGH@
-let split = 0
+let rising_low = @LOW@
+let rising_high = @HIGH@
+let falling_low = @LOW@
+let falling_high = @HIGH@
 let up = 0
 let down = 0
-alterparam sel = 0
+alterparam alternating = 0
 alterparam vref = @REF@
 alterparam vthr = 0
 repeat @STEPS@
   setplot const
-  let mid = (lo + hi) / 2
-  alterparam vstep = $&mid
-  let pre = mid - @PRE@
+  let rising = (rising_low + rising_high) / 2
+  alterparam vstep = $&rising
+  let pre = rising - @PRE@
   alterparam vpre = $&pre@RUN@
   let const.up = cap_q * (1 - cap_qb)
   destroy $curplot
   setplot const
-  let pre = mid + @PRE@
+  let falling = (falling_low + falling_high) / 2
+  alterparam vstep = $&falling
+  let pre = falling + @PRE@
   alterparam vpre = $&pre@RUN@
   let const.down = cap_q * (1 - cap_qb)
   destroy $curplot
   setplot const
-  let half = (hi - lo) / 2
-  let differ = abs(up - down)
-  echo "@bisect tap=@TAP@ mid=$&mid half=$&half after_low=$&up after_high=$&down"
-  if differ > 0.5
-    let split = 1
-    break
-  end
+  echo "@bisect tap=@TAP@ rising=$&rising falling=$&falling after_low=$&up after_high=$&down"
   if up > 0.5
-    let hi = mid
+    let rising_high = rising
   else
-    let lo = mid
+    let rising_low = rising
+  end
+  if down > 0.5
+    let falling_high = falling
+  else
+    let falling_low = falling
   end
 end
 setplot const
-if split > 0.5
-  let thr_@TAP@ = mid
-else
-  let thr_@TAP@ = (lo + hi) / 2
+let rising = (rising_low + rising_high) / 2
+let falling = (falling_low + falling_high) / 2
+let thr_@TAP@ = (rising + falling) / 2
+let band = rising - falling
+let width = rising_high - rising_low
+let edge = 0
+if rising_low < @LOW@ + width
+  let edge = 1
 end
-echo "@threshold tap=@TAP@ offset=$&thr_@TAP@ split=$&split"
+if rising_high > @HIGH@ - width
+  let edge = 1
+end
+if falling_low < @LOW@ + width
+  let edge = 1
+end
+if falling_high > @HIGH@ - width
+  let edge = 1
+end
+echo "@threshold tap=@TAP@ offset=$&thr_@TAP@ band=$&band edge=$&edge"
 }]
 }
 
+# A threshold at the edge of the bracket may lie outside it, and fails.
 proc ::riel::bench::thresholds {text} {
     set found {}
     foreach record [::riel::measure::records $text threshold] {
+        foreach key {tap offset edge} {
+            if {![dict exists $record $key]} { error "riel: threshold record has no $key" }
+        }
         set tap [dict get $record tap]
         if {[dict exists $found $tap]} { error "riel: two thresholds for tap $tap" }
-        dict set found $tap [::riel::measure::number [dict get $record offset] "threshold at $tap"]
+        set offset [::riel::measure::number [dict get $record offset] "threshold at $tap"]
+        if {[::riel::measure::number [dict get $record edge] "edge at $tap"] > 0.5} {
+            error [format "riel: the threshold at tap %s lies at the edge of the search (%.1f uV)" \
+                    $tap [expr {$offset * 1e6}]]
+        }
+        dict set found $tap $offset
     }
     return $found
 }
@@ -223,6 +329,11 @@ proc ::riel::bench::run {settings deck_name deck_text} {
     puts $channel $deck_text
     close $channel
     set log [file join $folder [file rootname $deck_name].out]
+
+    # one thread per run, read by ngspice from its working folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
 
     # wrdata files land in the run folder
     set here [pwd]

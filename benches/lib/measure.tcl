@@ -10,6 +10,9 @@ namespace eval ::riel::measure {
     variable comparators 31
     variable full_scale  0.8
     variable window      2.0e-9
+
+    # record kinds printed by the bench decks
+    variable kinds {bisect threshold point done balance growth drive}
 }
 
 # --------------------------------------------------------------------------
@@ -29,20 +32,26 @@ proc ::riel::measure::number {value what} {
 # Records printed by the bench decks
 # --------------------------------------------------------------------------
 
-# A record line is "@KIND key=value ...". Any other line that starts with
-# '@' is garbled and fails, because a lost record would hide a decision.
+# A record line is "@KIND key=value ...". A line that starts with '@' and
+# names no known kind is garbled and fails, because a lost record would
+# hide a decision.
 proc ::riel::measure::records {text kind} {
+    variable kinds
+    if {$kind ni $kinds} { error "riel: unknown record kind '$kind'" }
     set found {}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {![string match @* $line]} continue
         set words [split [regsub -all {\s+} $line " "] " "]
-        if {[lindex $words 0] ne "@$kind"} continue
+        set name [string range [lindex $words 0] 1 end]
+        if {$name ni $kinds} { error "riel: garbled record '$line'" }
+        if {$name ne $kind} continue
         set record {}
         foreach word [lrange $words 1 end] {
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> key value]} {
                 error "riel: garbled record '$line'"
             }
+            if {[dict exists $record $key]} { error "riel: garbled record '$line'" }
             dict set record $key $value
         }
         lappend found $record
@@ -144,24 +153,31 @@ proc ::riel::measure::value_at {times values at} {
 # The decision time is the later of the last q and qb crossings of VDDH/2
 # after the Latch edge, because the falling output waits for the DCVS
 # PMOS while the rising one follows the direct pull-down. The decision
-# counts only when the captured q and qb are complementary and correct.
+# counts only when the captured q and qb are complementary and correct and
+# both crossings lie inside the window. Crossings are searched up to the
+# reading point so that a late one is seen, not lost.
 proc ::riel::measure::decision {wave vddh sign latch_edge} {
     variable window
     set times [dict get $wave time]
     set half [expr {$vddh / 2.0}]
     set end [expr {$latch_edge + $window}]
-    set q_cross  [last_crossing $times [dict get $wave q]  $half $latch_edge $end]
-    set qb_cross [last_crossing $times [dict get $wave qb] $half $latch_edge $end]
-    set captured_q  [expr {[value_at $times [dict get $wave qcap]  [expr {$end + 0.15e-9}]] > 0.5}]
-    set captured_qb [expr {[value_at $times [dict get $wave qbcap] [expr {$end + 0.15e-9}]] > 0.5}]
+    set read [expr {$end + 0.15e-9}]
+    set q_cross  [last_crossing $times [dict get $wave q]  $half $latch_edge $read]
+    set qb_cross [last_crossing $times [dict get $wave qb] $half $latch_edge $read]
+    set captured_q  [expr {[value_at $times [dict get $wave qcap]  $read] > 0.5}]
+    set captured_qb [expr {[value_at $times [dict get $wave qbcap] $read] > 0.5}]
     set want [expr {$sign > 0 ? 1 : 0}]
     set resolved [expr {$captured_q == $want && $captured_qb == !$want}]
-    set result [dict create resolved $resolved time ""]
+    set result [dict create resolved 0 time ""]
     if {$resolved} {
         if {$q_cross eq "" || $qb_cross eq ""} {
             error "riel: q and qb did not both change after a decision of the opposite sign"
         }
-        dict set result time [expr {max($q_cross, $qb_cross) - $latch_edge}]
+        set time [expr {max($q_cross, $qb_cross) - $latch_edge}]
+        if {$time <= $window} {
+            dict set result resolved 1
+            dict set result time $time
+        }
     }
     set q_level  [value_at $times [dict get $wave q]  [expr {$end - 0.01e-9}]]
     set qb_level [value_at $times [dict get $wave qb] [expr {$end - 0.01e-9}]]

@@ -1,0 +1,36 @@
+# ==========================================================================
+# runner.test  the unit test runner on planted test files
+# ==========================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases runner]
+
+# Runs all.tcl on some of the planted files, and returns its exit status
+# and last line.
+proc runner {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root tests all.tcl] \
+            -testdir $::cases -file $args 2>@1} output]
+    set lines [split [string trimright $output] \n]
+    if {[lindex $lines end] eq "child process exited abnormally"} { set lines [lrange $lines 0 end-1] }
+    return [list $status [lindex $lines end]]
+}
+
+test runner-1 {passing and skipped tests give a zero exit} -body {
+    runner passing.test
+} -result {0 {1 passed, 0 failed, 1 skipped}}
+
+test runner-2 {a file that errors while loading fails the run} -body {
+    runner passing.test loading_error.test
+} -result {1 {1 passed, 1 failed, 1 skipped}}
+
+test runner-3 {a file that exits before its summary fails the run} -body {
+    runner early_exit.test
+} -result {1 {0 passed, 1 failed}}
+
+test runner-4 {a folder without test files fails} -body {
+    lindex [runner nothing_here.test] 0
+} -result 1
+
+cleanupTests
