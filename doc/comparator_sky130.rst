@@ -59,7 +59,7 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
      - see schematic
      - latch_r through two inverters (lvt 8/0.35 and n 2/0.15, then lvt 16/0.35 and n 8/0.15), latch_e through three
 
-Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 12.0 uA/um at ss, -40 C and 1.14 V, with the gate at VDDL and the drain at VDDL/2, against 30.8 uA/um for the lvt device at L = 0.35 (``study/devices/drive.tcl``).
+Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 12.0 uA/um at ss, -40 C and 1.14 V, with the gate at VDDL and the drain at VDDL/2, against 30.8 uA/um for the lvt device at L = 0.35 (``study/devices/drive.tcl``, run on commit 9402803).
 
 2. Layout
 =========
@@ -81,7 +81,7 @@ The summed extracted capacitances of the matched nets are listed in the followin
      - 12.114 / 12.107 fF
      - 6.5 aF (0.054 %)
 
-The cell covers 1471.9 um^2, the area that ``signoff run`` reports.
+The cell covers 1471.9 um^2, the area that ``signoff run`` reports (``.ci/run`` of a clean clone of commit 9402803).
 
 Note that Magic gives each neutralisation device, whose drain and source are the same net, the whole diffusion area of DA or DB on one terminal (9.2 um^2 and 69 um of perimeter) while the input fingers keep their own. The extracted junction area of DA and DB is therefore about twice the drawn one, so the extracted figures are pessimistic on those two nodes.
 
@@ -117,7 +117,7 @@ The balance bench solves the operating point with ``clk`` low, equal inputs and 
 4. Figures
 ==========
 
-The schematic figures below come from ``signoff sim`` on the schematic of commit 2016496, and the layout figures from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit 7665ba2 (extracted layout). The schematic and the layout are the same in both commits. A dash means that the bench did not print the figure at that corner.
+The schematic figures below come from ``signoff sim`` on the schematic with the benches of commit 9402803, and the layout figures from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit 9402803 (extracted layout). A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -125,42 +125,54 @@ The schematic figures below come from ``signoff sim`` on the schematic of commit
    * - Corner
      - decision_ns schematic / layout
      - tau_ps schematic / layout
+     - tau_balanced_ps schematic / layout
      - error_rate schematic / layout
      - energy_fj schematic / layout
    * - tt
-     - 0.965 / 1.519
-     - 32.9 / 69.3
-     - 1.7e-15 / 7.5e-5
-     - 1343 / 1654
+     - 0.964 / 1.515
+     - 32.2 / 66.8
+     - 32.2 / 68.4
+     - 8.1e-16 / 5.8e-5
+     - 1343 / 1653
    * - ss_cold
-     - 1.122 / 1.861
-     - 35.5 / -
-     - 1.4e-12 / 7.75e-2
-     - 790 / 1055
+     - 1.117 / 1.838
+     - 34.4 / -
+     - 34.0 / 77.2
+     - 4.3e-13 / 7.75e-2
+     - 790 / 1054
    * - ss_hot
-     - 1.361 / 2.211 (4.0 ns window)
-     - 56.1 / -
-     - 8.7e-7 / 1.55
-     - 1179 / - (1442 with 20 mV steps)
+     - 1.358 / 2.195 (4.0 ns window)
+     - 54.3 / -
+     - 56.1 / 115.6
+     - 7.2e-7 / 1.55
+     - 1179 / - (1441 with 20 mV steps)
    * - ff_cold
-     - 0.718 / 1.121
-     - 21.6 / 45.0
-     - 1.3e-27 / 2.6e-10
-     - 1622 / 1958
+     - 0.717 / 1.118
+     - 21.1 / 44.2
+     - 20.3 / 44.0
+     - 3.2e-28 / 1.7e-10
+     - 1621 / 1958
    * - ff_hot
-     - 0.900 / 1.337
-     - 34.1 / 67.8
-     - 7.4e-16 / 4.4e-6
-     - 2142 / 2526
+     - 0.900 / 1.336
+     - 33.1 / 65.2
+     - 37.7 / 72.7
+     - 9.4e-15 / 5.2e-6
+     - 2141 / 2525
 
-The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle``, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot and resolves 2.21 ns after the Latch edge in the longer window, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. On the extracted layout the bisected thresholds lie 47 to 88 uV below zero at tt and at the fast corners.
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.12 V at ff_hot, at most 0.02 V elsewhere), drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot and resolves 2.19 ns after the Latch edge in the longer window, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. At ss_cold the 100 uV input does not resolve in the window, so the error rate there is the bound of the 1 mV input.
 
-5. Metastability at the balanced point
-======================================
+The thresholds that the search finds on the extracted layout lie 75 to 93 uV below zero at the centre tap and 47 to 80 uV below zero at the top tap. The two bisections end at most 12 uV apart at every corner, so the threshold is known to within about 10 uV.
 
-The bench's tau is compared with a second method in ``tests/simulation.test``. The slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.9 ps (ratio 0.995, printed by the ``.ci/run`` of clean clones of commits c99470d and c18e875).
+The transients are limited to 50 ps steps. Against the 2 ps steps of ``study/metastability/growth.tcl``, the 1 mV decision reads 1 to 4 ps short and a 1 uV decision 8 to 18 ps short (a run of that study on the schematic with the benches of commit 9402803).
 
-The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A transient of the whole block cannot follow such an input, because differences below the simulator tolerances are lost before the loop regenerates (``study/metastability/growth.tcl`` on the schematic of commit 2016496: 1 mV and 1 uV resolve, while 1 nV and 1 pV stay unresolved at tt and ff_hot even with an 8 ns regeneration phase, and at tt, ss_cold, ss_hot and ff_hot with the 2.0 ns one). ``study/metastability/balanced.tcl`` therefore holds the core in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau at the balanced point is listed in the following table (``study/metastability/balanced.tcl`` on the schematic of commit 2016496).
+5. Metastability
+================
+
+The bench's tau is compared with two second methods. In ``tests/simulation.test`` the slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.2 ps, and the tau at the balanced point read 32.2 ps (``.ci/run`` of a clean clone of commit 9402803).
+
+The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``study/metastability/growth.tcl`` applies 1 mV, 1 uV, 1 nV and 1 pV to the whole block in an 8 ns regeneration phase, about the threshold that the bench's search leaves after a decision of the opposite sign. A decision moves the next threshold by 23 to 38 nV toward itself, so inputs applied about zero once sat on the wrong side and printed as unresolved. On the schematic the decision time then grows in equal steps per factor of 1000 (0.227, 0.228 and 0.228 ns at tt, a tau of about 33 ps), and 1 nV resolves at tt, ss_cold, ss_hot and ff_hot. 1 pV resolves at tt and ss_cold. At ss_hot and ff_hot the simulated threshold does not repeat to 1 pV, so a 1 pV input can land on the held side there.
+
+``study/metastability/balanced.tcl`` holds the core alone in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau of the core at the balanced point is listed in the following table (run on the schematic of commit 9402803).
 
 .. list-table::
    :header-rows: 1
@@ -171,34 +183,34 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. A tra
      - ss_hot
      - ff_cold
      - ff_hot
-   * - tau at the balanced point (ps)
-     - 26.2
-     - 28.5
+   * - tau of the core at the balanced point (ps)
+     - 26.1 to 26.3
+     - 28.4 to 28.5
      - 44.7
      - 17.0 to 19.7
      - 27.5
 
-These are below the bench's tau at every corner, so the extrapolation from 10 uV with the bench's tau does not understate the error rate.
+These figures are below the block's tau_balanced_ps of section 4, because the level shifter's inputs load OUTP and OUTN in the block. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
 
-The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off. The balance bench sets ``clk`` low with equal inputs, finds the balanced operating point with a symmetric nodeset, and reports the larger VDDL inverter output, which must stay at or below 0.25 V so that neither DCVS pull-down conducts. The balanced point lies at 0.84 to 0.90 V, and the row reads 0.12 V at ff_hot and at most 0.02 V at the other corners on the extracted layout (``signoff run`` of commit 7665ba2). With the pull-ups cut to 1/0.5 (``tests/cases/weak_pullups.patch``) the row fails at ff_hot, which ``tests/simulation.test`` checks.
+The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 1.05 V at ff_hot.
 
 6. CI budget
 ============
 
-The times in the following table come from ``.ci/run`` on a clean clone of commit 7665ba2 with an empty HOME, pinned to two cores (``taskset``) of a shared machine.
+The times in the following table come from ``.ci/run`` on a clean clone of commit 9402803 with an empty HOME, pinned to two cores (``taskset``) of a shared machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - unit tests (make unit), of which tests/simulation.test about 3 min
-     - 227 s
-   * - layout (make layout)
-     - 1 s
+   * - install, unit tests (make unit) and layout
+     - about 230 s
    * - signoff run: drc, lvs, pex
-     - 7 s
+     - 5 s
    * - signoff run: decision, energy and balance benches at five corners
-     - 713 s
-   * - whole .ci/run, install included
-     - 945 s
+     - 384 s
+   * - signoff run: three faults, each rebuilding the layout and running its row at five corners
+     - 420 s
+   * - whole .ci/run
+     - 1037 s

@@ -5,7 +5,7 @@ Comparator design review
 1. Plan review before design
 ============================
 
-The architecture was reviewed before design work, from the specification and the architecture alone, by a review that had no part in writing it. The table below keeps each finding with the fix that was taken and the check that covers it on sky130. A row marked open is not yet covered by a check that gates CI, and its figure or item stands in ``signoff/pending``.
+The architecture went through a design review before design work, from the specification and the architecture alone, by a review that had no part in writing it. The table below keeps each finding with the fix that was taken and the check that covers it on sky130. A row marked open is not yet covered by a check that gates CI, and its figure or item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +19,8 @@ The architecture was reviewed before design work, from the specification and the
    * - 1
      - Input sources on VDDL with drain switches lose the first-stage gain (0.03 to 0.12 at release) and reset through static current.
      - serious
-     - Not used. The block has the tail-switched first stage. The first-stage comparison belongs to the first-stage study.
-     - open: study/first_stage and RIEL's gain check are not built yet
+     - Not used. The block has the tail-switched first stage. The comparison of first stages belongs to the decision-path study (RIEL architecture, section 1.5).
+     - open: the decision-path study and RIEL's gain check are not built yet
    * - 2
      - Stage two's offset share was underestimated, because only one device per side carries the signal.
      - serious
@@ -91,7 +91,7 @@ Three cases were raised by reading the architecture and the specification. Each 
 3. Review of the changed core and decision bench
 =================================================
 
-The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip VDDL inverters) and to the decision bench were reviewed from the specification and the changed architecture alone, with cases worked at the worst corners in scratch decks that are not kept. An independent review from those two documents found the faults below, on the netlist of that time with MPU1 and MPU2 at 1/0.5.
+The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip VDDL inverters) and to the decision bench went through a design review from the specification and the changed architecture alone, with cases worked at the worst corners in scratch decks that are not kept. An independent review from those two documents found the faults below, on the netlist of that time with MPU1 and MPU2 at 1/0.5.
 
 .. list-table::
    :header-rows: 1
@@ -105,12 +105,12 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
    * - 1
      - 40 mismatch samples at tt gave 32 mV of offset sigma at the centre tap. A 10 mV step on the gate of MN1 moved the threshold by about 20 mV, so the loop devices (2/0.15) dominate.
      - serious
-     - None yet. The first-stage gain at release is below 1, which is the subject of the first-stage study, and the offset bench comes with the offset rows.
+     - None yet. The gain from the input to the loop is below 1, which is the subject of the decision-path study, and the offset bench comes with the offset rows.
      - open: offset rows pending with this figure
    * - 2
      - Energy per decision 0.93 to 1.77 pJ over corners. The tail switch charges about 500 fC per cycle at tt, and the pull-ups alone drew 150 fJ at ff_hot.
      - serious
-     - None yet. The energy row is pending, and the first-stage study takes it up.
+     - None yet. The energy row is pending, and the decision-path study takes it up.
      - open: energy row pending
    * - 3
      - Metastability misses 1e-10 at every corner but tt. Near the balanced point the loop runs on the pull-up current only (15 to 39 uA per side), so tau was 50 to 141 ps.
@@ -125,12 +125,12 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
      - minor
-     - No fix. The memory moves the threshold by less than 0.1 uV, far below the offset rows. On the final sizing the study run no longer resolves 1 nV or 1 pV at ff_hot after an opposite decision, and the picovolt growth is shown at the balanced point instead.
+     - No fix. The memory moves the threshold by 23 to 38 nV toward the last decision on the schematic, far below the offset rows. The growth study now applies its inputs about the threshold that the bench's search leaves after a decision of the opposite sign, and 1 nV then resolves at tt, ss_cold, ss_hot and ff_hot (datasheet, section 5).
      - open: study/metastability runs outside CI
    * - 6
      - In a 2.0 ns window the picovolt inputs do not resolve at the slow corners, so the study could only report unresolved.
      - minor
-     - The whole-block study is kept as run. Growth from picovolts is shown instead at the loop's balanced point (study/metastability/balanced.tcl), where it is exponential down to about 8 pV.
+     - The study runs in an 8 ns window about the threshold left by the opposite decision, where 1 pV resolves at tt and ss_cold. Growth from picovolts is also shown at the loop's balanced point (study/metastability/balanced.tcl).
      - decision bench: tau at the balanced point, printed as tau_balanced_ps, and the larger of it and the fitted tau sets the error rate
 
 The same review found by reading, without simulation, that the decision-time search window needs an end. The bench ends it at the end of the regeneration phase, where the capture flops are clocked by the analog clock. The review found no fault in the sense of q, the recovery from a 20 mV opposite decision at every corner, the absence of a floating output with the pull-ups, the 25 % linearity rule, or the resolution rule.
@@ -200,7 +200,7 @@ A rerun of the first landing from a clean clone and a reading of its code found 
      - tests/benches.test (combine-9 to combine-12), tests/simulation.test (tau-balanced-1)
    * - 6
      - energy_fj, decision_ns, swing_pct and error_rate had no second method.
-     - Plain decks with a PULSE clock and ordinary .meas, and Eq 4.6 by hand from the printed basis.
+     - Plain decks with a PULSE clock and ordinary .meas, and Eq 4.6 worked out in the test from the printed basis.
      - tests/second_methods.test
    * - 7
      - A garbled record such as '@thresh0ld' was skipped.

@@ -1,5 +1,5 @@
 # ==========================================================================
-# benches.test  decision and energy figures from bench records
+# benches.test  bench figures, thresholds, corners and ngspice logs
 # ==========================================================================
 
 package require tcltest 2
@@ -62,7 +62,7 @@ test combine-4 {larger tau and error rate in both tap orders} -body {
          [expr {[dict get $a tau_ps] > 55}]
 } -result {1 1 1}
 
-# Eq 4.6 by hand for the slow tap: 62 * 1e-5 V * exp(-(2.0 - 1.476) ns / tau) / 0.8 V,
+# Eq 4.6 worked out for the slow tap: 62 * 1e-5 V * exp(-(2.0 - 1.476) ns / tau) / 0.8 V,
 # where the fitted tau is (1.476 - 1.200) ns / ln(100) = 59.93 ps
 test combine-9 {without a balanced-point tau the fitted 60 ps is used} -body {
     format %.4g [dict get [::riel::decision::combine [times $fast $slow] {99}] error_rate]

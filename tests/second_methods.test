@@ -10,8 +10,8 @@ source [file join $root benches lib bench.tcl]
 set schematic [file join $root cells sky130 lg_comparator.spice]
 set work      [file join $root build tests second_methods]
 set plain     [file join $work plain]
-set vdd       1.2
-set vddh      1.8
+lassign [dict get [::riel::bench::corners [file join $root signoff comparator_sky130.limits.toml]] tt] \
+        process temperature vdd vddh
 file delete -force $work
 file mkdir $plain
 
@@ -24,7 +24,7 @@ proc start_bench {name} {
     set folder [file join $::work $name]
     file mkdir $folder
     set saved [array get ::env SIGNOFF_*]
-    array set ::env [list SIGNOFF_HEADER [::riel::bench::header $folder tt 27 $::vdd $::vddh] \
+    array set ::env [list SIGNOFF_HEADER [::riel::bench::header $folder $::process $::temperature $::vdd $::vddh] \
             SIGNOFF_NETLIST $::schematic SIGNOFF_DIR $folder SIGNOFF_VDD $::vdd \
             SIGNOFF_VDDH $::vddh SIGNOFF_CORNER tt]
     set channel [open |[list tclsh [file join $::root benches $name.tcl] 2>@1] r]
@@ -64,7 +64,7 @@ proc deck {template name substitutions} {
 }
 
 proc substitutions {} {
-    return [list @HEADER@ [::riel::bench::header $::plain tt 27 $::vdd $::vddh] @NETLIST@ $::schematic \
+    return [list @HEADER@ [::riel::bench::header $::plain $::process $::temperature $::vdd $::vddh] @NETLIST@ $::schematic \
             @VDD@ $::vdd @VDDH@ $::vddh @VDD_HALF@ [expr {$::vdd / 2.0}] @VDDH_HALF@ [expr {$::vddh / 2.0}]]
 }
 
@@ -288,7 +288,7 @@ test energy-1 {energy_fj against the plain deck within 5 %} -body {
 # Eq 4.6 with 31 comparators over 0.8 V and a 2.0 ns window, from the
 # basis in the bench's note. tau is printed to four digits, which moves
 # the result by 0.5 % at most with the exponent of about 28 seen at tt.
-test error-1 {error_rate against Eq 4.6 by hand within 1 %} -body {
+test error-1 {error_rate against Eq 4.6 worked out from the note within 1 %} -body {
     set output [lindex $decision 1]
     if {[regexp -line {^note: error_rate from tap=(\S+) tau_ps=(\S+) input_v=(\S+) time_ns=(\S+)$} \
             $output -> tap tau_ps input_v time_ns]} {
@@ -299,7 +299,7 @@ test error-1 {error_rate against Eq 4.6 by hand within 1 %} -body {
         error "no basis for error_rate in the bench output"
     }
     set printed [figure $decision error_rate]
-    puts [format "error_rate bench %.5g, by hand %.5g (tap %s), ratio %.5f" $printed $hand $tap \
+    puts [format "error_rate bench %.5g, from Eq 4.6 %.5g (tap %s), ratio %.5f" $printed $hand $tap \
             [expr {$hand / $printed}]]
     expr {abs($hand / $printed - 1.0) < 0.01}
 } -result 1
