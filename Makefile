@@ -46,6 +46,9 @@ test: unit layout
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    echo "== capacitance match $$name"; \
+	    tclsh benches/capacitance_match.tcl build/signoff/$$name/netlists/$(CELL).spice || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

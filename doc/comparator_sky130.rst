@@ -66,7 +66,7 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
 
 ``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images.
 
-The summed extracted capacitances of the matched nets are listed in the following table (Magic, parasitics "c", from ``signoff extract`` on the layout of commit 2016496, which later commits leave unchanged).
+``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -1.30 mV and 1 fF on OUTP by +2.11 mV (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit c09ac29). A difference of 77 aF on DA/DB or 47 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row, and these are the script's limits. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", ``.ci/run`` of a clean clone of commit 9402803).
 
 .. list-table::
    :header-rows: 1
@@ -74,12 +74,15 @@ The summed extracted capacitances of the matched nets are listed in the followin
    * - Pair
      - Capacitances
      - Difference
+     - Limit
    * - da / db
      - 23.277 / 23.276 fF
-     - 1.0 aF (0.004 %)
-   * - outn / outp
-     - 12.114 / 12.107 fF
-     - 6.5 aF (0.054 %)
+     - 0.97 aF
+     - 77 aF
+   * - outp / outn
+     - 12.107 / 12.114 fF
+     - 6.53 aF
+     - 47 aF
 
 The cell covers 1471.9 um^2, the area that ``signoff run`` reports (``.ci/run`` of a clean clone of commit 9402803).
 

@@ -34,8 +34,8 @@ The architecture went through a design review before design work, from the speci
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
-     - DA/DB and OUTP/OUTN are drawn as mirror images. The extracted-match script is not built yet.
-     - open: match script and offset_systematic rows pending
+     - DA/DB and OUTP/OUTN are drawn as mirror images. ``make test`` checks their extracted capacitances against 77 aF and 47 aF, each worth 0.1 mV of offset on the schematic at tt. RIEL's derivation of the match is not built yet.
+     - benches/capacitance_match.tcl in make test (tests/match.test); offset_systematic rows pending
    * - 5
      - Small inputs about the nominal threshold resolve the wrong way when the block has a systematic offset.
      - serious

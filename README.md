@@ -11,7 +11,7 @@ The two commands below are run from the repository root.
 | Command | Action |
 |---------|--------|
 | `make` | checks the sky130 netlist, draws the layout into `build/sky130/lg_comparator.gds`, runs the decision, energy and balance benches on the schematic at tt and prints their figures |
-| `make test` | runs the unit tests (`make unit`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the unit tests (`make unit`), then `signoff run` on every configuration in `signoff/` and the capacitance match of the netlist it extracted (`benches/capacitance_match.tcl`), then prints `signoff/pending` |
 
 `make layout`, `make unit` and `make datasheet` run the single steps. `make unit` runs every tcltest file in `tests/` in its own tclsh and ends with the line 'N passed, N failed'. A file that raises an error while loading counts as failed. `.ci/run` installs the packages it needs and calls `make test`.
 
