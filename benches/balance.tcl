@@ -10,32 +10,21 @@ namespace eval ::riel::balance {}
 # Deck
 # --------------------------------------------------------------------------
 
-# With clk held low and equal inputs, DA and DB sit at VDDL, MP7 and MP8
-# are off, and a symmetric nodeset puts the loop on its balanced point,
-# where only the pull-ups feed it. Both VDDL inverters must then read their
-# input as high, or both DCVS pull-downs conduct.
+# Both VDDL inverters must read the balanced loop as high, or both DCVS
+# pull-downs conduct.
 proc ::riel::balance::deck {settings} {
     set netlist [dict get $settings SIGNOFF_NETLIST]
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
     set separator [expr {[regexp {\mxls_opb\M} $text] ? "_" : "."}]
-    return [string map [list @HEADER@ [dict get $settings SIGNOFF_HEADER] @NETLIST@ $netlist @S@ $separator] {* balance bench
-.include @HEADER@
-.include @NETLIST@
-Vddl vddl 0 {vdd}
-Vddh vddh 0 {vddh}
-Vclk clk  0 0
-Vin  in   0 0.2
-Xdut in in in in clk q qb vddl vddh 0 lg_comparator
-.nodeset v(xdut.outp)=0.85 v(xdut.outn)=0.85
-.control
+    return "[::riel::bench::held_in_regeneration $settings {balance bench}][string map [list @S@ $separator] {.control
 op
 echo "@balance outp=$&v(xdut.outp) outn=$&v(xdut.outn) opb=$&v(xdut.xls@S@opb) onb=$&v(xdut.xls@S@onb)"
 echo "@done"
 .endc
 .end
-}]
+}]"
 }
 
 # --------------------------------------------------------------------------

@@ -241,22 +241,11 @@ proc ::riel::decision::combine {times swings {balanced_tau ""}} {
 # Balanced point
 # --------------------------------------------------------------------------
 
-# With clk low and equal inputs, DA and DB sit at VDDL and the loop has a
-# balanced point held by the pull-ups alone. The transient starts 1 uV
-# either side of it and the growth of outp - outn from 10 uV to 10 mV
-# gives tau there.
+# The transient starts 1 uV either side of the loop's balanced point, and
+# the growth of outp - outn from 10 uV to 10 mV gives tau there.
 proc ::riel::decision::balanced_deck {settings} {
-    return [string map [list @HEADER@ [dict get $settings SIGNOFF_HEADER] \
-            @NETLIST@ [dict get $settings SIGNOFF_NETLIST] @MAXSTEP@ 10p] {* decision bench, balanced point
-.include @HEADER@
-.include @NETLIST@
-.param balanced=0.85 kick=1u
-Vddl vddl 0 {vdd}
-Vddh vddh 0 {vddh}
-Vclk clk  0 0
-Vin  in   0 0.2
-Xdut in in in in clk q qb vddl vddh 0 lg_comparator
-.nodeset v(xdut.outp)=0.85 v(xdut.outn)=0.85
+    return "[::riel::bench::held_in_regeneration $settings {decision bench, balanced point}][string map \
+            [list @MAXSTEP@ 10p] {.param balanced=0.85 kick=1u
 .ic v(xdut.outp)={balanced+kick} v(xdut.outn)={balanced-kick}
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear
 .control
@@ -270,7 +259,7 @@ wrdata growth.txt v(xdut.outp) v(xdut.outn)
 echo "@done"
 .endc
 .end
-}]
+}]"
 }
 
 proc ::riel::decision::balanced_tau {settings} {

@@ -173,6 +173,27 @@ Xdut inp inn refp refn clk q qb vddl vddh 0 lg_comparator
 }
 
 # --------------------------------------------------------------------------
+# Balanced point
+# --------------------------------------------------------------------------
+
+# With clk held low and equal inputs, DA and DB sit at VDDL, MP7 and MP8
+# are off, and a symmetric nodeset puts the loop on its balanced point,
+# where only the pull-ups feed it.
+proc ::riel::bench::held_in_regeneration {settings title} {
+    return [string map [list @TITLE@ $title @HEADER@ [dict get $settings SIGNOFF_HEADER] \
+            @NETLIST@ [dict get $settings SIGNOFF_NETLIST]] {* @TITLE@
+.include @HEADER@
+.include @NETLIST@
+Vddl vddl 0 {vdd}
+Vddh vddh 0 {vddh}
+Vclk clk  0 0
+Vin  in   0 0.2
+Xdut in in in in clk q qb vddl vddh 0 lg_comparator
+.nodeset v(xdut.outp)=0.85 v(xdut.outn)=0.85
+}]
+}
+
+# --------------------------------------------------------------------------
 # Threshold search
 # --------------------------------------------------------------------------
 
