@@ -200,20 +200,21 @@ The project's own row ``balanced_shifter_idle`` holds the balanced point against
 6. CI budget
 ============
 
-The times in the following table come from ``.ci/run`` on a clean clone of commit 9402803 with an empty HOME, pinned to two cores (``taskset``) of a shared machine.
+The times in the following table come from ``.ci/run`` on a clean clone of commit 8fdff35 with an empty HOME, pinned to two cores (``taskset``) of a shared machine on which two other runs of ``.ci/run`` were pinned to other cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - install, unit tests (make unit) and layout
-     - about 230 s
+   * - install, unit tests (make unit), layout and capacitance match
+     - about 225 s
    * - signoff run: drc, lvs, pex
-     - 5 s
+     - 6 s
    * - signoff run: decision, energy and balance benches at five corners
-     - 384 s
-   * - signoff run: three faults, each rebuilding the layout and running its row at five corners
-     - 420 s
+     - 389 s
+   * - signoff run: four faults, each rebuilding the layout and running its row at five corners
+     - 408 s
    * - whole .ci/run
-     - 1037 s
+     - 1029 s
+
