@@ -95,7 +95,7 @@ The three benches are Tcl commands that ``signoff`` runs once per corner on the 
 
 The threshold search runs in its own deck with a 10 ns period (the 2.0 ns reset and 8 ns of regeneration), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side from +-4 mV, one with every step after a negative decision and one after a positive decision. An input that does not resolve leaves ``q`` where the earlier decision put it, so the two results bound the band of hysteresis and metastability, and their mean is the threshold. A result at the edge of the bracket fails the bench.
 
-The decision bench searches the centre tap and the top tap (375 mV) in 10 steps, which resolves the threshold to 4 uV. It then applies +-1 mV, +-100 uV and +-10 uV about each threshold at 250 MS/s. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
+The decision bench searches the centre tap and the top tap (375 mV) in 12 steps, which narrows each bisection to 2 uV. It then applies +-1 mV, +-100 uV and +-10 uV about each threshold at 250 MS/s. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ The bench's tau is compared with two second methods. In ``tests/simulation.test`
 
 The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``study/metastability/growth.tcl`` applies 1 mV, 1 uV, 1 nV and 1 pV to the whole block in an 8 ns regeneration phase, about the threshold that the bench's search leaves after a decision of the opposite sign. A decision moves the next threshold by 23 to 38 nV toward itself, so inputs applied about zero once sat on the wrong side and printed as unresolved. On the schematic the decision time then grows in equal steps per factor of 1000 (0.227, 0.228 and 0.228 ns at tt, a tau of about 33 ps), and 1 nV resolves at tt, ss_cold, ss_hot and ff_hot. 1 pV resolves at tt and ss_cold. At ss_hot and ff_hot the simulated threshold does not repeat to 1 pV, so a 1 pV input can land on the held side there.
 
-``study/metastability/balanced.tcl`` holds the core alone in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau of the core at the balanced point is listed in the following table (run on the schematic of commit 9402803).
+``study/metastability/balanced.tcl`` holds the core alone in regeneration with DA and DB at VDDL, kicks OUTP by about 8 uV, 8 nV and 8 pV, and times the growth to 0.1 V. The growth is exponential with equal steps per factor of 1000 down to picovolts, so the undecided loop does not lose its common mode. The tau of the core at the balanced point is listed in the following table (run on the schematic of commit c09ac29).
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,7 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``stu
      - 17.0 to 19.7
      - 27.5
 
-These figures are below the block's tau_balanced_ps of section 4, because the level shifter's inputs load OUTP and OUTN in the block. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
+These figures are below the block's tau_balanced_ps of section 4. The core alone carries no level shifter on OUTP and OUTN, while the block's deck does. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
 
 The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 1.05 V at ff_hot.
 
