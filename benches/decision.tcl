@@ -73,7 +73,9 @@ proc ::riel::decision::late_control {thresholds unresolved} {
 proc ::riel::decision::figures {text folder vdd vddh {balanced_tau ""}} {
     variable taps
     variable magnitudes
-    lassign [points $text $folder $vdd $vddh [expr {[llength $taps] / 2 * [llength $magnitudes] * 2}]] times swings
+    # two signs per tap and input
+    set count [expr {[dict size $taps] * [llength $magnitudes] * 2}]
+    lassign [points $text $folder $vdd $vddh $count] times swings
     return [list [combine $times $swings $balanced_tau] $times]
 }
 
@@ -251,7 +253,6 @@ proc ::riel::decision::balanced_deck {settings} {
 .control
 op
 let middle = (v(xdut.outp) + v(xdut.outn)) / 2
-echo "@balance outp=$&v(xdut.outp) outn=$&v(xdut.outn)"
 alterparam balanced = $&middle
 reset
 tran 1p 3n 0 @MAXSTEP@
