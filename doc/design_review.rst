@@ -65,7 +65,7 @@ The architecture went through a design review before design work, from the speci
 2. Cases from a second reading of the architecture
 ==========================================
 
-Three cases were raised by reading the architecture and the specification. Each was run on the sky130 schematic at one corner.
+Three cases were raised by reading the architecture and the specification. Each was run on the sky130 schematic at one corner, in scratch runs that are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
    * - 4
      - At ff_hot the balanced outputs (0.785 V) lay below the VDDL inverter's trip point (0.797 V), so both DCVS pull-downs conducted.
      - minor
-     - Larger pull-ups raise the balanced point to 0.84 to 0.90 V. The project's row balanced_shifter_idle requires the larger VDDL inverter output at that point to stay at or below 0.25 V. When the loop was widened to 3/0.15 with the pull-ups at 2/0.5, that row caught the same fault again (0.47 V at ff_hot in a ``signoff sim`` run on that intermediate schematic), and the pull-ups went to 3/0.5.
+     - Larger pull-ups raise the balanced point to 0.84 to 0.90 V (balance bench on the extracted layout, ``.ci/run`` of a clean clone of commit 9402803). The project's row balanced_shifter_idle requires the larger VDDL inverter output at that point to stay at or below 0.25 V. When the loop was widened to 3/0.15 with the pull-ups at 2/0.5, that row caught the same fault again (0.47 V at ff_hot in a ``signoff sim`` run on that intermediate schematic), and the pull-ups went to 3/0.5.
      - balanced_shifter_idle row and its fault weak_pullups (1.05 V at ff_hot with the pull-ups at 1/0.5) in the sign-off configuration
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
@@ -155,14 +155,14 @@ The first sign-off runs on the extracted layout (commit f686e5f and the runs aft
      - Clock buffer and tail switch doubled, loop and reset at 3/0.15, tail routing shortened, vddl columns moved away from DA/DB. ss_cold now resolves in 1.86 ns. ss_hot still does not resolve, because the output nodes carry about twice the schematic capacitance and regeneration there runs on the pull-up current.
      - open: decision_time row pending with its figures
    * - 2
-     - Magic gives each neutralisation device, whose drain and source are one net, the whole DA or DB diffusion (9.2 um^2, 69 um) on one terminal, while the input fingers keep their own, so the extracted junction area of DA and DB is about twice the drawn one.
+     - Magic gives each neutralisation device, whose drain and source are one net, the whole DA or DB diffusion (9.2 um^2, 69 um, in the netlist extracted by the ``.ci/run`` of commit 9402803) on one terminal, while the input fingers keep their own, so the extracted junction area of DA and DB is about twice the drawn one.
      - minor
      - None in the design. The extracted figures are pessimistic on DA and DB.
      - open: named in the decision_time pending row
    * - 3
      - A stronger loop with the reset devices left at 2/0.15 decided a 1 mV input after a -20 mV one with the wrong sign, because DA and DB were not fully reset.
      - serious
-     - MN5 and MN6 were widened with the loop (3/0.15). On the final extracted layout DA is back at 0.01 V at the clock edge at ss_hot.
+     - MN5 and MN6 were widened with the loop (3/0.15). In a scratch run on the extracted layout (not kept), DA was back at 0.01 V at the clock edge at ss_hot.
      - decision bench (every timed point follows an opposite decision)
 
 5. Review of the first landing
