@@ -10,7 +10,7 @@ BUILD    := build/$(KIT)
 CELL     := lg_comparator
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := decision energy balance
+BENCHES  := decision energy balance offset
 
 .PHONY: all netlist layout datasheet unit test clean
 

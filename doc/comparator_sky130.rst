@@ -64,7 +64,7 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
 2. Layout
 =========
 
-``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images.
+``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images. The metal2 drain and tail levels over each row are set in fractions of the finger's half width, so a narrower finger (as in the input_pair_quartered fault, two fingers of 3.125/1 per device) keeps them inside its diffusion.
 
 ``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -1.30 mV and 1 fF on OUTP by +2.11 mV (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit c09ac29). A difference of 77 aF on DA/DB or 47 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row, and these are the script's limits. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", ``.ci/run`` of a clean clone of commit 9402803).
 
@@ -91,7 +91,7 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 3. Benches
 ==========
 
-The three benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient is preceded by ``alterparam`` and ``reset``. Each transient holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
+The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the decision bench holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
 
 The threshold search runs in its own deck with a 10 ns period (the 2.0 ns reset and 8 ns of regeneration), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side from +-4 mV, one with every step after a negative decision and one after a positive decision. An input that does not resolve leaves ``q`` where the earlier decision put it, so the two results bound the band of hysteresis and metastability, and their mean is the threshold. A result at the edge of the bracket fails the bench.
 
@@ -116,6 +116,8 @@ The decision bench searches the centre tap and the top tap (375 mV) in 12 steps,
 The energy bench searches the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about it, alternating every cycle. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
 
 The balance bench solves the operating point with ``clk`` low, equal inputs and a symmetric nodeset, and reports the balanced level (balance_v) and the larger VDDL inverter output (shifter_idle_v) for the project's row ``balanced_shifter_idle``.
+
+The offset bench bisects the threshold at the centre tap and at the top and bottom taps (+-375 mV) inside one transient of 6 ns cycles, which it stops in every reset phase to read the capture flops and set the next input. Each of the 15 steps follows a decision 20 mV to alternating sides, and two confirmations after a decision of the other sign bound the band in which the block holds an earlier decision. The method, its failure cases and its accuracy are in ``doc/offset_bench.rst``. It prints offset_mv, offset_top_mv and offset_bottom_mv, and sign-off runs it at the five corners without mismatch and on 40 mismatch samples at tt.
 
 4. Figures
 ==========
@@ -162,9 +164,29 @@ The schematic figures below come from ``signoff sim`` on the schematic with the 
      - 9.4e-15 / 5.2e-6
      - 2141 / 2525
 
-The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.12 V at ff_hot, at most 0.02 V elsewhere), drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot and resolves 2.19 ns after the Latch edge in the longer window, the metastability and energy rows are missed at every corner, and the offset and noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. At ss_cold the 100 uV input does not resolve in the window, so the error rate there is the bound of the 1 mV input.
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.12 V at ff_hot, at most 0.02 V elsewhere), drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot and resolves 2.19 ns after the Latch edge in the longer window, the metastability and energy rows are missed at every corner, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. At ss_cold the 100 uV input does not resolve in the window, so the error rate there is the bound of the 1 mV input.
 
 The thresholds that the search finds on the extracted layout lie 75 to 93 uV below zero at the centre tap and 47 to 80 uV below zero at the top tap. The two bisections end at most 12 uV apart at every corner, so the threshold is known to within about 10 uV.
+
+The offset figures are listed in the following table, from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit @COMMIT@ (extracted layout) and from ``signoff sim`` on the schematic with the same bench. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - offset_mv
+     - offset_top_mv
+     - offset_bottom_mv
+   * - systematic, layout, tt / ss_cold / ss_hot / ff_cold / ff_hot (mV)
+     - -0.073 at every corner
+     - -0.073 / -0.073 / -0.024 / -0.073 / -0.024
+     - -0.171 / -0.171 / -0.122 / -0.220 / -0.171
+   * - sigma of 40 samples at tt, layout / schematic (mV)
+     - 58.3 / 45.1
+     - 80.4 / 68.4
+     - 84.9 / 69.5
+
+The systematic rows are met at every corner, and the sigma rows are missed by eleven to seventeen times. The offset is set by the loop devices, which decide before the first stage has given gain (RIEL architecture, section 1.5), and not by the input pair: the planted input_pair_quartered fault lowered the offset on the schematic samples of the offset bench's review.
 
 The transients are limited to 50 ps steps. Against the 2 ps steps of ``study/metastability/growth.tcl``, the 1 mV decision reads 1 to 4 ps short and a 1 uV decision 8 to 18 ps short (a run of that study on the schematic with the benches of commit 9402803).
 

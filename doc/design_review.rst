@@ -218,3 +218,45 @@ A rerun of the first landing from a clean clone and a reading of its code found 
      - ngspice runs outside sign-off used two threads.
      - Every run folder holds a ``.spiceinit`` with one thread.
      - open: no check reads the thread count. ::riel::bench::run and the study scripts write the file
+
+6. Review of the one-transient offset bench
+===========================================
+
+The offset bench departs from the plan of RIEL architecture, section 4, which bisects each threshold with one transient per step after ``alterparam`` and ``reset``. It bisects all three taps inside one transient that stops in every reset phase (``doc/offset_bench.rst``). A helper that had no part in the change got only the user's brief and that plan, read the bench's code, and ran about 130 simulations on the extracted netlist and on copies of the schematic at tt, ss_hot, ss_cold and ff_hot, with mismatch seeds 1 to 20. It did not run the sign-off command, the quartered pair after extraction or any sg13g2 case. Its findings and what was done with them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Mend
+     - Covered by
+   * - 1
+     - With 200 fF on OUTP and OUTN the loop at tt keeps the earlier decision within about 0.3 mV of the threshold. The bench read such held decisions as real ones and printed 0.27 mV at every tap, where the reset search gives 0.000 mV. At ss_hot with 175 fF the centre tap read 4.17 mV.
+     - Two confirmations follow each bisection, one on each side of the threshold by one final interval plus 3 % and each after a decision of the other sign. A confirmation that keeps the earlier decision fails the run.
+     - tests/simulation.test (offset-3, planted tests/cases/slow_regeneration.patch), tests/offset.test (confirm-1 to confirm-6)
+   * - 2
+     - The plan put the held band at ss_hot after extraction at about 0.2 nV. Bisections after fixed sides gave 13 uV at the top tap (reltol 1e-5).
+     - The plan gives the measured band. The confirmations bound it on every run.
+     - doc/offset_bench.rst, section 3
+   * - 3
+     - The figure names followed the position in the tap list, so taps run in another order printed the bottom threshold as offset_mv without failing.
+     - Each figure is named by its tap, and a tap without a name fails.
+     - tests/offset.test (figures-3, figures-4)
+   * - 4
+     - The plan said the default tolerances never read a threshold low. At ss_hot with mismatch they read 0.17 % to 0.62 % low, and a threshold moved with the run's history by up to 0.25 %.
+     - The plan states the bias by corner and a resolution of about 1.3 %. Checking the bench on the schematic after the review, gear at these tolerances moved a sample by 3.5 % with its history, and 9 of 40 schematic samples failed the new confirmations. A sign-off run then failed one extracted sample (seed 4) whose top-tap threshold of -8.3 mV moved by 0.1 mV with the decision before it at ngspice's default vntol of 1 uV. The bench now integrates with the trapezoidal rule at vntol 1 nV (reltol stays at 1e-3), which gives -8.276 mV on that sample as reltol 1e-5 does, and its confirmation margin is 3 % because one schematic sample (seed 37, -95.39 mV against -92.75 mV at reltol 1e-5) still failed at 0.5 %. It reads the extracted samples of seeds 2 and 7 0.1 % to 0.6 % closer to zero than reltol 1e-5 and the schematic sample of seed 7 1.0 % further. The bias therefore has either sign, and the sigma rows can read up to about 0.6 % low.
+     - doc/offset_bench.rst, section 3. open: no test bounds the tolerance bias
+   * - 5
+     - The comparison table of the plan did not reproduce from the code it described.
+     - The table was regenerated from the bench after the review, naming its netlist.
+     - doc/offset_bench.rst, section 3
+   * - 6
+     - The quartered input pair lowers the offset on the schematic (seed 6 bottom tap -121.85 mV unchanged, -87.52 mV quartered), so the bracket's premise of a doubled sigma was wrong and the input_pair_quartered fault fails the sigma row only because the block already fails it.
+     - The bracket's reason was rewritten (ten sigma of the present block). The fault's pending row carries both figures from sign-off. The cause, loop devices that decide before the first stage has given gain, is the subject of the decision-path redesign.
+     - pending row comparator_sky130:faults:input_pair_quartered
+
+The review also confirmed the following without finding a fault: every stop, capture and input change falls in the reset phase; a 5 mV source in series with the gate of MP1 reads +5.0049 mV at the centre tap at tt and at ss_hot; the one-transient search at reltol 1e-5 equals the reset two-bisection search on seeds 1 and 9; the five corners without mismatch agree with reltol 1e-5 within one final interval; and a weak output reset fails at the end of the bracket.
+
+The first build of the quartered layout shorted ``inp`` to ``refp`` and ``inn`` to ``refn``, because the metal2 drain and tail levels over each input row were fixed distances that lay on the gate tracks of a narrower finger. The levels are now fractions of the finger's half width, and the gate tracks reach the metal4 input lines on a narrow array. The product layout is unchanged (KLayout's layout comparison of the GDS before and after gave no difference). The patch draws the quartered pair as two fingers of 3.125/1 per device, and its layout passes drc, lvs and pex.

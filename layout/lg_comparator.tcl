@@ -188,6 +188,12 @@ set array_pad [expr {$half_w + $pad_offset(plvt)}]
 set row_edge  [finger_x [expr {$fingers - 1}]]
 set dummy_x   [expr {$row_edge + $end_dummy_gap * $pitch}]
 set reach     [terminal_x [expr {$fingers - 1}]]
+
+# Gate tracks reach the metal4 input lines even on a narrow array.
+set track_reach $row_edge
+foreach {net x} $gate_line_x {
+    set track_reach [expr {max($track_reach, abs($x))}]
+}
 set tail_x    {}
 for {set k 0} {$k <= $fingers} {incr k 2} {lappend tail_x [terminal_x $k]}
 
@@ -197,7 +203,7 @@ foreach pattern $input_pattern row {0 1} {
     set y_pad   [expr {$y_row + $outward * $array_pad}]
     set level_y [dict create]
     foreach {name value} [list outer $level_outer inner $level_inner tail $level_tail] {
-        dict set level_y $name [expr {$y_row + $outward * $value}]
+        dict set level_y $name [expr {$y_row + $outward * $value * $half_w}]
     }
 
     # unit fingers, and an end dummy tied to the ring on each side
@@ -254,7 +260,7 @@ foreach pattern $input_pattern row {0 1} {
             if {$track > 0} {riser $x $y_pad $y_track $outward}
             via 1 $x $y_track
         }
-        horizontal_wire m2 $y_track -$row_edge $row_edge
+        horizontal_wire m2 $y_track -$track_reach $track_reach
         via 2 [dict get $line_x $net] $y_track
         via 3 [dict get $line_x $net] $y_track
         incr track
@@ -304,7 +310,7 @@ dict for {net x} $line_x {
     vertical_wire m4 $x -$gate_reach $gate_reach 0.4
     label_on $net metal4 $x 0
 }
-vertical_wire m3 0 [expr {-$row_pitch / 2.0 - $level_tail}] $tail_bus_y 0.4
+vertical_wire m3 0 [expr {-$row_pitch / 2.0 - $level_tail * $half_w}] $tail_bus_y 0.4
 
 # --------------------------------------------------------------------------
 # Tail switch

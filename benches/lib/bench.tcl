@@ -18,6 +18,9 @@ namespace eval ::riel::bench {
     # A step limit keeps ngspice from landing on a clock edge after a long
     # quiet phase with a step it cannot shrink from (timestep too small).
     variable max_step      50p
+
+    # Tolerances of the timed benches, tight enough for a 10 uV step.
+    variable tolerances    "reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear"
 }
 
 # --------------------------------------------------------------------------
@@ -112,28 +115,39 @@ proc ::riel::bench::cycle_value {polarity cycle} {
     return "{0.2${polarity}(vref+vthr+(1-alternating)*${search}+alternating*${alternate})/2}"
 }
 
-# The clock is high for the reset time at the start of every period, so a
-# longer period lengthens only the regeneration phase.
+# Inputs from piecewise-linear sources that follow the parameters, for
+# decks that run each search step as its own transient.
 proc ::riel::bench::stimulus {settings cycles} {
-    variable period
-    variable reset
-    set header  [dict get $settings SIGNOFF_HEADER]
-    set netlist [dict get $settings SIGNOFF_NETLIST]
-    set frequency [format %.6g [expr {1.0 / $period}]]
-    set duty [format %.6g [expr {$reset / $period}]]
-    set phase [format %.6g [expr {360.0 * (1.0 - $reset / $period)}]]
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @FREQUENCY@ $frequency \
-            @DUTY@ $duty @PHASE@ $phase @INP@ [input_pwl + $cycles] @INN@ [input_pwl - $cycles]] {
-.include @HEADER@
-.include @NETLIST@
-
+    set inputs [string map [list @INP@ [input_pwl + $cycles] @INN@ [input_pwl - $cycles]] {
 * inputs
 .param vref=0 vthr=0 vpre=-0.02 vstep=0 alternating=0
 Vinp inp  0 @INP@
 Vinn inn  0 @INN@
 Vrfp refp 0 {0.2+vref/2}
 Vrfn refn 0 {0.2-vref/2}
+}]
+    return [fixture $settings $inputs]
+}
 
+# The deck around the inputs: models, netlist, supplies, clock, capture
+# flops, load and the block. The clock is high for the reset time at the
+# start of every period, so a longer period lengthens only the
+# regeneration phase.
+proc ::riel::bench::fixture {settings inputs {options ""}} {
+    variable period
+    variable reset
+    variable tolerances
+    if {$options eq ""} { set options $tolerances }
+    set header  [dict get $settings SIGNOFF_HEADER]
+    set netlist [dict get $settings SIGNOFF_NETLIST]
+    set frequency [format %.6g [expr {1.0 / $period}]]
+    set duty [format %.6g [expr {$reset / $period}]]
+    set phase [format %.6g [expr {360.0 * (1.0 - $reset / $period)}]]
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @FREQUENCY@ $frequency \
+            @DUTY@ $duty @PHASE@ $phase @INPUTS@ $inputs @OPTIONS@ $options] {
+.include @HEADER@
+.include @NETLIST@
+@INPUTS@
 * supplies
 Vddl vddl 0 {vdd}
 Vddh vddh 0 {vddh}
@@ -168,7 +182,7 @@ Cq  q  0 5f
 Cqb qb 0 5f
 Xdut inp inn refp refn clk q qb vddl vddh 0 lg_comparator
 
-.options reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear
+.options @OPTIONS@
 }]
 }
 
@@ -343,7 +357,7 @@ proc ::riel::bench::thresholds {text} {
 
 # Runs one deck in the run folder. Any error line, a non-zero exit or a
 # missing end marker fails the bench.
-proc ::riel::bench::run {settings deck_name deck_text} {
+proc ::riel::bench::run {settings deck_name deck_text {pauses 0}} {
     set folder [dict get $settings SIGNOFF_DIR]
     set deck [file join $folder $deck_name]
     set channel [open $deck w]
@@ -361,20 +375,30 @@ proc ::riel::bench::run {settings deck_name deck_text} {
     cd $folder
     set status [catch {exec ngspice -b $deck_name >& $log} message]
     cd $here
-    return [check_log $log $status $message]
+    return [check_log $log $status $message $pauses]
 }
 
-proc ::riel::bench::check_log {log status message} {
+# A deck that stops its transient at set times (stop when time = ...) and
+# resumes it expects one interruption per stop; any other count fails.
+proc ::riel::bench::check_log {log status message {pauses 0}} {
     if {![file readable $log]} {
         error "riel: ngspice wrote no output ($message)"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    set interrupted 0
     foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(tran )?simulation interrupted\s*$} $line]} {
+            incr interrupted
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|aborted|timestep too small|singular matrix} $line]} {
             error "riel: ngspice failed: $line"
         }
+    }
+    if {$interrupted != $pauses} {
+        error "riel: ngspice stopped the transient $interrupted times where $pauses stops were set"
     }
     if {$status != 0} {
         error "riel: ngspice exited with an error: $message"

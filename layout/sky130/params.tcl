@@ -57,10 +57,11 @@ set ring_x               8.4
 set ring_y               14.5
 set ring_link_x          7.0
 
-# M2 levels over each row, from its centre outwards, and gate tracks past the pads
-set level_outer          2.2
-set level_inner          1.0
-set level_tail          -1.6
+# M2 levels over each row, in half finger widths from its centre outwards,
+# and gate tracks past the pads
+set level_outer          0.704
+set level_inner          0.32
+set level_tail          -0.512
 set gate_track_pitch     0.5
 set gate_track_order     {{a c b d} {c a d b}}
 
