@@ -19,8 +19,8 @@ namespace eval ::riel::offset {
 
     # After the bisection, inputs this far outside the threshold must
     # decide against a held decision of the other sign: one final interval
-    # plus 3 % of the threshold, because at reltol 1e-3 a large threshold
-    # moves by up to about 3 % with the run's history on the schematic.
+    # plus 3 % of the threshold, the largest shift with the run's history
+    # seen at reltol 1e-3 (below 0.4 % at the bench's 1e-4).
     variable confirm_relative 0.03
 
     # Every probe follows a decision 20 mV to the other side of it.
@@ -30,13 +30,11 @@ namespace eval ::riel::offset {
     # 2 ns of reset and 4 ns of regeneration.
     variable period           6.0e-9
 
-    # The search reads only the captured sign of each decision, so it runs
-    # at ngspice's default reltol. vntol stays at 1 nV, because at 1 uV a
-    # threshold of -8.3 mV moved by 0.1 mV with the decision before it.
-    # Gear at this reltol moved a schematic sample by 3.5 % with the run's
-    # history, more than the confirmation margin, and the trapezoidal rule
-    # by about 1 %.
-    variable options          "reltol=1e-3 vntol=1e-9 abstol=1e-14 method=trap"
+    # At reltol 1e-3 a threshold moved with the decisions before it, by up
+    # to 3 % of its value on the schematic and by 0.1 mV at 1.4 mV on the
+    # quartered layout, enough to fail a confirmation. At 1e-4 with the
+    # trapezoidal rule the thresholds seen lie within 0.4 % of 1e-5.
+    variable options          "reltol=1e-4 vntol=1e-9 abstol=1e-14 method=trap"
 }
 
 # --------------------------------------------------------------------------

@@ -168,7 +168,7 @@ The output swing is above 99.9 % of VDDH at every corner on the layout, and that
 
 The thresholds that the search finds on the extracted layout lie 75 to 93 uV below zero at the centre tap and 47 to 80 uV below zero at the top tap. The two bisections end at most 12 uV apart at every corner, so the threshold is known to within about 10 uV.
 
-The offset figures are listed in the following table, from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit @COMMIT@ (extracted layout) and from ``signoff sim`` on the schematic with the same bench. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
+The offset figures are listed in the following table, from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit 5e792d5 (extracted layout) and from ``signoff sim`` on the schematic with the same bench. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
 
 .. list-table::
    :header-rows: 1
@@ -222,21 +222,22 @@ The project's own row ``balanced_shifter_idle`` holds the balanced point against
 6. CI budget
 ============
 
-The times in the following table come from ``.ci/run`` on a clean clone of commit 8fdff35 with an empty HOME, pinned to two cores (``taskset``) of a shared machine on which two other runs of ``.ci/run`` were pinned to other cores.
+The times in the following table come from ``.ci/run`` on a clean clone of commit 5e792d5 with an empty HOME, pinned to two cores (``taskset``) of a shared machine on which other runs were pinned to other cores. That run failed only on the lock, over a pending row that was then removed, and its offset bench ran at reltol 1e-3. The bench now runs at reltol 1e-4, which takes about twice as long per run (``doc/offset_bench.rst``, section 5), so the offset shares below are about half of what the present bench needs.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - install, unit tests (make unit), layout and capacitance match
-     - about 225 s
+   * - install, unit tests (make unit) and layout
+     - about 395 s
    * - signoff run: drc, lvs, pex
-     - 6 s
-   * - signoff run: decision, energy and balance benches at five corners
-     - 389 s
-   * - signoff run: four faults, each rebuilding the layout and running its row at five corners
-     - 408 s
+     - 10 s
+   * - signoff run: decision, energy and balance benches at five corners, and the offset bench at five corners and on 40 samples
+     - 926 s
+   * - the offset bench alone (``signoff sim``, 45 runs, two pinned cores, commit 5e792d5)
+     - 399 s
+   * - signoff run: four faults, each rebuilding the layout and running its row (input_pair_quartered: offset_sigma on 40 samples)
+     - 800 s
    * - whole .ci/run
-     - 1029 s
-
+     - 2130 s

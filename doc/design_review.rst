@@ -246,7 +246,7 @@ The offset bench departs from the plan of RIEL architecture, section 4, which bi
      - tests/offset.test (figures-3, figures-4)
    * - 4
      - The plan said the default tolerances never read a threshold low. At ss_hot with mismatch they read 0.17 % to 0.62 % low, and a threshold moved with the run's history by up to 0.25 %.
-     - The plan states the bias by corner and a resolution of about 1.3 %. Checking the bench on the schematic after the review, gear at these tolerances moved a sample by 3.5 % with its history, and 9 of 40 schematic samples failed the new confirmations. A sign-off run then failed one extracted sample (seed 4) whose top-tap threshold of -8.3 mV moved by 0.1 mV with the decision before it at ngspice's default vntol of 1 uV. The bench now integrates with the trapezoidal rule at vntol 1 nV (reltol stays at 1e-3), which gives -8.276 mV on that sample as reltol 1e-5 does, and its confirmation margin is 3 % because one schematic sample (seed 37, -95.39 mV against -92.75 mV at reltol 1e-5) still failed at 0.5 %. It reads the extracted samples of seeds 2 and 7 0.1 % to 0.6 % closer to zero than reltol 1e-5 and the schematic sample of seed 7 1.0 % further. The bias therefore has either sign, and the sigma rows can read up to about 0.6 % low.
+     - The plan states the bias by corner and a resolution of about 1.3 %. Checking the bench on the schematic after the review, gear at these tolerances moved a sample by 3.5 % with its history, and 9 of 40 schematic samples failed the new confirmations. Later runs failed further confirmations at reltol 1e-3: one extracted sample at vntol 1 uV (seed 4, a -8.3 mV threshold 0.1 mV apart after a low and a high decision), one schematic sample with the trapezoidal rule (seed 37, 2.8 % off), and one sample of the quartered layout in CI (seed 40, 1.440 against 1.489 mV). The bench now runs at reltol 1e-4, vntol 1 nV and the trapezoidal rule, which reads the samples tried 0.05 % to 0.37 % further from zero than reltol 1e-5 and gives seeds 4 and 40 as reltol 1e-5 does, at about twice the time per run. The confirmation margin is 3 % of the threshold.
      - doc/offset_bench.rst, section 3. open: no test bounds the tolerance bias
    * - 5
      - The comparison table of the plan did not reproduce from the code it described.

@@ -90,10 +90,8 @@ The run fails, and prints no figure, in each of the following cases:
 * any ngspice error line, a non-zero exit, or a missing threshold record
   or end marker.
 
-The transient runs at ngspice's default ``reltol=1e-3`` with
-``vntol=1e-9 abstol=1e-14`` and the trapezoidal rule, because the search
-reads only the sign that the flops capture. The timed benches keep
-``reltol=1e-5`` and gear.
+The transient runs at ``reltol=1e-4 vntol=1e-9 abstol=1e-14`` with the
+trapezoidal rule. The timed benches keep ``reltol=1e-5`` and gear.
 
 3. Accuracy
 ===========
@@ -105,29 +103,38 @@ then after a high decision. The band is 13 uV at ss_hot on the top tap
 (reltol 1e-5), 5 to 8 uV at ss_hot at the default tolerances, and 1.1 uV
 or less at ff_hot and ss_cold, so it lies inside the final interval.
 
-At ngspice's default ``vntol`` of 1 uV, a sample's top-tap threshold of
--8.3 mV (seed 4, extracted) sat 0.1 mV apart after a low and after a high
-decision, and its confirmation failed. With ``vntol=1e-9`` it reads
--8.276 mV, as at reltol 1e-5. The default ``reltol`` moves a threshold of
-a mismatch sample by a fraction of its value, and how far depends on the
-integration method.
-With gear, the review found thresholds at tt 0.35 % to 1.73 % further
-from zero than at reltol 1e-5 (19 seeds, 57 thresholds), 0.17 % to 0.62 %
-closer at ss_hot, and a shift of up to 0.25 % with what ran before in the
-same transient. On the schematic, gear moved a sample by 3.5 % (seed 2,
-centre tap, 51.10 against 49.39 mV), beyond the confirmation margin, and
-9 of 40 schematic samples failed their confirmations. The bench therefore
-integrates with the trapezoidal rule, which reads the extracted samples of
-seeds 2 and 7 0.1 % to 0.6 % closer to zero than reltol 1e-5 and the
-schematic samples of seeds 2, 7 and 37 1.0 %, 1.3 % and 2.8 % further
-(seed 37, bottom tap, -95.39 against -92.75 mV). The bias has either
-sign. After extraction the sigma rows can read up to about 0.6 % low, and
-a figure is good to about 1 % there and about 3 % on the schematic, or one
-final interval, whichever is larger. With a confirmation margin of 0.5 %
-the schematic sample of seed 37 failed its confirmation, so the margin is
-3 %.
-Without mismatch the default tolerances agree with reltol 1e-5 within one
-final interval at tt, ss_cold and ss_hot.
+The tolerances were chosen by the thresholds they give against reltol
+1e-5, listed in the following table (mismatch samples at tt, extracted
+netlist of the sign-off run of commit e5d23b3 unless the schematic is
+named, runs on one core each).
+
+=============================================  ==========================================
+Setting                                        Result
+=============================================  ==========================================
+reltol 1e-3, vntol 1 uV, gear                  0.35 % to 1.73 % further from zero at tt
+                                               (19 seeds in the review), 0.17 % to 0.62 %
+                                               closer at ss_hot; schematic seed 2 3.5 %
+                                               further, and 9 of 40 schematic samples
+                                               failed a confirmation of 0.5 %
+reltol 1e-3, vntol 1 uV, trapezoidal           seed 4 top tap (-8.3 mV) 0.1 mV apart after
+                                               a low and a high decision, one sample of
+                                               40 failed its confirmation in sign-off
+reltol 1e-3, vntol 1 nV, trapezoidal           schematic seed 37 2.8 % further (-95.39
+                                               against -92.75 mV); quartered layout seed
+                                               40 centre 1.440 against 1.489 mV, which
+                                               failed its confirmation in CI
+reltol 1e-4, vntol 1 nV, trapezoidal           seeds 2 and 7 extracted and 7 and 37 on
+                                               the schematic 0.05 % to 0.37 % further
+                                               from zero; seed 4 and quartered seed 40
+                                               equal to reltol 1e-5
+=============================================  ==========================================
+
+The bench uses the last setting. The sigma rows therefore read at most a
+few tenths of a percent high on the samples tried. The bias was not
+measured at the other corners with mismatch. The confirmation margin of
+3 % of the threshold is the largest shift with the run's history seen at
+reltol 1e-3, and it stays at that width. Without mismatch the bench
+agrees with reltol 1e-5 within one final interval at tt and ss_hot.
 
 The following table compares the bench with the first method on the
 extracted netlist of the sign-off run of commit e5d23b3 at tt, seed 7
@@ -145,8 +152,9 @@ one transient, 1e-5, gear  -51.416         -67.236         -72.217         51 s
 one transient, 1e-4, gear  -51.611         -67.529         -72.607         26 s
 one transient, 1e-3, gear  -51.709         -67.822         -72.900         13 s
 one transient, 1e-3, trap  -51.245         -66.968         -71.851         14 s
+one transient, 1e-4, trap  -51.440         -67.310         -72.290         32 s
 no mismatch, reset         -0.078          -0.059          -0.137          141 s
-no mismatch, 1e-3, trap    -0.073          -0.073          -0.171          15 s
+no mismatch, 1e-4, trap    -0.073          -0.073          -0.171          32 s
 =========================  ==============  ==============  ==============  =======
 
 The reset rows come from the prototype of the first method on the same
@@ -154,7 +162,7 @@ netlist, before this change. In the review the one-transient search at
 reltol 1e-5 matched the reset search to the microvolt on seeds 1 and 9.
 ``tests/simulation.test`` repeats that comparison on the schematic at tt,
 seed 7, at the centre tap (the bench at its own tolerances against the
-reset search at reltol 1e-5, -41.24 against -40.81 mV, 1.0 %).
+reset search at reltol 1e-5, -40.84 against -40.81 mV).
 
 4. Planted case and scale
 =========================
@@ -170,8 +178,8 @@ schematic at tt the bench reads -0.537, +0.049 and -1.074 mV
 5. Budget
 =========
 
-One run takes 13 to 17 s on one core of this machine (1.3 s of it loading
-the models). The sign-off configuration runs the bench 45 times (40
+One run takes 27 to 32 s on one core of this machine after extraction
+(1.3 s of it loading the models). The sign-off configuration runs the bench 45 times (40
 samples and five corners), and the input_pair_quartered fault runs the
 40 samples again. The times on two cores are in the CI budget of
 ``doc/comparator_sky130.rst``.

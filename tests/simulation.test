@@ -155,9 +155,8 @@ test offset-3 {a loop too slow to leave a held decision fails the bench} -body {
 
 # Second simulation of one mismatch sample: the decision bench's search,
 # one transient per step at reltol 1e-5 with two bisections, at the centre
-# tap. At its default tolerances the bench reads this sample about 1 %
-# further from zero, so the test allows 10 %, which still catches a factor
-# of two or a swapped sign.
+# tap. The bench reads this sample 0.1 % further from zero, and the test
+# allows 10 %, which still catches a factor of two or a swapped sign.
 test offset-second-1 {the bench against the reset search on mismatch seed 7} -body {
     lassign [bench offset $::schematic offset_seed7 tt 7] status output figures
     lassign [::riel::bench::search [settings $::schematic search_seed7 tt 7] {centre 0} 0.1 13] second
