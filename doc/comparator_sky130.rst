@@ -168,7 +168,7 @@ The output swing is above 99.9 % of VDDH at every corner on the layout, and that
 
 The thresholds that the search finds on the extracted layout lie 75 to 93 uV below zero at the centre tap and 47 to 80 uV below zero at the top tap. The two bisections end at most 12 uV apart at every corner, so the threshold is known to within about 10 uV.
 
-The offset figures are listed in the following table, from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit 5e792d5 (extracted layout) and from ``signoff sim`` on the schematic with the same bench. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
+The offset figures are listed in the following table, from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c53f83a (extracted layout, bench at reltol 1e-4) and from ``signoff sim`` on the schematic with the bench of commit 5e792d5 (reltol 1e-3). The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
 
 .. list-table::
    :header-rows: 1
@@ -179,14 +179,14 @@ The offset figures are listed in the following table, from the ``signoff run`` i
      - offset_bottom_mv
    * - systematic, layout, tt / ss_cold / ss_hot / ff_cold / ff_hot (mV)
      - -0.073 at every corner
-     - -0.073 / -0.073 / -0.024 / -0.073 / -0.024
-     - -0.171 / -0.171 / -0.122 / -0.220 / -0.171
+     - -0.073 / -0.073 / -0.024 / -0.024 / -0.024
+     - -0.171 / -0.171 / -0.122 / -0.171 / -0.171
    * - sigma of 40 samples at tt, layout / schematic (mV)
-     - 58.3 / 45.1
-     - 80.4 / 68.4
-     - 84.9 / 69.5
+     - 58.6 / 45.1
+     - 80.9 / 68.4
+     - 85.4 / 69.5
 
-The systematic rows are met at every corner, and the sigma rows are missed by eleven to seventeen times. The offset is set by the loop devices, which decide before the first stage has given gain (RIEL architecture, section 1.5), and not by the input pair: the planted input_pair_quartered fault lowered the offset on the schematic samples of the offset bench's review.
+The systematic rows are met at every corner, and the sigma rows are missed by eleven to seventeen times. The offset is set by the loop devices, which decide before the first stage has given gain (RIEL architecture, section 1.5), and not by the input pair: the planted input_pair_quartered fault gave 58.1 mV at the centre tap in the same run, below the unchanged block.
 
 The transients are limited to 50 ps steps. Against the 2 ps steps of ``study/metastability/growth.tcl``, the 1 mV decision reads 1 to 4 ps short and a 1 uV decision 8 to 18 ps short (a run of that study on the schematic with the benches of commit 9402803).
 

@@ -222,7 +222,7 @@ A rerun of the first landing from a clean clone and a reading of its code found 
 6. Review of the one-transient offset bench
 ===========================================
 
-The offset bench departs from the plan of RIEL architecture, section 4, which bisects each threshold with one transient per step after ``alterparam`` and ``reset``. It bisects all three taps inside one transient that stops in every reset phase (``doc/offset_bench.rst``). A helper that had no part in the change got only the user's brief and that plan, read the bench's code, and ran about 130 simulations on the extracted netlist and on copies of the schematic at tt, ss_hot, ss_cold and ff_hot, with mismatch seeds 1 to 20. It did not run the sign-off command, the quartered pair after extraction or any sg13g2 case. Its findings and what was done with them are listed in the following table.
+The offset bench departs from the plan of RIEL architecture, section 4, which bisects each threshold with one transient per step after ``alterparam`` and ``reset``. It bisects all three taps inside one transient that stops in every reset phase (``doc/offset_bench.rst``). A helper that had no part in the change got only the RIEL mission brief and ``doc/offset_bench.rst``, read the bench's code, and ran about 130 simulations on the extracted netlist and on copies of the schematic at tt, ss_hot, ss_cold and ff_hot, with mismatch seeds 1 to 20. It did not run the sign-off command, the quartered pair after extraction or any sg13g2 case. Its findings and what was done with them are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -237,19 +237,19 @@ The offset bench departs from the plan of RIEL architecture, section 4, which bi
      - Two confirmations follow each bisection, one on each side of the threshold by one final interval plus 3 % and each after a decision of the other sign. A confirmation that keeps the earlier decision fails the run.
      - tests/simulation.test (offset-3, planted tests/cases/slow_regeneration.patch), tests/offset.test (confirm-1 to confirm-6)
    * - 2
-     - The plan put the held band at ss_hot after extraction at about 0.2 nV. Bisections after fixed sides gave 13 uV at the top tap (reltol 1e-5).
-     - The plan gives the measured band. The confirmations bound it on every run.
+     - ``doc/offset_bench.rst`` put the held band at ss_hot after extraction at about 0.2 nV. Bisections after fixed sides gave 13 uV at the top tap (reltol 1e-5).
+     - ``doc/offset_bench.rst`` gives the measured band. The confirmations bound it on every run.
      - doc/offset_bench.rst, section 3
    * - 3
      - The figure names followed the position in the tap list, so taps run in another order printed the bottom threshold as offset_mv without failing.
      - Each figure is named by its tap, and a tap without a name fails.
      - tests/offset.test (figures-3, figures-4)
    * - 4
-     - The plan said the default tolerances never read a threshold low. At ss_hot with mismatch they read 0.17 % to 0.62 % low, and a threshold moved with the run's history by up to 0.25 %.
-     - The plan states the bias by corner and a resolution of about 1.3 %. Checking the bench on the schematic after the review, gear at these tolerances moved a sample by 3.5 % with its history, and 9 of 40 schematic samples failed the new confirmations. Later runs failed further confirmations at reltol 1e-3: one extracted sample at vntol 1 uV (seed 4, a -8.3 mV threshold 0.1 mV apart after a low and a high decision), one schematic sample with the trapezoidal rule (seed 37, 2.8 % off), and one sample of the quartered layout in CI (seed 40, 1.440 against 1.489 mV). The bench now runs at reltol 1e-4, vntol 1 nV and the trapezoidal rule, which reads the samples tried 0.05 % to 0.37 % further from zero than reltol 1e-5 and gives seeds 4 and 40 as reltol 1e-5 does, at about twice the time per run. The confirmation margin is 3 % of the threshold.
+     - ``doc/offset_bench.rst`` said the default tolerances never read a threshold low. At ss_hot with mismatch they read 0.17 % to 0.62 % low, and a threshold moved with the run's history by up to 0.25 %.
+     - ``doc/offset_bench.rst`` states the bias by corner and a resolution of about 1.3 %. Checking the bench on the schematic after the review, gear at these tolerances moved a sample by 3.5 % with its history, and 9 of 40 schematic samples failed the new confirmations. Later runs failed further confirmations at reltol 1e-3: one extracted sample at vntol 1 uV (seed 4, a -8.3 mV threshold 0.1 mV apart after a low and a high decision), one schematic sample with the trapezoidal rule (seed 37, 2.8 % off), and one sample of the quartered layout in CI (seed 40, 1.440 against 1.489 mV). The bench now runs at reltol 1e-4, vntol 1 nV and the trapezoidal rule, which reads the samples tried 0.05 % to 0.37 % further from zero than reltol 1e-5 and gives seeds 4 and 40 as reltol 1e-5 does, at about twice the time per run. The confirmation margin is 3 % of the threshold.
      - doc/offset_bench.rst, section 3. open: no test bounds the tolerance bias
    * - 5
-     - The comparison table of the plan did not reproduce from the code it described.
+     - The comparison table of ``doc/offset_bench.rst`` did not reproduce from the code it described.
      - The table was regenerated from the bench after the review, naming its netlist.
      - doc/offset_bench.rst, section 3
    * - 6
