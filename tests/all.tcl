@@ -22,6 +22,32 @@ if {[llength $files] == 0} {
 }
 
 # --------------------------------------------------------------------------
+# Listed misses
+# --------------------------------------------------------------------------
+
+# misses.txt in the test folder names failing cases that stay in: one
+# line each of file, test name and reason. A listed case that fails is
+# printed as a listed miss and does not fail the run; a listed case that
+# passes fails the run until it is taken off the list.
+set listed {}
+set list_path [file join $directory misses.txt]
+if {[file exists $list_path]} {
+    set channel [open $list_path r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {#*} $line]} continue
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> list_file list_test reason]} {
+            close $channel
+            puts stderr "unit tests: garbled line in $list_path: $line"
+            exit 1
+        }
+        dict set listed [list $list_file $list_test] $reason
+    }
+    close $channel
+}
+set misses {}
+
+# --------------------------------------------------------------------------
 # One process per file
 # --------------------------------------------------------------------------
 
@@ -33,9 +59,11 @@ set skipped 0
 foreach file $files {
     set name [file tail $file]
     set summary ""
+    set file_failures {}
     set channel [open |[list [info nameofexecutable] $file {*}$passthrough 2>@1] r]
     while {[gets $channel line] >= 0} {
         puts $line
+        if {[regexp {^==== (\S+) .*FAILED$} $line -> test_name]} { lappend file_failures $test_name }
         if {[regexp {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
                 $line -> total file_passed file_skipped file_failed]} {
             set summary [list $file_passed $file_skipped $file_failed]
@@ -48,6 +76,17 @@ foreach file $files {
         continue
     }
     lassign $summary file_passed file_skipped file_failed
+    dict for {key reason} $listed {
+        lassign $key list_file list_test
+        if {$list_file ne $name} continue
+        if {$list_test in $file_failures} {
+            incr file_failed -1
+            lappend misses "$name $list_test: $reason"
+        } else {
+            puts "unit tests: listed miss $name $list_test passed or did not run, take it off the list"
+            incr file_failed
+        }
+    }
     incr passed $file_passed
     incr skipped $file_skipped
     incr failed $file_failed
@@ -61,7 +100,12 @@ foreach file $files {
 # Result
 # --------------------------------------------------------------------------
 
+if {[llength $misses] > 0} {
+    puts "listed misses:"
+    foreach miss $misses { puts "  $miss" }
+}
 set line "$passed passed, $failed failed"
 if {$skipped > 0} { append line ", $skipped skipped" }
+if {[llength $misses] > 0} { append line ", [llength $misses] listed [expr {[llength $misses] == 1 ? "miss" : "misses"}]" }
 puts $line
 exit [expr {$failed > 0 ? 1 : 0}]

@@ -185,6 +185,29 @@ test log-5 {a clean log passes} -setup {
     ::riel::bench::check_log $log 0 ""
 } -result "Note: fine\n@done\n"
 
+test log-6 {an error line in the error output fails the run} -setup {
+    set log [write_file [makeFile {} log6.out] "@done\n"]
+    set errors [write_file [makeFile {} log6.err] "Reference value : 1e-9\rError: timestep too small\n"]
+} -body {
+    ::riel::bench::check_log $log 0 "" 0 $errors
+} -returnCodes error -match glob -result {*ngspice failed: Error: timestep too small*}
+
+test log-7 {a named error output that is missing fails the run} -setup {
+    set log [write_file [makeFile {} log7.out] "@done\n"]
+} -body {
+    ::riel::bench::check_log $log 0 "" 0 /nonexistent/log7.err
+} -returnCodes error -match glob -result {*no error output file*}
+
+# In one file, a stop message of the error output once landed inside a
+# record of the buffered standard output. Apart, the record stays whole
+# and the stop counts.
+test log-8 {stop messages in the error output leave the records whole} -setup {
+    set log [write_file [makeFile {} log8.out] "@point tap=centre q=1\nsimulation interrupted\n@done\n"]
+    set errors [write_file [makeFile {} log8.err] "64: condition met: stop  when time > 3.7e-07\n"]
+} -body {
+    ::riel::measure::records [::riel::bench::check_log $log 0 "" 1 $errors] point
+} -result {{tap centre q 1}}
+
 test environment-1 {a missing header fails} -setup {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }

@@ -364,6 +364,7 @@ proc ::riel::bench::run {settings deck_name deck_text {pauses 0}} {
     puts $channel $deck_text
     close $channel
     set log [file join $folder [file rootname $deck_name].out]
+    set errors [file join $folder [file rootname $deck_name].err]
 
     # one thread per run, read by ngspice from its working folder
     set channel [open [file join $folder .spiceinit] w]
@@ -373,22 +374,36 @@ proc ::riel::bench::run {settings deck_name deck_text {pauses 0}} {
     # wrdata files land in the run folder
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck_name >& $log} message]
+    # The standard output, which holds the records, is buffered and the
+    # error output is not, so in one file a message could land inside a
+    # record. Each goes to its own file.
+    set status [catch {exec ngspice -b $deck_name > $log 2> $errors} message]
     cd $here
-    return [check_log $log $status $message $pauses]
+    return [check_log $log $status $message $pauses $errors]
 }
 
 # A deck that stops its transient at set times (stop when time = ...) and
 # resumes it expects one interruption per stop; any other count fails.
-proc ::riel::bench::check_log {log status message {pauses 0}} {
+# The lines of the error output, when it is named, are judged with those of
+# the standard output, and the records are read from the standard output.
+proc ::riel::bench::check_log {log status message {pauses 0} {errors ""}} {
     if {![file readable $log]} {
         error "riel: ngspice wrote no output ($message)"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    set judged $text
+    if {$errors ne ""} {
+        if {![file readable $errors]} {
+            error "riel: ngspice wrote no error output file ($message)"
+        }
+        set channel [open $errors r]
+        append judged \n [string map {\r \n} [read $channel]]
+        close $channel
+    }
     set interrupted 0
-    foreach line [split $text \n] {
+    foreach line [split $judged \n] {
         if {[regexp -nocase {^\s*(tran )?simulation interrupted\s*$} $line]} {
             incr interrupted
             continue
