@@ -406,38 +406,24 @@ foreach {stage x p_w p_fingers n_w n_units} $clock_stages {
     dict set stage_out $stage [list $x_out $y_drain]
 }
 
-# clk into the first stage, n1 on metal3 to the second and third, n3 to the fourth
+# clk into the first stage, n1 on metal3 to the second
 lassign [dict get $stage_in I1] x y
 horizontal_wire m2 $y [expr {$x - 1.2}] $x
 label_on clk metal2 [expr {$x - 1.2}] $y
 
 lassign [dict get $stage_out I1] x_out y_drain
 via 2 $x_out $y
-foreach stage {I2 I3} {
-    lassign [dict get $stage_in $stage] x y
-    via 2 $x $y
-}
+lassign [dict get $stage_in I2] x y
+via 2 $x $y
 horizontal_wire m3 $y $x_out $x 0.4
 
-lassign [dict get $stage_out I3] x_out y_drain
-lassign [dict get $stage_in I4] x y
-set y_n3 [expr {$y + 0.45}]
-rect m2 [expr {$x_out - 0.1}] [expr {$y_n3 - 0.16}] [expr {$x + 0.16}] [expr {$y_n3 + 0.16}]
-vertical_wire m2 $x $y $y_n3
-
-# latch_r to the tail switch gate and its metal4 line, latch_e to its line
+# latch_r to the tail switch gate and its metal4 line
 lassign [dict get $stage_out I2] x_out y_drain
 vertical_wire m2 $x_out $y_drain $latch_r_y 0.2
 horizontal_wire m2 $latch_r_y $x_out 0
 vertical_wire m2 0 $tail_pad $latch_r_y 0.2
 via 2 $latch_r_x $latch_r_y
 via 3 $latch_r_x $latch_r_y
-
-lassign [dict get $stage_out I4] x_out y_drain
-vertical_wire m2 $x_out $y_drain $latch_e_y 0.2
-via 2 $x_out $latch_e_y
-horizontal_wire m3 $latch_e_y $latch_e_x $x_out 0.4
-via 3 $latch_e_x $latch_e_y
 
 # --------------------------------------------------------------------------
 # Output pair and pull-ups
@@ -498,19 +484,56 @@ foreach sign {-1 1} {
     vertical_wire m3 $x $loop_bottom $shift_vss_y 0.4
 }
 
-set lt_reach [expr {$loop_tail_x - $loop_offset}]
-horizontal_wire m2 $loop_y -$lt_reach $lt_reach 0.2
-foreach sign {-1 1} {
-    # loop tail: drain lt inward, source to the ring, gate latch_e from above
-    set x [expr {$sign * $loop_tail_x}]
-    device n $loop_w $loop_l 1 $x $loop_y
-    via 1 [expr {$x - $sign * $loop_offset}] $loop_y
-    rect m1 [expr {$x + $sign * $loop_offset}] [expr {$loop_y - 0.15}] [expr {$sign * $loop_ring_x}] [expr {$loop_y + 0.15}]
-    via 1 $x [expr {$loop_y + $loop_pad}] 1
-    via 2 $x [expr {$loop_y + $loop_pad}]
-    set y_spare [expr {$loop_y - $loop_pad}]
-    rect m1 [expr {$x - 0.16}] [expr {$y_spare - 0.3}] [expr {$x + 0.16}] [expr {$y_spare + 0.115}]
+# Loop tails: one row under the ring. Short gates get their contacts on
+# both sides in turn, so a metal1 bar joins each side's contacts and both
+# bars drop onto the DA or DB column. Sources are joined in metal2 and go
+# to the vss drop, drains are joined in metal2 onto lt1 or lt2.
+set tail_row_y   [expr {$loop_bottom - $tap_width / 2.0 - $loop_tail_gap - $loop_tail_w / 2.0}]
+set tail_row_top [pad_y n $loop_tail_w $tail_row_y 1]
+set tail_row_pad [pad_y n $loop_tail_w $tail_row_y -1]
+set tail_row_bar [bar_reach $loop_tail_l $loop_tail_fingers]
+set tail_source_y [expr {$tail_row_y + $loop_tail_w / 4.0}]
+set tail_drain_y  [expr {$tail_row_y - $loop_tail_w / 4.0}]
+tap_stripe p -$loop_tap_x $loop_bottom $loop_tap_x $loop_bottom
 
+foreach sign {-1 1} {
+    set x0 [expr {$sign * $loop_tail_x}]
+    device n $loop_tail_w $loop_tail_l $loop_tail_fingers $x0 $tail_row_y 1 1
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $loop_tail_fingers} {incr k} {
+        set x [strip_x $loop_tail_l $loop_tail_fingers $x0 $k]
+        if {$k % 2} {
+            via 1 $x $tail_drain_y
+            lappend drains $x
+        } else {
+            via 1 $x $tail_source_y
+            lappend sources $x
+        }
+    }
+    set x_drop [expr {$sign * $lt_drop_x}]
+    set x_far [expr {$sign > 0 ? [tcl::mathfunc::max {*}$drains] : [tcl::mathfunc::min {*}$drains]}]
+    horizontal_wire m2 $tail_drain_y $x_drop $x_far 0.2
+    vertical_wire m2 $x_drop $tail_drain_y $loop_y 0.2
+    horizontal_wire m2 $loop_y [expr {$sign * ($cross_x - $loop_offset)}] $x_drop 0.2
+
+    set x_vss [expr {$sign * $vss_drop_x}]
+    set x_far [expr {$sign > 0 ? [tcl::mathfunc::max {*}$sources] : [tcl::mathfunc::min {*}$sources]}]
+    horizontal_wire m2 $tail_source_y $x_vss $x_far 0.2
+    via 2 $x_vss $tail_source_y
+
+    set x_column [expr {$sign * $column_drain}]
+    # the column vias sit off the bars, clear of the strips' metal1
+    foreach y_bar [list $tail_row_top $tail_row_pad] outward {1 -1} {
+        set x_outer [expr {$sign * max($loop_tail_x + $tail_row_bar, $column_drain + 0.2)}]
+        horizontal_wire m1 $y_bar [expr {$x0 - $sign * $tail_row_bar}] $x_outer 0.23
+        set y_via [expr {$y_bar + $outward * 0.1}]
+        via 1 $x_column $y_via
+        via 2 $x_column $y_via
+    }
+}
+
+foreach sign {-1 1} {
     # cross-coupled pair: source lt inward, drain outward, gate contacts
     # taken to the far lanes above and below
     set x [expr {$sign * $cross_x}]
@@ -565,14 +588,10 @@ foreach sign {-1 1} {
     via 2 [expr {$sign * $out_column}] $y_near
 }
 
-# clock lines down the centre onto the loop tail and reset gates
-set y_latch_e [expr {$loop_y + $loop_pad}]
+# latch_r down the centre onto the reset gates
 set y_latch_r [expr {$loop_y - $loop_pad}]
-vertical_wire m4 $latch_e_x $y_latch_e $latch_e_y 0.4
 vertical_wire m4 $latch_r_x $y_latch_r $latch_r_y 0.4
-via 3 $latch_e_x $y_latch_e
 via 3 $latch_r_x $y_latch_r
-horizontal_wire m3 $y_latch_e -$loop_tail_x $loop_tail_x 0.4
 horizontal_wire m3 $y_latch_r -$reset_x $reset_x 0.4
 
 # --------------------------------------------------------------------------
@@ -682,7 +701,7 @@ rect $layer(well) -[expr {$out_inv_x + 1.4}] [expr {$vddh_tap_y - 0.4}] [expr {$
 # --------------------------------------------------------------------------
 
 foreach sign {-1 1} {
-    vertical_wire m3 [expr {$sign * $column_drain}] $loop_y $neutral_y 0.4
+    vertical_wire m3 [expr {$sign * $column_drain}] [expr {$tail_row_pad - 0.1}] $neutral_y 0.4
     vertical_wire m3 [expr {$sign * $column_vddl}] $shift_vddl_y $vddl_bus_y 0.4
     via 2 [expr {$sign * $column_vddl}] $vddl_bus_y
     via 2 [expr {$sign * $column_vddl}] $hold_vddl_y

@@ -94,6 +94,17 @@ test asymmetry-3 {tau agrees with the symmetric schematic within 5 %} -body {
     expr {abs($tau_asymmetric / $tau_symmetric - 1.0) < 0.05}
 } -result 1
 
+# The source of asymmetry-2 sits on MP1 alone, and MPN1, whose gate is
+# also on inp, does not see it. With the loop tails on DA and DB the first
+# stage sets the threshold, and MPN1 then weighs 1.4 % against MP1, so the
+# threshold sits at -493 uV (asymmetry-2 is a listed miss). With the source
+# on both gates the threshold is -0.5 mV by symmetry.
+test asymmetry-4 {the search finds the 0.5 mV threshold of a source on inp} -body {
+    lassign [bench decision [patched asymmetric_inp asymmetry_inp_500uv.patch] asymmetric_inp] status output figures
+    puts "asymmetric threshold with the source on inp [dict get $figures threshold_centre_uv] uV"
+    expr {$status == 0 && abs([dict get $figures threshold_centre_uv] + 500.0) < 5.0}
+} -result 1
+
 # --------------------------------------------------------------------------
 # Threshold search where the window is missed
 # --------------------------------------------------------------------------
@@ -153,6 +164,13 @@ test offset-3 {a loop too slow to leave a held decision fails the bench} -body {
     list $status [regexp {held the earlier decision} $output] [dict size $figures]
 } -result {1 1 0}
 
+# With the gain of the loop tails on DA and DB, 200 fF no longer holds a
+# decision at tt (offset-3 is a listed miss). 300 fF does.
+test offset-4 {a loop too slow to leave a held decision fails the bench, 300 fF} -body {
+    lassign [bench offset [patched slower_regeneration slower_regeneration.patch] offset_slower] status output figures
+    list $status [regexp {held the earlier decision} $output] [dict size $figures]
+} -result {1 1 0}
+
 # Second simulation of one mismatch sample: the decision bench's search,
 # one transient per step at reltol 1e-5 with two bisections, at the centre
 # tap. The bench reads this sample 0.1 % further from zero, and the test
@@ -163,6 +181,18 @@ test offset-second-1 {the bench against the reset search on mismatch seed 7} -bo
     set bench_mv [dict get $figures offset_mv]
     set second_mv [expr {1e3 * [dict get $second centre]}]
     puts [format "seed 7 centre: bench %.3f mV, reset search %.3f mV" $bench_mv $second_mv]
+    list $status [expr {abs($second_mv) > 5.0 && abs($bench_mv / $second_mv - 1.0) < 0.1}]
+} -result {0 1}
+
+# Seed 7 reads 0.17 mV on the block with the loop tails on DA and DB, too
+# close to zero for the ratio (offset-second-1 is a listed miss). Seed 21
+# read -5.49 mV in the decision-path study.
+test offset-second-2 {the bench against the reset search on mismatch seed 21} -body {
+    lassign [bench offset $::schematic offset_seed21 tt 21] status output figures
+    lassign [::riel::bench::search [settings $::schematic search_seed21 tt 21] {centre 0} 0.1 13] second
+    set bench_mv [dict get $figures offset_mv]
+    set second_mv [expr {1e3 * [dict get $second centre]}]
+    puts [format "seed 21 centre: bench %.3f mV, reset search %.3f mV" $bench_mv $second_mv]
     list $status [expr {abs($second_mv) > 5.0 && abs($bench_mv / $second_mv - 1.0) < 0.1}]
 } -result {0 1}
 

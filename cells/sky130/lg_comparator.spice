@@ -3,23 +3,19 @@
 * ==========================================================================
 
 * --------------------------------------------------------------------------
-* Clock buffer  (latch_r: two inverters, latch_e: three)
+* Clock buffer  (latch_r: two inverters)
 * --------------------------------------------------------------------------
-.subckt lg_clkbuf clk latch_r latch_e vddl vss
+.subckt lg_clkbuf clk latch_r vddl vss
 XI1P n1      clk vddl vddl sky130_fd_pr__pfet_01v8_lvt W=8    L=0.35
 XI1N n1      clk vss  vss  sky130_fd_pr__nfet_01v8     W=2    L=0.15
 XI2P latch_r n1  vddl vddl sky130_fd_pr__pfet_01v8_lvt W=16   L=0.35
 XI2N latch_r n1  vss  vss  sky130_fd_pr__nfet_01v8     W=8    L=0.15
-XI3P n3      n1  vddl vddl sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35
-XI3N n3      n1  vss  vss  sky130_fd_pr__nfet_01v8     W=2    L=0.15
-XI4P latch_e n3  vddl vddl sky130_fd_pr__pfet_01v8_lvt W=8    L=0.35
-XI4N latch_e n3  vss  vss  sky130_fd_pr__nfet_01v8     W=4    L=0.15
 .ends
 
 * --------------------------------------------------------------------------
-* Core  (tail-switched first stage, NMOS loop)
+* Core  (tail-switched first stage, NMOS loop with tails on DA and DB)
 * --------------------------------------------------------------------------
-.subckt lg_core inp inn refp refn latch_r latch_e outp outn vddl vss
+.subckt lg_core inp inn refp refn latch_r outp outn vddl vss
 
 * tail switch
 XMPT  tail latch_r vddl vddl sky130_fd_pr__pfet_01v8_lvt W=32   L=0.35
@@ -51,20 +47,27 @@ XMPU1 outp vss     vddl vddl sky130_fd_pr__pfet_01v8_lvt W=3    L=0.5
 XMPU2 outn vss     vddl vddl sky130_fd_pr__pfet_01v8_lvt W=3    L=0.5
 
 * regenerative loop
-XMN1  outn outp    lt   vss  sky130_fd_pr__nfet_01v8     W=3    L=0.15
-XMN2  outp outn    lt   vss  sky130_fd_pr__nfet_01v8     W=3    L=0.15
-XMN3  lt   latch_e vss  vss  sky130_fd_pr__nfet_01v8     W=3    L=0.15
-XMN4  lt   latch_e vss  vss  sky130_fd_pr__nfet_01v8     W=3    L=0.15
+* Each half has its own tail, driven by its integration node. A tail starts
+* to conduct once its node has passed the NMOS threshold, and leaves
+* saturation as the node nears VDDL, so the loop regenerates only after the
+* first stage has given its gain. The tails are wide so that their
+* on-resistance does not degenerate the loop.
+XMN1  outn outp    lt1  vss  sky130_fd_pr__nfet_01v8     W=3    L=0.15
+XMN2  outp outn    lt2  vss  sky130_fd_pr__nfet_01v8     W=3    L=0.15
+XMN3  lt1  da      vss  vss  sky130_fd_pr__nfet_01v8     W=32   L=0.25
+XMN4  lt2  db      vss  vss  sky130_fd_pr__nfet_01v8     W=32   L=0.25
 .ends
 
 * --------------------------------------------------------------------------
 * Level shifter  (VDDL inverters, VDDH DCVS latch, VDDH output inverters)
 * --------------------------------------------------------------------------
+* The VDDL inverters' NMOS are 1.4 um wide so that the inverters trip low
+* enough to read a balanced loop as high at ff_hot.
 .subckt lg_shifter outp outn q qb vddl vddh vss
 XMIP1 opb  outp    vddl vddl sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35
-XMIN1 opb  outp    vss  vss  sky130_fd_pr__nfet_01v8     W=1    L=0.15
+XMIN1 opb  outp    vss  vss  sky130_fd_pr__nfet_01v8     W=1.4  L=0.15
 XMIP2 onb  outn    vddl vddl sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35
-XMIN2 onb  outn    vss  vss  sky130_fd_pr__nfet_01v8     W=1    L=0.15
+XMIN2 onb  outn    vss  vss  sky130_fd_pr__nfet_01v8     W=1.4  L=0.15
 
 XMDN1 s1   opb     vss  vss  sky130_fd_pr__nfet_01v8     W=2    L=0.15
 XMDN2 s2   onb     vss  vss  sky130_fd_pr__nfet_01v8     W=2    L=0.15
@@ -81,7 +84,7 @@ XMON2 qb   s2      vss  vss  sky130_fd_pr__nfet_01v8     W=0.5  L=0.15
 * Block
 * --------------------------------------------------------------------------
 .subckt lg_comparator inp inn refp refn clk q qb vddl vddh vss
-Xclk  clk latch_r latch_e vddl vss lg_clkbuf
-Xcore inp inn refp refn latch_r latch_e outp outn vddl vss lg_core
+Xclk  clk latch_r vddl vss lg_clkbuf
+Xcore inp inn refp refn latch_r outp outn vddl vss lg_core
 Xls   outp outn q qb vddl vddh vss lg_shifter
 .ends

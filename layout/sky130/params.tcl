@@ -73,7 +73,6 @@ set column_drain         9.1
 set gate_line_x          {inn -3.4  refp -1.3  refn 1.3  inp 3.4}
 set neutral_track        {inn 1     refp 0     refn 0    inp 1}
 set latch_r_x           -0.6
-set latch_e_x            0.6
 set vss_line_x           2.0
 set vss_drop_x           3.8
 
@@ -98,13 +97,10 @@ set clock_l(n)           0.15
 set clock_n_pitch        1.04
 set clock_out_offset     0.64
 set latch_r_y            21.2
-set latch_e_y            21.8
 # name  x     p_w  p_fingers  n_w  n_units
 set clock_stages {
     I1  -6.1  2    4          2    1
     I2  -1.45 2    8          2    4
-    I3   2.7  2    2          2    1
-    I4   5.4  2    4          2    2
 }
 
 # --------------------------------------------------------------------------
@@ -128,7 +124,7 @@ set loop_y              -25.1
 set loop_w               3
 set loop_l               0.15
 set cross_x              1.0
-set loop_tail_x          3.0
+set lt_drop_x            2.78
 set reset_x              6.0
 set loop_ring_x          4.0
 set loop_ring_y          4.1
@@ -137,12 +133,20 @@ set lane_mid             2.9
 set lane_far             3.475
 set lane_z_x             0.5
 
+# loop tails in their own row under the loop ring, gates on DA and DB
+set loop_tail_w          4
+set loop_tail_l          0.25
+set loop_tail_fingers    8
+set loop_tail_x          7.21
+set loop_tail_gap        0.8
+set loop_tap_x           9.9
+
 # --------------------------------------------------------------------------
 # Level shifter
 # --------------------------------------------------------------------------
 
 set shift_in_w(p)        2
-set shift_in_w(n)        1
+set shift_in_w(n)        1.4
 set shift_in_l(p)        0.35
 set shift_in_l(n)        0.15
 set dcvs_w(n)            2
@@ -151,16 +155,16 @@ set shift_out_w(n)       0.5
 set shift_out_w(p)       1
 set shift_l              0.15
 
-set shift_vddl_y        -30.3
-set shift_p_y           -31.9
-set shift_n_y           -34.6
-set shift_vss_y         -35.8
+set shift_vddl_y        -35.3
+set shift_p_y           -36.9
+set shift_n_y           -39.8
+set shift_vss_y         -41.0
 set shift_in_x           1.6
 set dcvs_n_x             1.6
 set dcvs_p_x             0.6
 set out_inv_x            3.4
-set dcvs_n_bottom       -38.5
-set cross_track_y       -39.4
-set vddh_p_top          -40.5
-set vddh_nwell_top      -39.0
-set vddh_tap_y          -42.3
+set dcvs_n_bottom       -43.5
+set cross_track_y       -44.4
+set vddh_p_top          -45.5
+set vddh_nwell_top      -44.0
+set vddh_tap_y          -47.3
