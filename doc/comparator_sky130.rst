@@ -7,7 +7,7 @@ sky130 comparator (lg_comparator)
 
 ``lg_comparator`` is a Lewis-Gray dynamic comparator in its PMOS form with an NMOS-only regenerative loop and a full-swing level shifter. It runs from VDDL (1.2 V) and delivers its decision at VDDH (1.8 V). ``q`` is high when ``inp - inn > refp - refn``. The clock ``clk`` resets the block while high and lets it regenerate while low, and the level shifter holds the decision through the next reset.
 
-In reset MN5 and MN6 hold DA and DB at ground, so MP7 and MP8 hold OUTN and OUTP at VDDL, and the loop tail MN3/MN4 is off. When ``clk`` falls, MPT connects the four input devices to VDDL and DA and DB rise at rates set by the two current sums (side A: ``inp`` and ``refn``, side B: ``inn`` and ``refp``). The side that rises first turns its MP7 or MP8 off first, and the loop pulls that output down. The pull-ups MPU1 and MPU2 supply the loop once MP7 and MP8 are off, so an undecided loop settles at a balanced point above the shifter's trip point and keeps regenerating from there.
+In reset MN5 and MN6 hold DA and DB at ground, so MP7 and MP8 hold OUTN and OUTP at VDDL, and the loop tails MN3 and MN4, whose gates are DA and DB, are off. When ``clk`` falls, MPT connects the four input devices to VDDL and DA and DB rise at rates set by the two current sums (side A: ``inp`` and ``refn``, side B: ``inn`` and ``refp``). The first stage integrates alone until DA and DB pass the NMOS threshold. The tails then conduct in saturation with the loop devices as cascodes, and the loop regenerates once the tails reach triode and MP7 and MP8 let go of the outputs, so the loop decides on the first stage's gain rather than on its own mismatch (sky130 decision path, section 1). The pull-ups MPU1 and MPU2 supply the loop once MP7 and MP8 are off, so an undecided loop settles at a balanced point above the shifter's trip point and keeps regenerating from there.
 
 The devices are listed in the following table (W and L in um, lvt is pfet_01v8_lvt, n is nfet_01v8, p is pfet_01v8).
 
@@ -45,28 +45,28 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
    * - MN1, MN2
      - n
      - 3 / 0.15
-     - regenerative loop
+     - regenerative loop, sources on LT1 and LT2
    * - MN3, MN4
      - n
-     - 3 / 0.15 each
-     - loop tail, gate latch_e
+     - 32 / 0.25
+     - loop tails, gates DA (under MN1) and DB (under MN2)
    * - level shifter
      - lvt, n, p
      - see schematic
-     - VDDL inverters (lvt 2/0.35, n 1/0.15), VDDH DCVS latch (n 2/0.15, p 0.42/0.15), VDDH output inverters
+     - VDDL inverters (lvt 2/0.35, n 1.4/0.15), VDDH DCVS latch (n 2/0.15, p 0.42/0.15), VDDH output inverters
    * - clock buffer
      - lvt, n
      - see schematic
-     - latch_r through two inverters (lvt 8/0.35 and n 2/0.15, then lvt 16/0.35 and n 8/0.15), latch_e through three
+     - latch_r through two inverters (lvt 8/0.35 and n 2/0.15, then lvt 16/0.35 and n 8/0.15)
 
 Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 12.0 uA/um at ss, -40 C and 1.14 V, with the gate at VDDL and the drain at VDDL/2, against 30.8 uA/um for the lvt device at L = 0.35 (``study/devices/drive.tcl``, run on commit 9402803).
 
 2. Layout
 =========
 
-``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images. The metal2 drain and tail levels over each row are set in fractions of the finger's half width, so a narrower finger (as in the input_pair_quartered fault, two fingers of 3.125/1 per device) keeps them inside its diffusion.
+``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The loop tails lie in a row of their own below the loop ring, each eight fingers of 4/0.25 under its own loop device, with their gate contacts on both sides of the row strapped onto the DA or DB column. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images. The metal2 drain and tail levels over each row are set in fractions of the finger's half width, so a narrower finger (as in the input_pair_quartered fault, two fingers of 3.125/1 per device) keeps them inside its diffusion.
 
-``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -1.30 mV and 1 fF on OUTP by +2.11 mV (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit c09ac29). A difference of 77 aF on DA/DB or 47 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row, and these are the script's limits. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", ``.ci/run`` of a clean clone of commit 9402803).
+``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -1.30 mV and 1 fF on OUTP by +2.11 mV (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit c09ac29). A difference of 77 aF on DA/DB or 47 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row, and these are the script's limits. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", netlist extracted by ``signoff run`` on commit 0017376).
 
 .. list-table::
    :header-rows: 1
@@ -76,15 +76,15 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
      - Difference
      - Limit
    * - da / db
-     - 23.277 / 23.276 fF
-     - 0.97 aF
+     - 28.543 / 28.540 fF
+     - 3.46 aF
      - 77 aF
    * - outp / outn
-     - 12.107 / 12.114 fF
-     - 6.53 aF
+     - 12.770 / 12.765 fF
+     - 5.50 aF
      - 47 aF
 
-The cell covers 1471.9 um^2, the area that ``signoff run`` reports (``.ci/run`` of a clean clone of commit 9402803).
+The cell covers 1577.9 um^2, the area that ``signoff run`` reports (commit 0017376).
 
 Note that Magic gives each neutralisation device, whose drain and source are the same net, the whole diffusion area of DA or DB on one terminal (9.2 um^2 and 69 um of perimeter in the netlist extracted by the ``.ci/run`` of commit 9402803) while the input fingers keep their own. The extracted junction area of DA and DB is therefore about twice the drawn one, so the extracted figures are pessimistic on those two nodes.
 
@@ -122,7 +122,7 @@ The offset bench bisects the threshold at the centre tap and at the top and bott
 4. Figures
 ==========
 
-The schematic figures below come from ``signoff sim`` on the schematic with the benches of commit 9402803, and the layout figures from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit 9402803 (extracted layout). A dash means that the bench did not print the figure at that corner.
+The schematic figures below come from ``study/decision_path/run.tcl adopted`` (the benches on the schematic of commit 0017376, sky130 decision path, section 3), and the layout figures from ``signoff run signoff/comparator_sky130.toml`` on commit 0017376 (extracted layout). A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,41 +134,39 @@ The schematic figures below come from ``signoff sim`` on the schematic with the 
      - error_rate schematic / layout
      - energy_fj schematic / layout
    * - tt
-     - 0.964 / 1.515
-     - 32.2 / 66.8
-     - 32.2 / 68.4
-     - 8.1e-16 / 5.8e-5
-     - 1343 / 1653
+     - 1.156 / 1.765
+     - 34.0 / -
+     - 32.6 / 70.5
+     - 1.3e-12 / 7.75e-3
+     - 1318 / 1569
    * - ss_cold
-     - 1.117 / 1.838
-     - 34.4 / -
-     - 34.0 / 77.2
-     - 4.3e-13 / 7.75e-2
-     - 790 / 1054
+     - 1.723 / 2.733 (4.0 ns window)
+     - 36.1 / -
+     - 34.3 / 78.9
+     - 3.6e-5 / 1.55
+     - 733 / -
    * - ss_hot
-     - 1.358 / 2.195 (4.0 ns window)
-     - 54.3 / -
-     - 56.1 / 115.6
-     - 7.2e-7 / 1.55
-     - 1179 / - (1441 with 20 mV steps)
+     - 1.556 / 2.442 (4.0 ns window)
+     - 56.7 / -
+     - 55.9 / 117.5
+     - 3.1e-5 / 1.55
+     - 1169 / -
    * - ff_cold
-     - 0.717 / 1.118
-     - 21.1 / 44.2
-     - 20.3 / 44.0
-     - 3.2e-28 / 1.7e-10
-     - 1621 / 1958
+     - 0.864 / 1.307
+     - 22.6 / 46.5
+     - 21.0 / 46.0
+     - 1.0e-23 / 2.4e-8
+     - 1591 / 1878
    * - ff_hot
-     - 0.900 / 1.336
-     - 33.1 / 65.2
-     - 37.7 / 72.7
-     - 9.4e-15 / 5.2e-6
-     - 2141 / 2525
+     - 1.010 / 1.459
+     - 36.7 / 75.8
+     - 38.8 / 75.8
+     - 4.9e-13 / 5.9e-5
+     - 2151 / 2487
 
-The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.12 V at ff_hot, at most 0.02 V elsewhere), drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_hot and resolves 2.19 ns after the Latch edge in the longer window, the metastability and energy rows are missed at every corner, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. At ss_cold the 100 uV input does not resolve in the window, so the error rate there is the bound of the 1 mV input.
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.106 V at ff_hot, at most 0.02 V elsewhere), the offset rows, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_cold and ss_hot, where even the energy bench's 20 mV steps are not captured, the metastability row is missed at every corner, the energy row wherever it is measured, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. The loop starts only when DA and DB pass VTn, so the capacitance on DA and DB sets the decision time at the slow corners (sky130 decision path, section 6).
 
-The thresholds that the search finds on the extracted layout lie 75 to 93 uV below zero at the centre tap and 47 to 80 uV below zero at the top tap. The two bisections end at most 12 uV apart at every corner, so the threshold is known to within about 10 uV.
-
-The offset figures are listed in the following table, from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c53f83a (extracted layout, bench at reltol 1e-4) and from ``signoff sim`` on the schematic with the bench of commit 5e792d5 (reltol 1e-3). The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
+The offset figures are listed in the following table, from the same sign-off run (extracted layout) and from the study runs on the schematic of commit 0017376. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
 
 .. list-table::
    :header-rows: 1
@@ -178,22 +176,22 @@ The offset figures are listed in the following table, from the ``signoff run`` i
      - offset_top_mv
      - offset_bottom_mv
    * - systematic, layout, tt / ss_cold / ss_hot / ff_cold / ff_hot (mV)
-     - -0.073 at every corner
-     - -0.073 / -0.073 / -0.024 / -0.024 / -0.024
-     - -0.171 / -0.171 / -0.122 / -0.171 / -0.171
+     - 0.024 / 0.024 / -0.024 / 0.024 / 0.024
+     - 0.073 / 0.024 / 0.122 / 0.073 / 0.073
+     - 0.024 / 0.024 / -0.024 / 0.024 / 0.024
    * - sigma of 40 samples at tt, layout / schematic (mV)
-     - 58.6 / 45.1
-     - 80.9 / 68.4
-     - 85.4 / 69.5
+     - 3.31 / 3.04
+     - 4.33 / 3.42
+     - 3.99 / 3.80
 
-The systematic rows are met at every corner, and the sigma rows are missed by eleven to seventeen times. The offset is set by the loop devices, which decide before the first stage has given gain (RIEL architecture, section 1.5), and not by the input pair: the planted input_pair_quartered fault gave 58.1 mV at the centre tap in the same run, below the unchanged block.
+The systematic and sigma rows are met. The input devices now set the offset, and the loop devices' share is divided by the gain to the loop (14.4 at tt, sky130 decision path, section 3).
 
 The transients are limited to 50 ps steps. Against the 2 ps steps of ``study/metastability/growth.tcl``, the 1 mV decision reads 1 to 4 ps short and a 1 uV decision 8 to 18 ps short (a run of that study on the schematic with the benches of commit 9402803).
 
 5. Metastability
 ================
 
-The bench's tau is compared with two second methods. In ``tests/simulation.test`` the slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 32.8 ps at tt on the schematic against the bench's 32.2 ps, and the tau at the balanced point read 32.2 ps (``.ci/run`` of a clean clone of commit 9402803).
+The bench's tau is compared with two second methods. In ``tests/simulation.test`` the slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 35.2 ps at tt on the schematic against the bench's 34.0 ps, and the tau at the balanced point read 32.6 ps (``tests/simulation.test`` run on commit 0017376). The rest of this section was measured on the first block, whose loop tail was switched by latch_e, and has not been repeated on the present one.
 
 The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``study/metastability/growth.tcl`` applies 1 mV, 1 uV, 1 nV and 1 pV to the whole block in an 8 ns regeneration phase, about the threshold that the bench's search leaves after a decision of the opposite sign. A decision moves the next threshold by 23 to 38 nV toward itself, so inputs applied about zero once sat on the wrong side and printed as unresolved. On the schematic the decision time then grows in equal steps per factor of 1000 (0.227, 0.228 and 0.228 ns at tt, a tau of about 33 ps), and 1 nV resolves at tt, ss_cold, ss_hot and ff_hot. 1 pV resolves at tt and ss_cold. At ss_hot and ff_hot the simulated threshold does not repeat to 1 pV, so a 1 pV input can land on the held side there.
 
@@ -217,7 +215,7 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``stu
 
 These figures are below the block's tau_balanced_ps of section 4. The core alone carries no level shifter on OUTP and OUTN, while the block's deck does. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
 
-The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 1.05 V at ff_hot.
+The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 0.957 V at ff_hot (signoff run on commit 0017376).
 
 6. CI budget
 ============

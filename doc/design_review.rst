@@ -19,13 +19,13 @@ The architecture went through a design review before design work, from the speci
    * - 1
      - Input sources on VDDL with drain switches lose the first-stage gain (0.03 to 0.12 at release) and reset through static current.
      - serious
-     - Not used. The block has the tail-switched first stage. The comparison of first stages belongs to the decision-path study (RIEL architecture, section 1.5).
-     - open: the decision-path study and RIEL's gain check are not built yet
+     - Not used. The block has the tail-switched first stage. The decision-path study compared it with a current-limited tail (candidate c), which saved a third of the energy but missed the decision window at ss_cold and ss_hot (sky130 decision path, section 3).
+     - gain bench ``benches/gain.tcl`` in the decision-path study; RIEL's own gain check comes with the sizer
    * - 2
      - Stage two's offset share was underestimated, because only one device per side carries the signal.
      - serious
-     - MP7 and MP8 are 9 um^2 each. The review in section 3 (fault 1) found that the loop devices dominate the offset, so the budget is not closed.
-     - open: offset rows pending, no offset bench yet
+     - MP7 and MP8 are 9 um^2 each. The review in section 3 (fault 1) found that the loop devices dominated the offset. With the loop tails on DA and DB the loop's share is divided by the gain to the loop, and the offset rows are met after extraction (sky130 decision path, section 6).
+     - offset rows in sign-off
    * - 3
      - A CMOS latch has a slow metastable point at ss_cold, and a switching point with MP7 and MP8 conducting halves tau.
      - serious
@@ -81,8 +81,8 @@ Three cases were raised by reading the architecture and the specification. Each 
      - balanced_shifter_idle row and its fault weak_pullups in the sign-off configuration
    * - 2
      - A redraw of mismatch at each bisection step would make the offset sigma read low.
-     - Not built yet. The rule is written for the offset bench: within a sample the mismatch must stay fixed, and a repeated threshold search must return the same value.
-     - open: offset rows pending
+     - The offset bench draws the mismatch once per sample, when ngspice loads the circuit, and the whole search runs in one transient (Offset bench: method and budget, section 1). A second search of the same sample with one transient per step returns the same threshold within 0.3 % (seed 21: -5.493 and -5.505 mV).
+     - tests/simulation.test (offset-second-2)
    * - 3
      - Timing only q could record a decision that q and qb do not both show.
      - The decision time is the later of the last q and qb crossings inside the 2.0 ns window, and an input counts only when the captured q and qb are complementary and correct.
@@ -105,12 +105,12 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
    * - 1
      - 40 mismatch samples at tt gave 32 mV of offset sigma at the centre tap. A 10 mV step on the gate of MN1 moved the threshold by about 20 mV, so the loop devices (2/0.15) dominate.
      - serious
-     - None yet. The gain from the input to the loop is below 1, which is the subject of the decision-path study, and the offset bench comes with the offset rows.
-     - open: offset rows pending with this figure
+     - The loop tails are now driven by DA and DB, so the loop decides after the first stage has given its gain (14.4 at tt, 29.3 at ss_cold, sky130 decision path). The offset sigma of 40 samples at tt after extraction is 3.31, 4.33 and 3.99 mV at the centre, top and bottom taps.
+     - offset rows in sign-off; gain bench ``benches/gain.tcl`` (tests/gain.test) in the decision-path study
    * - 2
      - Energy per decision 0.93 to 1.77 pJ over corners. The tail switch charges about 500 fC per cycle at tt, and the pull-ups alone drew 150 fJ at ff_hot.
      - serious
-     - None yet. The energy row is pending, and the decision-path study takes it up.
+     - The decision-path study broke the energy down by branch and took 25 fJ off at tt. The row is out of reach for this topology on sky130 and carries attempt 1 (sky130 decision path, section 5).
      - open: energy row pending
    * - 3
      - Metastability misses 1e-10 at every corner but tt. Near the balanced point the loop runs on the pull-up current only (15 to 39 uA per side), so tau was 50 to 141 ps.
@@ -121,7 +121,7 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
      - At ff_hot the balanced outputs (0.785 V) lay below the VDDL inverter's trip point (0.797 V), so both DCVS pull-downs conducted.
      - minor
      - Larger pull-ups raise the balanced point to 0.84 to 0.90 V (balance bench on the extracted layout, ``.ci/run`` of a clean clone of commit 9402803). The project's row balanced_shifter_idle requires the larger VDDL inverter output at that point to stay at or below 0.25 V. When the loop was widened to 3/0.15 with the pull-ups at 2/0.5, that row caught the same fault again (0.47 V at ff_hot in a ``signoff sim`` run on that intermediate schematic), and the pull-ups went to 3/0.5.
-     - balanced_shifter_idle row and its fault weak_pullups (1.05 V at ff_hot with the pull-ups at 1/0.5) in the sign-off configuration
+     - balanced_shifter_idle row and its fault weak_pullups (0.957 V at ff_hot with the pull-ups at 1/0.5 on the present block) in the sign-off configuration
    * - 5
      - At ff_hot the previous decision leaves 10 to 100 nV of memory, so inputs below it resolve against the held state.
      - minor
@@ -260,3 +260,45 @@ The offset bench departs from the plan of RIEL architecture, section 4, which bi
 The review also confirmed the following without finding a fault: every stop, capture and input change falls in the reset phase; a 5 mV source in series with the gate of MP1 reads +5.0049 mV at the centre tap at tt and at ss_hot; the one-transient search at reltol 1e-5 equals the reset two-bisection search on seeds 1 and 9; the five corners without mismatch agree with reltol 1e-5 within one final interval; and a weak output reset fails at the end of the bracket.
 
 The first build of the quartered layout shorted ``inp`` to ``refp`` and ``inn`` to ``refn``, because the metal2 drain and tail levels over each input row were fixed distances that lay on the gate tracks of a narrower finger. The levels are now fractions of the finger's half width, and the gate tracks reach the metal4 input lines on a narrow array. The product layout is unchanged (KLayout's layout comparison of the GDS before and after gave no difference). The patch draws the quartered pair as two fingers of 3.125/1 per device, and its layout passes drc, lvs and pex.
+
+7. Review of the changed decision path
+======================================
+
+The decision path was changed as described in sky130 decision path, sections 1 and 2: loop tails on DA and DB at 32/0.5 in place of the tail on latch_e, and latch_e removed (candidate b). A helper that had no part in the change got only the RIEL mission brief, those two sections, the candidate decks and the sky130 limits file, and worked cases at ss_hot, ss_cold, ff_hot and the top tap with the project's benches and decks of its own. It did not run the sign-off command, any extracted netlist, a 40-sample Monte Carlo or the bottom tap's decision time. Its findings and what was done with them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The metastability row fails at ss_cold, where candidate a passes on the schematic (error rate 0.0775 against 4.3e-13). The loop waits until DA and DB pass the tail threshold (0.70 V at ss_cold), which DA reaches 1.38 ns after the clk fall, so the 1 mV decision takes 1.925 ns and 100 uV misses the window. 8/0.15 tails gave 1.479 ns and 6.2e-8.
+     - serious
+     - The tails were cut to 32/0.25, which halves their gate load on DA and DB, and the 1 mV decision at ss_cold fell to 1.72 ns on the schematic. The error rate still fails. A loop enable from a timed edge, with DA and DB driving small devices onto the outputs, is not built.
+     - open: metastability row in ``signoff/pending``
+   * - 2
+     - The plan has no energy budget, and the tails' gate charge alone (269 fJ at 32/0.5) exceeds the 150 fJ row. b drew 1415 fJ at tt and 2276 fJ at ff_hot.
+     - serious
+     - The energy is broken down by branch (``study/decision_path/energy_branches.tcl``, sky130 decision path, section 5). The shorter tails and the removed latch_e buffer bring the block to 1318 fJ at tt, 25 fJ below the first block. The row stays out of reach for this topology and carries its attempt 1.
+     - open: energy row in ``signoff/pending``
+   * - 3
+     - The gain to the loop falls to 3.5 at ff_hot (2.8 at the top tap), so MN1/MN2 (11.2 mV VT sigma each) weigh about 5 mV at the input. 20 samples at ff_hot gave 4.72, 5.55 and 5.59 mV at the centre, top and bottom taps.
+     - serious if the offset rows are held at ff_hot
+     - No change. The adopted tails raise the ff_hot gain to 4.2 and 3.4, and 40 samples of the adopted block at ff_hot (seeds 1 to 40) gave 3.38, 3.99 and 4.14 mV on the schematic (sky130 decision path, section 3). The offset rows are judged at tt.
+     - open: no check gates the offset at ff_hot (study runs only)
+   * - 4
+     - The balanced point at ff_hot (0.830 V) gives 0.280 V at the VDDL inverters' output against the project's 0.25 V row.
+     - minor
+     - The VDDL inverters' NMOS went from 1/0.15 to 1.4/0.15 (0.107 V at ff_hot on the schematic).
+     - spec row ``balanced_shifter_idle`` at every corner in sign-off
+   * - 5
+     - Kickback at the centre tap at ff_hot through 1 kOhm is 1.61 mV for b against 0.46 mV for a. At the top tap both give about 142 mV just after the clk fall.
+     - minor (stretch row)
+     - None yet.
+     - open: the kickback bench is not built (``signoff/pending``)
+
+The review also worked the following cases without finding a fault: the 1 mV decision within 2.0 ns at ss_hot and ss_cold at both taps with no memory of the earlier decision; the balanced point at ss_cold (0.863 V, MN1 in moderate inversion at 45 mV overdrive, gm1 times the tail's on-resistance 0.056, tau 34.2 ps from a growth transient against 34.1 ps from the bench); the balanced points at ss_hot and ff_cold; the high output held by the pull-ups at ff_hot; the reset (0.7 nA per tail at ff_hot); the tails turning on at the top tap at ss_cold; and the tail mismatch (10 mV on MN3's gate moves the threshold by 3.73 mV at tt, about 0.6 mV at the input for its VT sigma). At tt, seeds 101 to 120 gave offset sigmas of 3.97, 4.48 and 4.86 mV for b, above the 2.87, 3.22 and 3.48 mV of seeds 1 to 40.

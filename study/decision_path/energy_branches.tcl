@@ -12,6 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root benches energy.tcl]
+source [file join $here common.tcl]
 
 set branches {
     tail    {XMPT}
@@ -78,21 +79,13 @@ if {![file readable $netlist]} {
     puts stderr "energy branches: no such file: $netlist"
     exit 1
 }
-set corners [::riel::bench::corners [file join $root signoff comparator_sky130.limits.toml]]
-if {![dict exists $corners $corner]} {
-    puts stderr "energy branches: no corner $corner in the sky130 limits"
+if {[catch {::study::prepare $candidate energy_branches_$corner $netlist $corner} settings]} {
+    puts stderr "energy branches: $settings"
     exit 1
 }
-lassign [dict get $corners $corner] process temp vdd vddh
-
-# run folder and header
-set folder [file join $root build study decision_path $candidate energy_branches_$corner]
-file delete -force $folder
-file mkdir $folder
-set channel [open [file join $folder header.spice] w]
-puts $channel ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $process"
-puts $channel ".temp $temp\n.param vdd=$vdd\n.param vddh=$vddh"
-close $channel
+set folder [dict get $settings SIGNOFF_DIR]
+set vdd [dict get $settings SIGNOFF_VDD]
+set vddh [dict get $settings SIGNOFF_VDDH]
 
 set channel [open $netlist r]
 set text [read $channel]
@@ -103,8 +96,7 @@ set channel [open $split_netlist w]
 puts $channel $split_text
 close $channel
 
-set settings [dict create SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST $split_netlist \
-        SIGNOFF_DIR $folder SIGNOFF_VDD $vdd SIGNOFF_VDDH $vddh SIGNOFF_CORNER $corner]
+dict set settings SIGNOFF_NETLIST $split_netlist
 
 # energy bench cycles about the threshold, with the branch currents
 lassign [::riel::bench::search $settings {centre 0} $::riel::energy::bracket $::riel::energy::steps] thresholds

@@ -16,6 +16,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root benches gain.tcl]
+source [file join $here common.tcl]
 
 # From the clk fall, G1(t) = (integral of gm) * V_DA / (charge of MP1 and
 # MP2). Returns G1 where DA first reaches MN3's threshold (on), where it
@@ -74,15 +75,8 @@ if {![file readable $netlist]} {
 }
 
 # run folder and tt header
-set folder [file join $root build study decision_path $candidate hand_gain]
-file delete -force $folder
-file mkdir $folder
-set channel [open [file join $folder header.spice] w]
-puts $channel ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt"
-puts $channel ".temp 27\n.param vdd=1.2\n.param vddh=1.8"
-close $channel
-set settings [dict create SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST $netlist \
-        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_VDDH 1.8 SIGNOFF_CORNER tt]
+set settings [::study::prepare $candidate hand_gain $netlist tt]
+set folder [dict get $settings SIGNOFF_DIR]
 
 # transient
 set input @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt

@@ -12,7 +12,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root benches lib bench.tcl]
+source [file join $here common.tcl]
 
 if {[llength $argv] ni {3 4}} {
     puts stderr "usage: tclsh study/decision_path/run.tcl CANDIDATE BENCH CORNER ?SEED?"
@@ -37,36 +37,18 @@ if {$seed ne "" && ![string is integer -strict $seed]} {
     puts stderr "decision path: the seed must be an integer, not '$seed'"
     exit 1
 }
-set corners [::riel::bench::corners [file join $root signoff comparator_sky130.limits.toml]]
-if {![dict exists $corners $corner]} {
-    puts stderr "decision path: no corner $corner in the sky130 limits"
-    exit 1
-}
-lassign [dict get $corners $corner] process temp vdd vddh
 
 # run folder and corner header
 set name ${bench}_$corner
 if {$seed ne ""} { append name _s$seed }
-set folder [file join $root build study decision_path $candidate $name]
-file delete -force $folder
-file mkdir $folder
-set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-set channel [open [file join $folder header.spice] w]
-if {$seed eq ""} {
-    puts $channel ".lib $library $process"
-} else {
-    puts $channel ".lib $library ${process}_mm\n.option seed=$seed"
+if {[catch {::study::prepare $candidate $name $netlist $corner $seed} settings]} {
+    puts stderr "decision path: $settings"
+    exit 1
 }
-puts $channel ".temp $temp\n.param vdd=$vdd\n.param vddh=$vddh"
-close $channel
+set folder [dict get $settings SIGNOFF_DIR]
 
 # bench
-set ::env(SIGNOFF_HEADER)  [file join $folder header.spice]
-set ::env(SIGNOFF_NETLIST) $netlist
-set ::env(SIGNOFF_DIR)     $folder
-set ::env(SIGNOFF_VDD)     $vdd
-set ::env(SIGNOFF_VDDH)    $vddh
-set ::env(SIGNOFF_CORNER)  $corner
+dict for {key value} $settings { set ::env($key) $value }
 cd $root
 set status [catch {exec tclsh $script 2>@1} output]
 set channel [open [file join $folder result.txt] w]
