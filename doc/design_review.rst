@@ -254,8 +254,8 @@ The offset bench departs from the plan of RIEL architecture, section 4, which bi
      - doc/offset_bench.rst, section 3
    * - 6
      - The quartered input pair lowers the offset on the schematic (seed 6 bottom tap -121.85 mV unchanged, -87.52 mV quartered), so the bracket's premise of a doubled sigma was wrong and the input_pair_quartered fault fails the sigma row only because the block already fails it.
-     - The bracket's reason was rewritten (ten sigma of the present block). The fault's pending row carries both figures from sign-off. The cause, loop devices that decide before the first stage has given gain, is the subject of the decision-path redesign.
-     - pending row comparator_sky130:faults:input_pair_quartered
+     - The bracket's reason was rewritten (ten sigma of the present block). The cause, loop devices that decide before the first stage has given gain, was removed by the loop tails on DA and DB (sky130 decision path). The quartered pair now gives 5.88 mV at the centre tap after extraction against 3.31 mV unchanged (40 samples at tt, signoff run on commit 0017376), so the fault fails the sigma row on its own.
+     - fault input_pair_quartered in the sign-off configuration
 
 The review also confirmed the following without finding a fault: every stop, capture and input change falls in the reset phase; a 5 mV source in series with the gate of MP1 reads +5.0049 mV at the centre tap at tt and at ss_hot; the one-transient search at reltol 1e-5 equals the reset two-bisection search on seeds 1 and 9; the five corners without mismatch agree with reltol 1e-5 within one final interval; and a weak output reset fails at the end of the bracket.
 

@@ -49,4 +49,4 @@ The schematic is `cells/sky130/lg_comparator.spice` and the layout generator is 
 
 ## 4. Status
 
-The sky130 block is clean in DRC and LVS and is extracted by `signoff`. Its loop tails are driven by the integration nodes DA and DB, so the loop decides after the first stage has given its gain, and the offset rows are met after extraction. Its figures at every corner, on the schematic and after extraction, are in `doc/comparator_sky130.rst`, the study that chose the decision path is in `doc/decision_path.rst`, and the review findings with the checks that cover them are in `doc/design_review.rst`. The sign-off configuration plants four faults (`tests/faults/`): pull-ups cut to 1/0.5 must fail `balanced_shifter_idle`, a level shifter that cannot flip must fail `decision_time` and `energy`, and input devices of a quarter of their area must fail `offset_sigma`. The rows that are not met yet (decision time at ss_cold and ss_hot after extraction, metastability, energy), the faults that cannot catch while their rows fail without them, and the benches not built yet (noise, kickback) stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN and the block is not signed off.
+The sky130 block is clean in DRC and LVS and is extracted by `signoff`. Its loop tails are driven by the integration nodes DA and DB, so the loop decides after the first stage has given its gain, and the offset rows are met after extraction. Its figures at every corner, on the schematic and after extraction, are in `doc/comparator_sky130.rst`, the study that chose the decision path is in `doc/decision_path.rst`, and the review findings with the checks that cover them are in `doc/design_review.rst`. The sign-off configuration plants four faults (`tests/faults/`): pull-ups cut to 1/0.5 must fail `balanced_shifter_idle`, a level shifter that cannot flip must fail `decision_time` and `energy`, and input devices of a quarter of their area must fail `offset_sigma`, which they do (5.88 mV against 3.31 mV). The rows that are not met yet (decision time at ss_cold and ss_hot after extraction, metastability, energy), the faults that cannot catch while their rows fail without them, and the benches not built yet (noise, kickback) stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN and the block is not signed off.
