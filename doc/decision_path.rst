@@ -103,7 +103,7 @@ The bench lies 5 % above the weighted hand figure for the adopted block and insi
 3. Candidates
 =============
 
-Each candidate is one deck in ``study/decision_path/``. Candidates b, c and d share the loop tails on DA and DB at 32/0.5 (the sizes of the plan as reviewed in the design review, section 7). The candidates are listed in the following table.
+Each candidate is one deck in ``study/decision_path/``. Candidates b, c and d share the loop tails on DA and DB at 32/0.5, the sizes that the design review worked on (Comparator design review, section 7). The candidates are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -264,7 +264,7 @@ The first build of the quartered layout shorted ``inp`` to ``refp`` and ``inn`` 
 7. Review of the changed decision path
 ======================================
 
-The decision path was changed as described in sky130 decision path, sections 1 and 2: loop tails on DA and DB at 32/0.5 in place of the tail on latch_e, and latch_e removed (candidate b). A helper that had no part in the change got only the RIEL mission brief, those two sections, the candidate decks and the sky130 limits file, and worked cases at ss_hot, ss_cold, ff_hot and the top tap with the project's benches and decks of its own. It did not run the sign-off command, any extracted netlist, a 40-sample Monte Carlo or the bottom tap's decision time. Its findings and what was done with them are listed in the following table.
+The decision path was changed as described in sky130 decision path, sections 1 and 2: loop tails on DA and DB at 32/0.5 in place of the tail on latch_e, and latch_e removed (candidate b). A helper that had no part in the change got only the RIEL mission brief, those two sections, the candidate decks and the sky130 limits file, with the study's run script as a tool, and worked cases at ss_hot, ss_cold, ff_hot and the top tap with the project's benches and decks of its own. It did not run the sign-off command, any extracted netlist, a 40-sample Monte Carlo or the bottom tap's decision time. Its findings and what was done with them are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ The decision path was changed as described in sky130 decision path, sections 1 a
      - The tails were cut to 32/0.25, which halves their gate load on DA and DB, and the 1 mV decision at ss_cold fell to 1.72 ns on the schematic. The error rate still fails. A loop enable from a timed edge, with DA and DB driving small devices onto the outputs, is not built.
      - open: metastability row in ``signoff/pending``
    * - 2
-     - The plan has no energy budget, and the tails' gate charge alone (269 fJ at 32/0.5) exceeds the 150 fJ row. b drew 1415 fJ at tt and 2276 fJ at ff_hot.
+     - The changed design has no energy budget, and the tails' gate charge alone (269 fJ at 32/0.5) exceeds the 150 fJ row. b drew 1415 fJ at tt and 2276 fJ at ff_hot.
      - serious
      - The energy is broken down by branch (``study/decision_path/energy_branches.tcl``, sky130 decision path, section 5). The shorter tails and the removed latch_e buffer bring the block to 1318 fJ at tt, 25 fJ below the first block. The row stays out of reach for this topology and carries its attempt 1.
      - open: energy row in ``signoff/pending``
