@@ -11,11 +11,11 @@ namespace eval ::riel::offset {
     # Figure of each tap
     variable names            {centre offset_mv top offset_top_mv bottom offset_bottom_mv}
 
-    # The bracket holds a threshold ten sigma from zero at the outer taps
-    # of the present block (80 mV, RIEL architecture section 1.5), and 15
-    # halvings leave it 49 uV wide.
-    variable bracket          0.8
-    variable steps            15
+    # The bracket holds a threshold twenty times the 5 mV of the offset
+    # rows from zero, and 12 halvings leave it 49 uV wide. A threshold
+    # outside it fails the bench.
+    variable bracket          0.1
+    variable steps            12
 
     # After the bisection, inputs this far outside the threshold must
     # decide against a held decision of the other sign: one final interval

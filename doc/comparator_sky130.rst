@@ -117,7 +117,7 @@ The energy bench searches the centre threshold in 8 steps, then runs twelve cycl
 
 The balance bench solves the operating point with ``clk`` low, equal inputs and a symmetric nodeset, and reports the balanced level (balance_v) and the larger VDDL inverter output (shifter_idle_v) for the project's row ``balanced_shifter_idle``.
 
-The offset bench bisects the threshold at the centre tap and at the top and bottom taps (+-375 mV) inside one transient of 6 ns cycles, which it stops in every reset phase to read the capture flops and set the next input. Each of the 15 steps follows a decision 20 mV to alternating sides, and two confirmations after a decision of the other sign bound the band in which the block holds an earlier decision. The method, its failure cases and its accuracy are in ``doc/offset_bench.rst``. It prints offset_mv, offset_top_mv and offset_bottom_mv, and sign-off runs it at the five corners without mismatch and on 40 mismatch samples at tt.
+The offset bench bisects the threshold at the centre tap and at the top and bottom taps (+-375 mV) inside one transient of 6 ns cycles, which it stops in every reset phase to read the capture flops and set the next input. Each of the 12 steps (from +-100 mV about the tap) follows a decision 20 mV to alternating sides, and two confirmations after a decision of the other sign bound the band in which the block holds an earlier decision. The method, its failure cases and its accuracy are in ``doc/offset_bench.rst``. It prints offset_mv, offset_top_mv and offset_bottom_mv, and sign-off runs it at the five corners without mismatch and on 40 mismatch samples at tt.
 
 4. Figures
 ==========

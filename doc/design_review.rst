@@ -82,7 +82,7 @@ Three cases were raised by reading the architecture and the specification. Each 
    * - 2
      - A redraw of mismatch at each bisection step would make the offset sigma read low.
      - The offset bench draws the mismatch once per sample, when ngspice loads the circuit, and the whole search runs in one transient (Offset bench: method and budget, section 1). A second search of the same sample with one transient per step returns the same threshold within 0.3 % (seed 21: -5.493 and -5.505 mV).
-     - tests/simulation.test (offset-second-2)
+     - tests/simulation_offset.test (offset-second-2)
    * - 3
      - Timing only q could record a decision that q and qb do not both show.
      - The decision time is the later of the last q and qb crossings inside the 2.0 ns window, and an input counts only when the captured q and qb are complementary and correct.
@@ -235,7 +235,7 @@ The offset bench departs from the plan of RIEL architecture, section 4, which bi
    * - 1
      - With 200 fF on OUTP and OUTN the loop at tt keeps the earlier decision within about 0.3 mV of the threshold. The bench read such held decisions as real ones and printed 0.27 mV at every tap, where the reset search gives 0.000 mV. At ss_hot with 175 fF the centre tap read 4.17 mV.
      - Two confirmations follow each bisection, one on each side of the threshold by one final interval plus 3 % and each after a decision of the other sign. A confirmation that keeps the earlier decision fails the run.
-     - tests/simulation.test (offset-3, planted tests/cases/slow_regeneration.patch), tests/offset.test (confirm-1 to confirm-6)
+     - tests/offset.test (confirm-1 to confirm-6). On the present block the planted slow loops (offset-3 with 200 fF, offset-4 with 300 fF in tests/simulation_offset.test) no longer give a held decision and are listed misses
    * - 2
      - ``doc/offset_bench.rst`` put the held band at ss_hot after extraction at about 0.2 nV. Bisections after fixed sides gave 13 uV at the top tap (reltol 1e-5).
      - ``doc/offset_bench.rst`` gives the measured band. The confirmations bound it on every run.
@@ -254,7 +254,7 @@ The offset bench departs from the plan of RIEL architecture, section 4, which bi
      - doc/offset_bench.rst, section 3
    * - 6
      - The quartered input pair lowers the offset on the schematic (seed 6 bottom tap -121.85 mV unchanged, -87.52 mV quartered), so the bracket's premise of a doubled sigma was wrong and the input_pair_quartered fault fails the sigma row only because the block already fails it.
-     - The bracket's reason was rewritten (ten sigma of the present block). The cause, loop devices that decide before the first stage has given gain, was removed by the loop tails on DA and DB (sky130 decision path). The quartered pair now gives 5.88 mV at the centre tap after extraction against 3.31 mV unchanged (40 samples at tt, signoff run on commit 0017376), so the fault fails the sigma row on its own.
+     - The bracket's reason was rewritten (ten sigma of that block; the bracket is now twenty times the 5 mV of the offset rows, Offset bench: method and budget, section 2). The cause, loop devices that decide before the first stage has given gain, was removed by the loop tails on DA and DB (sky130 decision path). The quartered pair now gives 5.88 mV at the centre tap after extraction against 3.31 mV unchanged (40 samples at tt, signoff run on commit 0017376), so the fault fails the sigma row on its own.
      - fault input_pair_quartered in the sign-off configuration
 
 The review also confirmed the following without finding a fault: every stop, capture and input change falls in the reset phase; a 5 mV source in series with the gate of MP1 reads +5.0049 mV at the centre tap at tt and at ss_hot; the one-transient search at reltol 1e-5 equals the reset two-bisection search on seeds 1 and 9; the five corners without mismatch agree with reltol 1e-5 within one final interval; and a weak output reset fails at the end of the bracket.

@@ -45,8 +45,11 @@ the bench stops on ``time > t``, deletes that stop (``delete all``) before
 setting the next, and counts every stop that lands outside the first
 nanosecond of the reset phase. The bisection is laid out as follows.
 
-* The bracket is -0.8 V to +0.8 V about the tap and is halved 15 times,
-  which leaves an interval of 49 uV whose centre is the threshold.
+* The bracket is -0.1 V to +0.1 V about the tap, twenty times the 5 mV
+  of the offset rows, and is halved 12 times, which leaves an interval
+  of 49 uV whose centre is the threshold. A threshold at either end of
+  the bracket fails the bench. The first block, whose sigma was up to
+  85 mV, needed a bracket of 0.8 V and 15 halvings.
 * Every probe follows a decision 20 mV to one side of it, below for odd
   steps and above for even ones. Near the threshold that earlier decision
   has the other sign, so ``q`` must leave a held state against the level
@@ -67,9 +70,15 @@ earlier decision, and its captured ``q`` and ``qb`` are still
 complementary. The confirmations bound the band in which that happens to
 the margin, so a threshold is printed only if it is known to within one
 final interval plus 3 %. With 200 fF added on OUTP and OUTN, the loop
-at tt holds the earlier decision within about 0.3 mV of the threshold,
-and the bisection alone printed 0.27 mV where the threshold is zero. The
-confirmations fail that run (``tests/simulation.test``, offset-3).
+of the first block at tt held the earlier decision within about 0.3 mV
+of the threshold, and the bisection alone printed 0.27 mV where the
+threshold is zero. The confirmations fail that run. On the present block
+with its 0.1 V bracket no added capacitance gave a held decision: up to
+230 fF the bench passes, and from 240 fF the loop captures no decision at
+all, which fails the bench before a confirmation runs
+(``tests/simulation_offset.test``, offset-3 and offset-4 are listed
+misses). The confirmations are covered on records by
+``tests/offset.test`` (confirm-1 to confirm-6).
 
 The run fails, and prints no figure, in each of the following cases:
 
@@ -160,9 +169,10 @@ no mismatch, 1e-4, trap    -0.073          -0.073          -0.171          32 s
 The reset rows come from the prototype of the first method on the same
 netlist, before this change. In the review the one-transient search at
 reltol 1e-5 matched the reset search to the microvolt on seeds 1 and 9.
-``tests/simulation.test`` repeats that comparison on the schematic at tt,
-seed 7, at the centre tap (the bench at its own tolerances against the
-reset search at reltol 1e-5, -40.84 against -40.81 mV).
+``tests/simulation_offset.test`` repeats that comparison on the schematic
+at tt at the centre tap (the bench at its own tolerances against the reset
+search at reltol 1e-5): seed 7 gave -40.84 against -40.81 mV on the first
+block, and seed 21 gives -5.493 against -5.505 mV on the present one.
 
 4. Planted case and scale
 =========================
@@ -172,8 +182,8 @@ A 0.5 mV source in series with the gate of MP1 moves the threshold by
 and MP3 half each. At the centre tap that is -0.5 mV. MP1 is nearly off
 at the top tap and carries most of the current at the bottom tap, and the
 outer taps mirror each other, so their shifts add up to -1.0 mV. On the
-schematic at tt the bench reads -0.537, +0.049 and -1.074 mV
-(``tests/simulation.test``, offset-2).
+schematic at tt the bench read -0.537, +0.049 and -1.074 mV on the first
+block (``tests/simulation_offset.test``, offset-2).
 
 5. Budget
 =========

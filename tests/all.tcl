@@ -7,13 +7,19 @@ package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 set directory $here
 set patterns {*.test}
+set jobs 2
 set passthrough {}
 foreach {option value} $argv {
     switch -- $option {
         -testdir { set directory [file normalize $value] }
         -file    { set patterns $value }
+        -jobs    { set jobs $value }
         default  { lappend passthrough $option $value }
     }
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "unit tests: -jobs takes a whole number of at least 1, not '$jobs'"
+    exit 1
 }
 set files [lsort [glob -nocomplain -directory $directory -- {*}$patterns]]
 if {[llength $files] == 0} {
@@ -51,17 +57,44 @@ set misses {}
 # One process per file
 # --------------------------------------------------------------------------
 
+# Up to $jobs files run at once. Each file's output is held and printed
+# whole when it ends, so the files' reports do not mix.
 # A file that raises an error, exits early or prints no summary counts as
 # one failed test, so that cases lost while loading never pass silently.
 set passed 0
 set failed 0
 set skipped 0
-foreach file $files {
+set waiting $files
+set running 0
+
+proc start_next {} {
+    global waiting running passthrough output
+    set file [lindex $waiting 0]
+    set waiting [lrange $waiting 1 end]
+    set channel [open |[list [info nameofexecutable] $file {*}$passthrough 2>@1] r]
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list read_file $channel $file]
+    incr running
+}
+
+proc read_file {channel file} {
+    global output
+    append output($channel) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    finish $file $output($channel) $status $message
+    unset output($channel)
+    incr ::running -1
+}
+
+proc finish {file text status message} {
+    global listed misses passed skipped failed
     set name [file tail $file]
     set summary ""
     set file_failures {}
-    set channel [open |[list [info nameofexecutable] $file {*}$passthrough 2>@1] r]
-    while {[gets $channel line] >= 0} {
+    foreach line [split [string trimright $text \n] \n] {
         puts $line
         if {[regexp {^==== (\S+) .*FAILED$} $line -> test_name]} { lappend file_failures $test_name }
         if {[regexp {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
@@ -69,11 +102,10 @@ foreach file $files {
             set summary [list $file_passed $file_skipped $file_failed]
         }
     }
-    set status [catch {close $channel} message]
     if {$summary eq ""} {
         puts "unit tests: $name printed no summary"
         incr failed
-        continue
+        return
     }
     lassign $summary file_passed file_skipped file_failed
     dict for {key reason} $listed {
@@ -94,6 +126,11 @@ foreach file $files {
         puts "unit tests: $name exited with an error: $message"
         incr failed
     }
+}
+
+while {[llength $waiting] > 0 || $running > 0} {
+    while {$running < $jobs && [llength $waiting] > 0} { start_next }
+    vwait running
 }
 
 # --------------------------------------------------------------------------

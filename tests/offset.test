@@ -79,19 +79,19 @@ test figures-1 {thresholds of both signs come back in millivolts at their taps} 
 } -result {{offset_mv offset_top_mv offset_bottom_mv} 1 1 1}
 
 test figures-2 {the taps are not swapped when the larger threshold comes first} -body {
-    set figures [::riel::offset::figures [ideal 0.200 -0.100 0.050]]
-    list [within $figures offset_mv 200 0.05] [within $figures offset_top_mv -100 0.05] \
-            [within $figures offset_bottom_mv 50 0.05]
+    set figures [::riel::offset::figures [ideal 0.080 -0.040 0.020]]
+    list [within $figures offset_mv 80 0.05] [within $figures offset_top_mv -40 0.05] \
+            [within $figures offset_bottom_mv 20 0.05]
 } -result {1 1 1}
 
 test figures-3 {the names follow the taps when the taps run in another order} -body {
     set saved $::riel::offset::taps
     set ::riel::offset::taps {bottom -0.375 top 0.375 centre 0.0}
-    set text "[ideal_tap bottom -0.186][ideal_tap top -0.141][ideal_tap centre -0.117]@done\n"
+    set text "[ideal_tap bottom -0.086][ideal_tap top -0.041][ideal_tap centre -0.017]@done\n"
     set code [catch {::riel::offset::figures $text} figures]
     set ::riel::offset::taps $saved
-    list $code [within $figures offset_mv -117 0.05] [within $figures offset_top_mv -141 0.05] \
-            [within $figures offset_bottom_mv -186 0.05]
+    list $code [within $figures offset_mv -17 0.05] [within $figures offset_top_mv -41 0.05] \
+            [within $figures offset_bottom_mv -86 0.05]
 } -result {0 1 1 1}
 
 test figures-4 {a tap without a figure name fails} -body {
@@ -111,8 +111,8 @@ test confirm-1 {an input above the threshold that keeps the low decision fails} 
 } -returnCodes error -match glob -result {*at tap centre, 0.058 mV above the threshold held the earlier decision*}
 
 test confirm-2 {an input below a large threshold that keeps the high decision fails} -body {
-    ::riel::offset::figures [confirm_changed [ideal 0 0 -0.2] bottom low {q=0 qb=1} {q=1 qb=0}]
-} -returnCodes error -match glob -result {*at tap bottom, 6.048 mV below the threshold held the earlier decision*}
+    ::riel::offset::figures [confirm_changed [ideal 0 0 -0.08] bottom low {q=0 qb=1} {q=1 qb=0}]
+} -returnCodes error -match glob -result {*at tap bottom, 2.449 mV below the threshold held the earlier decision*}
 
 test confirm-3 {a confirmation closer to the threshold than its margin fails} -body {
     set text [ideal 0.0003 0 0]
@@ -235,7 +235,7 @@ test replay-3 {a tap with one probe missing fails} -body {
     set text [ideal 0.01 0 0]
     set line [lindex [regexp -all -inline -line {^@bisect tap=top .*$} $text] 0]
     ::riel::offset::figures [string map [list "$line\n" ""] $text]
-} -returnCodes error -match glob -result {*tap top has 14 probes where 15 were run*}
+} -returnCodes error -match glob -result {*tap top has 11 probes where 12 were run*}
 
 # --------------------------------------------------------------------------
 # Missing and garbled output
@@ -294,7 +294,7 @@ proc log_with {stops} {
 
 test stops-1 {the bench sets one stop after power-up and one per decision} -body {
     ::riel::offset::stops
-} -result 103
+} -result 85
 
 test stops-2 {a log with as many interruptions as stops passes} -body {
     catch {::riel::bench::check_log [log_with 103] 0 "" 103}

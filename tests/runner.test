@@ -58,4 +58,14 @@ test runner-7 {an unlisted failing case fails the run} -body {
     runner_without_list listed_miss.test
 } -result {1 {0 passed, 1 failed}}
 
+test runner-8 {a job count below one fails} -body {
+    list [catch {exec [info nameofexecutable] [file join $::root tests all.tcl] -testdir $::cases \
+            -file passing.test -jobs 0 2>@1} output] [string match {*-jobs takes a whole number*} $output]
+} -result {1 1}
+
+test runner-9 {one job at a time gives the same result} -body {
+    list [catch {exec [info nameofexecutable] [file join $::root tests all.tcl] -testdir $::cases \
+            -file {passing.test listed_miss.test} -jobs 1 2>@1} output] [lindex [split [string trim $output] \n] end]
+} -result {0 {1 passed, 0 failed, 1 skipped, 1 listed miss}}
+
 cleanupTests
