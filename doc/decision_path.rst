@@ -74,7 +74,7 @@ The unit tests run the bench on a stand-in comparator whose threshold moves by t
 2.1 Hand figure
 ---------------
 
-The first stage integrates, so its gain grows with time as G1(t) = (integral of gm of MP1) / C_DA, with C_DA the charge of MP1 and MP2 over the voltage of DA. A step on the gate of a tail acts through that tail's current, so the gain to a tail is G1 averaged with the tail current as weight while DA is above the tail's threshold. ``study/decision_path/hand_gain.tcl`` takes gm, the currents and DA from one transient at tt with a zero input and compares that figure with the gain bench run with its loop step on MN3. The results are listed in the following table (``tclsh study/decision_path/hand_gain.tcl b`` and ``... adopted``).
+The first stage integrates, so its gain grows with time as G1(t) = (integral of gm of MP1) / C_DA, with C_DA the charge of MP1 and MP2 over the voltage of DA. A step on the gate of a tail acts through that tail's current, so the gain to a tail is G1 averaged with the tail current as weight while DA is above the tail's threshold. ``study/decision_path/hand_gain.tcl`` takes gm, the currents and DA from one transient at tt with a zero input and compares that figure with the gain bench run with its loop step on MN3. The results are listed in the following table (``tclsh study/decision_path/hand_gain.tcl b`` and ``... adopted`` with the benches of commit 0017376).
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ Each candidate is one deck in ``study/decision_path/``. Candidates b, c and d sh
    * - adopted
      - b with 32/0.25 tails and 1.4/0.15 NMOS in the level shifter's VDDL inverters, the block in ``cells/sky130/lg_comparator.spice``
 
-Every figure below comes from the project's benches on the schematic, run by ``tclsh study/decision_path/jobs.tcl a b c d adopted | xargs -P 6 -L 1 tclsh study/decision_path/run.tcl`` and read by ``tclsh study/decision_path/table.tcl a b c d adopted``. The offset sigma is taken at tt over 40 samples of the kit's mismatch library with ``.option seed`` 1 to 40. A cell reads "failed" where the bench exited with an error.
+Every figure below comes from the project's benches of commit 0017376 on the schematic, run by ``tclsh study/decision_path/jobs.tcl a b c d adopted | xargs -P 6 -L 1 tclsh study/decision_path/run.tcl`` and read by ``tclsh study/decision_path/table.tcl a b c d adopted``. The offset bench of that commit bisected +-0.8 V in 15 halvings, and the gain bench uses its search. The bench now bisects +-0.1 V in 12 halvings to the same 49 uV interval (Offset bench: method and budget, section 2), and these runs were not repeated with it. The offset sigma is taken at tt over 40 samples of the kit's mismatch library with ``.option seed`` 1 to 40. A cell reads "failed" where the bench exited with an error.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ Every sigma is below the 5 mV of the offset rows. The top tap of seeds 41 to 80 
 4. Tail size
 ============
 
-The tails of candidate b were swept at ss_cold, where the gain and the decision time are both at their limits, and at ss_hot (``tclsh study/decision_path/tails.tcl | xargs -P 3 -L 1 tclsh study/decision_path/run.tcl``, figures in ``build/study/decision_path/tail_W_L``). The results are listed in the following table.
+The tails of candidate b were swept at ss_cold, where the gain and the decision time are both at their limits, and at ss_hot (``tclsh study/decision_path/tails.tcl | xargs -P 3 -L 1 tclsh study/decision_path/run.tcl`` with the benches of commit 0017376, figures in ``build/study/decision_path/tail_W_L``). The results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
