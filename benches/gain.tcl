@@ -112,7 +112,7 @@ proc ::riel::gain::measure {settings} {
             loop [dict merge $shares $loop] \
             input [dict merge $shares $input]]
     set thresholds {}
-    set saved [list $::riel::offset::taps]
+    set saved $::riel::offset::taps
     set ::riel::offset::taps $taps
     set code [catch {
         foreach {case case_shares} $cases {
@@ -132,7 +132,7 @@ proc ::riel::gain::measure {settings} {
             dict set thresholds $case $found
         }
     } message options]
-    lassign $saved ::riel::offset::taps
+    set ::riel::offset::taps $saved
     if {$code} { return -options $options $message }
     return [figures [dict get $thresholds base] [dict get $thresholds loop] [dict get $thresholds input]]
 }

@@ -153,6 +153,34 @@ test corners-4 {a missing limits file fails} -body {
     ::riel::bench::corners /nonexistent/limits.toml
 } -returnCodes error -match glob -result {*couldn't open*}
 
+# Each header case writes into a run folder of its own.
+proc header_folder {case} {
+    set folder [file join $::root build tests benches header$case]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+test header-1 {a header without a seed takes the process library} -body {
+    set folder [header_folder 1]
+    set channel [open [::riel::bench::header $folder ss -40 1.14 1.62] r]
+    set text [read $channel]
+    close $channel
+    list [regexp {\.lib \S+sky130.lib.spice ss\n} $text] [regexp {seed} $text] [regexp {\.temp -40} $text]
+} -result {1 0 1}
+
+test header-2 {a seed takes the mismatch library under that seed} -body {
+    set folder [header_folder 2]
+    set channel [open [::riel::bench::header $folder tt 27 1.2 1.8 21] r]
+    set text [read $channel]
+    close $channel
+    list [regexp {\.lib \S+sky130.lib.spice tt_mm\n} $text] [regexp {\.option seed=21\n} $text]
+} -result {1 1}
+
+test header-3 {a seed that is not an integer fails} -body {
+    ::riel::bench::header [header_folder 3] tt 27 1.2 1.8 2x
+} -returnCodes error -result {riel: the seed must be an integer, not '2x'}
+
 # --------------------------------------------------------------------------
 # ngspice output checks
 # --------------------------------------------------------------------------

@@ -79,12 +79,18 @@ proc ::riel::bench::corners {limits} {
     return $corners
 }
 
-# A corner header in the form signoff writes, for runs outside it
-proc ::riel::bench::header {folder process temp vdd vddh} {
+# A corner header in the form signoff writes, for runs outside it. A seed
+# selects the kit's mismatch library of the process under that seed.
+proc ::riel::bench::header {folder process temp vdd vddh {seed ""}} {
+    if {$seed ne "" && ![string is integer -strict $seed]} {
+        error "riel: the seed must be an integer, not '$seed'"
+    }
+    set library [expr {$seed eq "" ? $process : "${process}_mm"}]
     set path [file join $folder header.spice]
     set channel [open $path w]
-    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
+    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $library"
     puts $channel ".temp $temp\n.param vdd=$vdd\n.param vddh=$vddh"
+    if {$seed ne ""} { puts $channel ".option seed=$seed" }
     close $channel
     return $path
 }

@@ -19,14 +19,7 @@ proc ::study::prepare {candidate name netlist corner {seed ""}} {
     set folder [file join $root build study decision_path $candidate $name]
     file delete -force $folder
     file mkdir $folder
-    if {$seed eq ""} {
-        set header [::riel::bench::header $folder $process $temp $vdd $vddh]
-    } else {
-        set header [::riel::bench::header $folder ${process}_mm $temp $vdd $vddh]
-        set channel [open $header a]
-        puts $channel ".option seed=$seed"
-        close $channel
-    }
+    set header [::riel::bench::header $folder $process $temp $vdd $vddh $seed]
     return [dict create SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $folder \
             SIGNOFF_VDD $vdd SIGNOFF_VDDH $vddh SIGNOFF_CORNER $corner]
 }

@@ -33,11 +33,6 @@ foreach path [list $netlist $script] {
         exit 1
     }
 }
-if {$seed ne "" && ![string is integer -strict $seed]} {
-    puts stderr "decision path: the seed must be an integer, not '$seed'"
-    exit 1
-}
-
 # run folder and corner header
 set name ${bench}_$corner
 if {$seed ne ""} { append name _s$seed }

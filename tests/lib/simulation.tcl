@@ -18,14 +18,8 @@ file mkdir $work
 # with mismatch, drawn under that seed.
 set corners [::riel::bench::corners [file join $root signoff comparator_sky130.limits.toml]]
 proc header {folder {corner tt} {seed ""}} {
-    if {$seed eq ""} {
-        return [::riel::bench::header $folder {*}[dict get $::corners $corner]]
-    }
-    set path [::riel::bench::header $folder tt_mm {*}[lrange [dict get $::corners tt] 1 end]]
-    set channel [open $path a]
-    puts $channel ".option seed=$seed"
-    close $channel
-    return $path
+    if {$seed ne ""} { set corner tt }
+    return [::riel::bench::header $folder {*}[dict get $::corners $corner] $seed]
 }
 
 # A copy of the schematic with deliberate test bugs applied
