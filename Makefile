@@ -41,12 +41,19 @@ datasheet: netlist
 unit:
 	tclsh tests/all.tcl
 
-test: unit layout
+# Each stage prints its wall time, for the CI budget in the datasheet.
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory unit; \
+	echo "ci-stage unit $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory layout; \
+	echo "ci-stage layout $$(( $$(date +%s) - start )) s"
 	@status=0; \
 	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    start=$$(date +%s); \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
-	    name=$$(basename $$config .toml); \
+	    echo "ci-stage signoff-$$name $$(( $$(date +%s) - start )) s"; \
 	    echo "== capacitance match $$name"; \
 	    tclsh benches/capacitance_match.tcl build/signoff/$$name/netlists/$(CELL).spice || status=1; \
 	done; \
