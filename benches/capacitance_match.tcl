@@ -5,13 +5,15 @@
 package require Tcl 8.6
 
 namespace eval ::riel::match {
-    # Largest difference per pair, in farads. On the schematic at tt, 1 fF
-    # added on DA moves the threshold by -1.30 mV and 1 fF on OUTP by
-    # +2.11 mV, so 77 aF and 47 aF each cost 0.1 mV, a tenth of the
-    # systematic offset row.
+    # Largest difference per pair, in farads. At tt, 1 fF added on DA moves
+    # the threshold by -2.80 mV and 1 fF on OUTP by +0.867 mV, and DB and
+    # OUTN move it the other way (study/offset/capacitance_sensitivity.tcl
+    # on the schematic of commit 94ae60b). A difference of 35.8 aF or
+    # 115.4 aF costs 0.1 mV, a tenth of the systematic offset row, and the
+    # limits are rounded down.
     variable pairs {
-        xcore_da xcore_db 77e-18
-        outp     outn     47e-18
+        xcore_da xcore_db  35e-18
+        outp     outn     115e-18
     }
 }
 

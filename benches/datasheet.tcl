@@ -6,37 +6,80 @@ package require Tcl 8.6
 
 namespace eval ::riel::datasheet {}
 
-# Figures of one bench from the output of signoff sim. signoff sim exits
-# non-zero both when a row is missed and when the bench fails, so a
-# non-zero exit stands only where every row was measured and one missed.
-proc ::riel::datasheet::figures {bench corner output status} {
-    set figures {}
+# --------------------------------------------------------------------------
+# Rows of a configuration
+# --------------------------------------------------------------------------
+
+# Row names by bench, from the [[spec]] tables of a configuration and the
+# files it includes. Returns a dict of bench to row names.
+proc ::riel::datasheet::rows {config} {
+    if {![file readable $config]} { error "datasheet: cannot read $config" }
+    set channel [open $config r]
+    set text [read $channel]
+    close $channel
+
     set rows {}
-    foreach line [split $output \n] {
-        if {[regexp {^row (\S+), (.*)$} $line -> row verdict]} {
-            if {![regexp {^(met|missed) } $verdict -> word]} {
-                error "datasheet: row $row of bench $bench was not measured: $verdict"
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]+)"$} $line -> included]} {
+            dict for {bench names} [rows $included] {
+                foreach name $names { dict lappend rows $bench $name }
             }
-            lappend rows $word
             continue
         }
-        if {![string match "$bench $corner: *" $line]} continue
-        set list [string range $line [string length "$bench $corner: "] end]
-        foreach pair [split $list ,] {
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value]
-                    || ![string is double -strict $value]} {
-                error "datasheet: bench $bench printed '$list', not figures"
-            }
-            lappend figures [list $bench $figure $value]
+        if {[string match {\[*} $line]} {
+            set inside [expr {$line eq "\[\[spec\]\]"}]
+            if {$inside} { lappend found {} }
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp {^(name|figure)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            lset found end [dict replace [lindex $found end] $key $value]
         }
     }
-    if {[llength $figures] == 0} {
-        error "datasheet: bench $bench printed no figures"
+    foreach row $found {
+        if {![dict exists $row name] || ![dict exists $row figure]} {
+            error "datasheet: a row in $config has no name or figure"
+        }
+        if {![regexp {^(\w+)\.\w+$} [dict get $row figure] -> bench]} {
+            error "datasheet: row [dict get $row name] has the figure '[dict get $row figure]', not BENCH.NAME"
+        }
+        dict lappend rows $bench [dict get $row name]
     }
-    if {$status != 0 && "missed" ni $rows} {
-        error "datasheet: signoff sim failed for bench $bench with every row met"
+    return $rows
+}
+
+# --------------------------------------------------------------------------
+# Figures written by signoff sim
+# --------------------------------------------------------------------------
+
+# Values of the named rows at one corner, from the values.csv of a run.
+# Every row must have exactly one finite value there.
+proc ::riel::datasheet::figures {text corner names} {
+    set lines [split [string trim $text] \n]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        error "datasheet: values.csv does not start with its header"
     }
-    return $figures
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != 5} { error "datasheet: garbled line in values.csv: '$line'" }
+        lassign $fields row where value unit netlist
+        if {$row ni $names || $where ne $corner} continue
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "datasheet: row $row has the value '$value'"
+        }
+        if {[dict exists $values $row]} { error "datasheet: row $row has two values at $corner" }
+        dict set values $row [list $value $unit]
+    }
+    set table {}
+    foreach name $names {
+        if {![dict exists $values $name]} { error "datasheet: row $name has no value at $corner" }
+        lappend table [list $name {*}[dict get $values $name]]
+    }
+    return $table
 }
 
 # --------------------------------------------------------------------------
@@ -52,25 +95,38 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "datasheet.tcl"} {
     }
     set name [file rootname [file tail $config]]
     set table {}
-    set verdicts {}
-    foreach bench $benches {
-        set status [catch {exec signoff sim $config $bench --schematic --corner $corner 2>@1} output]
-        if {[catch {lappend table {*}[::riel::datasheet::figures $bench $corner $output $status]} message]} {
-            puts stderr $output
-            puts stderr $message
-            exit 1
+
+    # signoff sim exits non-zero on a missed row as on a failed bench, so
+    # its status is not read and every row must have a value instead.
+    if {[catch {
+        set rows [::riel::datasheet::rows $config]
+        foreach bench $benches {
+            if {![dict exists $rows $bench]} { error "datasheet: no row of $config reads bench $bench" }
+            set out [file join build signoff $name.datasheet.$bench]
+            catch {exec signoff sim $config $bench --schematic --corner $corner --out $out 2>@1} output
+            set values [file join $out spec values.csv]
+            if {![file readable $values]} {
+                puts stderr $output
+                error "datasheet: bench $bench wrote no values.csv"
+            }
+            set channel [open $values r]
+            set text [read $channel]
+            close $channel
+            if {[catch {::riel::datasheet::figures $text $corner [dict get $rows $bench]} found]} {
+                puts stderr $output
+                error $found
+            }
+            foreach row $found { lappend table [list $bench {*}$row] }
         }
-        foreach line [split $output \n] {
-            if {[string match "row *" $line]} { lappend verdicts $line }
-        }
+    } message]} {
+        puts stderr $message
+        exit 1
     }
 
     puts "\n$name, schematic, corner $corner\n"
-    puts [format "%-10s %-22s %s" Bench Figure Value]
-    puts [format "%-10s %-22s %s" ---------- ---------------------- ------------]
+    puts [format "%-10s %-26s %-14s %s" Bench Row Value Unit]
+    puts [format "%-10s %-26s %-14s %s" ---------- -------------------------- -------------- --------]
     foreach row $table {
-        puts [format "%-10s %-22s %s" {*}$row]
+        puts [format "%-10s %-26s %-14s %s" {*}$row]
     }
-    puts ""
-    foreach line $verdicts { puts $line }
 }

@@ -27,13 +27,18 @@ proc ::riel::decision::control {thresholds} {
     return $text
 }
 
-# Timed points at one tap about its threshold, each after a decision of
-# the opposite sign
-proc ::riel::decision::timed_points {tap reference threshold magnitudes prefix} {
+# Timed points at one tap, each after a decision of the opposite sign.
+# The previous decision moves the threshold at the slow corners, so a
+# positive point is placed about the threshold after a low decision
+# (rising) and a negative one about the threshold after a high decision
+# (falling).
+proc ::riel::decision::timed_points {tap reference history magnitudes prefix} {
     set step $::riel::bench::pre_step
     set text ""
     foreach magnitude $magnitudes {
         foreach sign {1 -1} {
+            set threshold [dict get $history [expr {$sign > 0 ? "rising" : "falling"}]]
+            ::riel::measure::number $threshold "threshold of tap $tap"
             set name [format "%s_%s_%s_%s.txt" $prefix $tap [expr {$sign > 0 ? "p" : "n"}] $magnitude]
             append text [string map [list @TAP@ $tap @REF@ $reference @THR@ $threshold \
                     @STEP@ [expr {$sign * $magnitude}] @PRE@ [expr {-$sign * $step}] @FILE@ $name @SIGN@ $sign \
@@ -174,6 +179,22 @@ proc ::riel::decision::late_decision {settings thresholds times} {
     return [::riel::measure::worst $candidates max]
 }
 
+# The figures with decision_ns taken from the late run when some taps
+# miss the window
+proc ::riel::decision::late_figures {settings thresholds times figures} {
+    set missed [unresolved $times]
+    if {[llength $missed] > 0} {
+        set slowest [late_decision $settings $thresholds $times]
+        if {$slowest ne ""} {
+            dict set figures decision_ns [expr {1e9 * $slowest}]
+            puts stderr "note: decision_ns is timed in a 4.0 ns regeneration phase at tap $missed"
+        } else {
+            puts stderr "note: the 1 mV input does not resolve in 4.0 ns either"
+        }
+    }
+    return $figures
+}
+
 # The slower sign at each input, then the worse tap. Inputs below the
 # smallest resolved one regenerate from the loop's balanced point, so the
 # error rate extrapolates with the larger of the fitted tau and the tau
@@ -276,8 +297,12 @@ proc ::riel::decision::balanced_tau {settings} {
 if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
     if {[catch {
         set settings [::riel::bench::environment]
+        # Every timed input must decide against either history, and the
+        # smallest must lie outside the final interval of its bisection.
+        set magnitudes $::riel::decision::magnitudes
         lassign [::riel::bench::search $settings $::riel::decision::taps $::riel::decision::bracket \
-                $::riel::decision::steps] thresholds
+                $::riel::decision::steps [expr {2.0 * [::riel::measure::worst $magnitudes max]}] \
+                [expr {2.0 * [::riel::measure::worst $magnitudes min]}]] means output thresholds
         set deck "* decision bench\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::control $thresholds]"
         set text [::riel::bench::run $settings decision.sp $deck]
         set balanced_tau [::riel::decision::balanced_tau $settings]
@@ -287,18 +312,10 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
         puts stderr "note: error_rate from $::riel::decision::basis"
 
         # late 1 mV decisions, timed in a longer regeneration phase
-        set missed [::riel::decision::unresolved $times]
-        if {[llength $missed] > 0} {
-            set slowest [::riel::decision::late_decision $settings $thresholds $times]
-            if {$slowest ne ""} {
-                dict set figures decision_ns [expr {1e9 * $slowest}]
-                puts stderr "note: decision_ns is timed in a 4.0 ns regeneration phase at tap $missed"
-            } else {
-                puts stderr "note: the 1 mV input does not resolve in 4.0 ns either"
-            }
-        }
-        dict for {tap threshold} $thresholds {
-            puts [format "threshold_%s_uv = %.3f" $tap [expr {1e6 * $threshold}]]
+        set figures [::riel::decision::late_figures $settings $thresholds $times $figures]
+        dict for {tap history} $thresholds {
+            puts [format "threshold_%s_uv = %.3f" $tap [expr {1e6 * [dict get $history threshold]}]]
+            puts [format "band_%s_uv = %.3f" $tap [expr {1e6 * [dict get $history band]}]]
         }
         dict for {name value} $figures {
             puts [format "%s = %.6g" $name $value]

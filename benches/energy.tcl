@@ -103,8 +103,11 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "energy.tcl"} {
     if {[catch {
         set settings [::riel::bench::environment]
         set folder [dict get $settings SIGNOFF_DIR]
+        # Both steps alternate about the mean threshold, so each must lie
+        # outside the band.
+        set limit [expr {2.0 * $::riel::energy::step}]
         lassign [::riel::bench::search $settings {centre 0} $::riel::energy::bracket \
-                $::riel::energy::steps] thresholds
+                $::riel::energy::steps $limit $limit] thresholds
         set threshold [dict get $thresholds centre]
         set deck "* energy bench\n[::riel::bench::stimulus $settings $::riel::energy::cycles]\n[::riel::energy::control \
                 $::riel::energy::step energy.txt $threshold]"

@@ -11,11 +11,11 @@ namespace eval ::riel::offset {
     # Figure of each tap
     variable names            {centre offset_mv top offset_top_mv bottom offset_bottom_mv}
 
-    # The bracket holds a threshold twenty times the 5 mV of the offset
-    # rows from zero, and 12 halvings leave it 49 uV wide. A threshold
-    # outside it fails the bench.
-    variable bracket          0.1
-    variable steps            12
+    # The bracket holds a threshold 6.4 times the 5 mV of the offset rows
+    # from zero, and 10 halvings leave it 62.5 uV wide. A threshold outside
+    # it fails the bench.
+    variable bracket          0.032
+    variable steps            10
 
     # After the bisection, inputs this far outside the threshold must
     # decide against a held decision of the other sign: one final interval

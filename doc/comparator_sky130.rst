@@ -66,7 +66,7 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
 
 ``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The loop tails lie in a row of their own below the loop ring, each eight fingers of 4/0.25 under its own loop device, with their gate contacts on both sides of the row strapped onto the DA or DB column. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images. The metal2 drain and tail levels over each row are set in fractions of the finger's half width, so a narrower finger (as in the input_pair_quartered fault, two fingers of 3.125/1 per device) keeps them inside its diffusion.
 
-``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -1.30 mV and 1 fF on OUTP by +2.11 mV (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit c09ac29). A difference of 77 aF on DA/DB or 47 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row, and these are the script's limits. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", netlist extracted by ``signoff run`` on commit 0017376).
+``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -2.80 mV and 1 fF on OUTP by +0.867 mV, and DB and OUTN move it by the same amounts in the other direction (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit 94ae60b). A difference of 35.8 aF on DA/DB or 115.4 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row. The script's limits are these figures rounded down to 35 aF and 115 aF. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", netlist written by ``signoff extract`` on commit 94ae60b).
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +78,11 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
    * - da / db
      - 28.543 / 28.540 fF
      - 3.46 aF
-     - 77 aF
+     - 35 aF
    * - outp / outn
      - 12.770 / 12.765 fF
      - 5.50 aF
-     - 47 aF
+     - 115 aF
 
 The cell covers 1577.9 um^2, the area that ``signoff run`` reports (commit 0017376).
 
@@ -91,11 +91,11 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 3. Benches
 ==========
 
-The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the decision bench holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
+The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the timed points holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
 
-The threshold search runs in its own deck with a 10 ns period (the 2.0 ns reset and 8 ns of regeneration), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side from +-4 mV, one with every step after a negative decision and one after a positive decision. An input that does not resolve leaves ``q`` where the earlier decision put it, so the two results bound the band of hysteresis and metastability, and their mean is the threshold. A result at the edge of the bracket fails the bench.
+The threshold search runs in its own deck with a 10 ns period (the 2.0 ns reset and 8 ns of regeneration), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Each probe is one transient of two cycles, a decision 20 mV to the other side and the probe. Two bisections run side by side from +-4 mV, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier decision. After extraction it is -12 uV at the centre tap at ss_cold, -64 uV at ss_hot and +4 uV at ff_hot (the threshold after a low decision lies lower at the slow corners), in scratch runs of the search on the netlist extracted from commit 94ae60b. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
 
-The decision bench searches the centre tap and the top tap (375 mV) in 12 steps, which narrows each bisection to 2 uV. It then applies +-1 mV, +-100 uV and +-10 uV about each threshold at 250 MS/s. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
+The decision bench searches the centre tap and the top tap (375 mV) in 12 steps, which narrows each bisection to 2 uV. It then applies +1 mV, +100 uV and +10 uV above the rising threshold and -1 mV, -100 uV and -10 uV below the falling one at 250 MS/s, so each input is measured from the threshold that its own history sets. Its band limit is 2 mV, so that a 1 mV input decides against either history, and the final interval must stay below 20 uV, twice the smallest input. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -112,12 +112,16 @@ The decision bench searches the centre tap and the top tap (375 mV) in 12 steps,
      - Eq 4.6 of the reference document for 31 comparators and a 0.8 V range, 62 v / 0.8 exp(-(2.0 ns - t(v)) / tau) at 10 uV, with the larger of tau_ps and tau_balanced_ps. Otherwise the bound 62 v / 0.8 of the smallest resolved input (20 mV when 1 mV does not resolve). The bench notes the basis in its log
    * - swing_pct
      - the smaller of the high and low output margins, in % of VDDH, over the 1 mV decisions and the held opposite-sign decisions
+   * - threshold_centre_uv, threshold_top_uv
+     - mean of the rising and falling thresholds
+   * - band_centre_uv, band_top_uv
+     - rising less falling threshold
 
-The energy bench searches the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about it, alternating every cycle. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
+The energy bench searches the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about the mean threshold, alternating every cycle, so its band and final interval together must stay below 2 mV. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
 
 The balance bench solves the operating point with ``clk`` low, equal inputs and a symmetric nodeset, and reports the balanced level (balance_v) and the larger VDDL inverter output (shifter_idle_v) for the project's row ``balanced_shifter_idle``.
 
-The offset bench bisects the threshold at the centre tap and at the top and bottom taps (+-375 mV) inside one transient of 6 ns cycles, which it stops in every reset phase to read the capture flops and set the next input. Each of the 12 steps (from +-100 mV about the tap) follows a decision 20 mV to alternating sides, and two confirmations after a decision of the other sign bound the band in which the block holds an earlier decision. The method, its failure cases and its accuracy are in ``doc/offset_bench.rst``. It prints offset_mv, offset_top_mv and offset_bottom_mv, and sign-off runs it at the five corners without mismatch and on 40 mismatch samples at tt.
+The offset bench bisects the threshold at the centre tap and at the top and bottom taps (+-375 mV) inside one transient of 6 ns cycles, which it stops in every reset phase to read the capture flops and set the next input. Each of the 10 steps (from +-32 mV about the tap, which leaves 62.5 uV) follows a decision 20 mV to alternating sides, and two confirmations after a decision of the other sign bound the band in which the block holds an earlier decision. The method, its failure cases and its accuracy are in ``doc/offset_bench.rst``. It prints offset_mv, offset_top_mv and offset_bottom_mv, and sign-off runs it at the five corners without mismatch and on 40 mismatch samples at tt.
 
 4. Figures
 ==========

@@ -34,13 +34,13 @@ The architecture went through a design review before design work, from the speci
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
-     - DA/DB and OUTP/OUTN are drawn as mirror images. ``make test`` checks their extracted capacitances against 77 aF and 47 aF, each worth 0.1 mV of offset on the schematic at tt. RIEL's derivation of the match is not built yet.
-     - benches/capacitance_match.tcl in make test (tests/match.test); offset_systematic rows pending
+     - DA/DB and OUTP/OUTN are drawn as mirror images. ``make test`` checks their extracted capacitances against 35 aF and 115 aF, each worth 0.1 mV of offset on the schematic at tt (study/offset/capacitance_sensitivity.tcl at commit 94ae60b: -2.80 mV per fF on DA, +0.867 mV per fF on OUTP). RIEL's derivation of the match is not built yet.
+     - benches/capacitance_match.tcl in make test (tests/match.test, tests/study.test), and the offset_systematic rows, which are met after extraction
    * - 5
      - Small inputs about the nominal threshold resolve the wrong way when the block has a systematic offset.
      - serious
-     - The decision bench bisects the threshold first and applies 1 mV, 100 uV and 10 uV about it.
-     - tests/simulation.test, asymmetry and search cases (the search runs in an 8 ns regeneration phase and finds a 0.5 mV asymmetry within 20 uV at ss_hot on a loop slowed until it misses the window)
+     - The decision bench bisects the threshold first, once after a low and once after a high decision, and applies 1 mV, 100 uV and 10 uV about the threshold of each point's own history (section 8).
+     - tests/simulation.test, asymmetry and search cases (the search runs in an 8 ns regeneration phase, and a 0.5 mV asymmetry moves both thresholds by 0.5 mV within 20 uV at ss_hot on a loop slowed until it misses the window), tests/search.test
    * - 6
      - No bench made q leave a held decision, so a level shifter that cannot flip passed.
      - serious
@@ -59,11 +59,11 @@ The architecture went through a design review before design work, from the speci
    * - 9
      - The phase latch_b had the wrong polarity.
      - minor
-     - Phases are latch_r (two inverters from clk) and latch_e (three).
+     - The clock buffer gives one phase, latch_r (two inverters from clk), which drives the tail switch and the reset devices of DA and DB. The loop enable latch_e of the first block was removed when the loop tails moved onto DA and DB (sky130 decision path, section 1).
      - LVS in sign-off
 
 2. Cases from a second reading of the architecture
-==========================================
+===================================================
 
 Three cases were raised by reading the architecture and the specification. Each was run on the sky130 schematic at one corner, in scratch runs that are not kept.
 
@@ -192,8 +192,8 @@ A rerun of the first landing from a clean clone and a reading of its code found 
      - tests/capture.test, on a stand-in comparator with a set delay
    * - 4
      - At ss_cold and ss_hot on the extracted layout the threshold search stopped at its first step, because that step did not resolve in 2.0 ns.
-     - The search runs in a 10 ns period (8 ns regeneration) as two bisections, one after negative and one after positive decisions, and reports their mean.
-     - tests/simulation.test, search-1
+     - The search runs in a 10 ns period (8 ns regeneration) as two bisections, one after negative and one after positive decisions. Each timed point is placed about the threshold of its own history (section 8).
+     - tests/simulation.test, search-1 (both thresholds of a loop slowed to miss the window move by a 0.5 mV asymmetry within 20 uV at ss_hot) and search-2 (the same loop fails a search with 2 ns of regeneration)
    * - 5
      - At ff_hot on the extracted layout the tau at the loop's balanced point was above the fitted tau, so the error rate read low.
      - The decision bench measures the tau at the balanced point (tau_balanced_ps) and extrapolates with the larger of the two.

@@ -45,11 +45,14 @@ the bench stops on ``time > t``, deletes that stop (``delete all``) before
 setting the next, and counts every stop that lands outside the first
 nanosecond of the reset phase. The bisection is laid out as follows.
 
-* The bracket is -0.1 V to +0.1 V about the tap, twenty times the 5 mV
-  of the offset rows, and is halved 12 times, which leaves an interval
-  of 49 uV whose centre is the threshold. A threshold at either end of
-  the bracket fails the bench. The first block, whose sigma was up to
-  85 mV, needed a bracket of 0.8 V and 15 halvings.
+* The bracket is -32 mV to +32 mV about the tap, 6.4 times the 5 mV of
+  the offset rows, and is halved 10 times, which leaves an interval of
+  62.5 uV whose centre is the threshold. A threshold at either end of
+  the bracket fails the bench. The largest thresholds of the sign-off
+  run of commit 94ae60b were 12.7 mV over the 40 samples and 20.0 mV with
+  the input pair quartered. The first block, whose sigma was up to 85 mV,
+  needed a bracket of 0.8 V and 15 halvings, and the bench used +-0.1 V
+  with 12 halvings (49 uV) until the CI budget was cut.
 * Every probe follows a decision 20 mV to one side of it, below for odd
   steps and above for even ones. Near the threshold that earlier decision
   has the other sign, so ``q`` must leave a held state against the level
@@ -94,8 +97,9 @@ The run fails, and prints no figure, in each of the following cases:
 * a stop outside the first nanosecond of a reset phase;
 * a threshold within one final interval of either end of the bracket;
 * a tap without a figure name;
-* a number of transient stops in the log other than the number set
-  (1 + 2 x 17 x 3 = 103);
+* a number of transient stops in the log other than the number set, one
+  for power-up and two for each of the 10 probes and 2 confirmations at
+  each of the three taps (1 + 2 x 12 x 3 = 73);
 * any ngspice error line, a non-zero exit, or a missing threshold record
   or end marker.
 
@@ -105,17 +109,21 @@ trapezoidal rule. The timed benches keep ``reltol=1e-5`` and gear.
 3. Accuracy
 ===========
 
-The independent review of this method (``doc/design_review.rst``,
-section 6) measured the band in which the extracted block holds the
-earlier decision, by bisecting 22 times with every probe after a low and
-then after a high decision. The band is 13 uV at ss_hot on the top tap
-(reltol 1e-5), 5 to 8 uV at ss_hot at the default tolerances, and 1.1 uV
-or less at ff_hot and ss_cold, so it lies inside the final interval.
+The method and its tolerances were chosen on the first block, whose
+decision path was later replaced (offsets near -51 mV at seed 7). The
+figures in this section up to the last paragraph come from that block
+and are kept because the settings rest on them. The independent review
+of this method (``doc/design_review.rst``, section 6) measured the band
+in which the first block, extracted, holds the earlier decision, by
+bisecting 22 times with every probe after a low and then after a high
+decision. The band was 13 uV at ss_hot on the top tap (reltol 1e-5), 5 to
+8 uV at ss_hot at the default tolerances, and 1.1 uV or less at ff_hot
+and ss_cold, so it lay inside the final interval.
 
 The tolerances were chosen by the thresholds they give against reltol
 1e-5, listed in the following table (mismatch samples at tt, extracted
-netlist of the sign-off run of commit e5d23b3 unless the schematic is
-named, runs on one core each).
+netlist of the first block from the sign-off run of commit e5d23b3 unless
+the schematic is named, runs on one core each).
 
 =============================================  ==========================================
 Setting                                        Result
@@ -146,8 +154,8 @@ reltol 1e-3, and it stays at that width. Without mismatch the bench
 agrees with reltol 1e-5 within one final interval at tt and ss_hot.
 
 The following table compares the bench with the first method on the
-extracted netlist of the sign-off run of commit e5d23b3 at tt, seed 7
-(runs on one core each, with the bench of this change). "Reset, two
+first block, extracted in the sign-off run of commit e5d23b3, at tt, seed
+7 (runs on one core each, with the bench of that change). "Reset, two
 bisections" is the decision bench's threshold search
 (``::riel::bench::search``, one transient per step after ``alterparam``
 and ``reset``, mean of the bisections after a low and after a high
@@ -174,6 +182,20 @@ at tt at the centre tap (the bench at its own tolerances against the reset
 search at reltol 1e-5): seed 7 gave -40.84 against -40.81 mV on the first
 block, and seed 21 gives -5.493 against -5.505 mV on the present one.
 
+On the present block, extracted from commit 94ae60b, single scratch runs
+of the bench gave the figures in the following table (one core each on a
+loaded machine, so the times are upper bounds).
+
+==================  ==============  ==============  ==============  =======
+Run                 centre (mV)     top (mV)        bottom (mV)     time
+==================  ==============  ==============  ==============  =======
+tt, seed 7          1.733           -0.854          3.296           32 s
+tt, seed 21         0.024           4.468           -3.735          35 s
+tt, seed 3          5.640           7.886           3.296           29 s
+ss_hot, nominal     -0.024          0.073           -0.024          27 s
+ss_cold, nominal    0.024           0.024           0.024           31 s
+==================  ==============  ==============  ==============  =======
+
 4. Planted case and scale
 =========================
 
@@ -188,8 +210,10 @@ block (``tests/simulation_offset.test``, offset-2).
 5. Budget
 =========
 
-One run takes 27 to 32 s on one core of this machine after extraction
-(1.3 s of it loading the models). The sign-off configuration runs the bench 45 times (40
+One run takes 27 to 35 s on one core of this machine after extraction
+(1.3 s of it loading the models), and about 20 s of it is the evaluation
+of the device models at some 20 700 accepted time points (ngspice
+``rusage`` on seed 7 of the present block). The sign-off configuration runs the bench 45 times (40
 samples and five corners), and the input_pair_quartered fault runs the
 40 samples again. The times on two cores are in the CI budget of
 ``doc/comparator_sky130.rst``.

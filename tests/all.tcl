@@ -8,14 +8,19 @@ set here [file dirname [file normalize [info script]]]
 set directory $here
 set patterns {*.test}
 set jobs 2
+set temporary ""
 set passthrough {}
 foreach {option value} $argv {
     switch -- $option {
         -testdir { set directory [file normalize $value] }
         -file    { set patterns $value }
         -jobs    { set jobs $value }
+        -tmpdir  { set temporary [file normalize $value] }
         default  { lappend passthrough $option $value }
     }
+}
+if {$temporary eq ""} {
+    set temporary [file join [file dirname $here] build tests tmp [file tail $directory]]
 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
     puts stderr "unit tests: -jobs takes a whole number of at least 1, not '$jobs'"
@@ -67,11 +72,18 @@ set skipped 0
 set waiting $files
 set running 0
 
+# Each file gets a fresh temporary folder of its own under $temporary
+# (-tmpdir), because tcltest would otherwise use the working folder, where
+# files running side by side overwrite each other's files and report them
+# as left behind.
 proc start_next {} {
-    global waiting running passthrough output
+    global waiting running passthrough output temporary
     set file [lindex $waiting 0]
     set waiting [lrange $waiting 1 end]
-    set channel [open |[list [info nameofexecutable] $file {*}$passthrough 2>@1] r]
+    set folder [file join $temporary [file rootname [file tail $file]]]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open |[list [info nameofexecutable] $file {*}$passthrough -tmpdir $folder 2>@1] r]
     fconfigure $channel -blocking 0
     set output($channel) ""
     fileevent $channel readable [list read_file $channel $file]
@@ -131,6 +143,20 @@ proc finish {file text status message} {
 while {[llength $waiting] > 0 || $running > 0} {
     while {$running < $jobs && [llength $waiting] > 0} { start_next }
     vwait running
+}
+
+# --------------------------------------------------------------------------
+# Listed misses of removed files
+# --------------------------------------------------------------------------
+
+# A miss listed for a test file that no longer exists can never be
+# checked, so it fails the run until it is taken off the list.
+dict for {key reason} $listed {
+    lassign $key list_file list_test
+    if {![file exists [file join $directory $list_file]]} {
+        puts "unit tests: listed miss $list_file $list_test names a test file that does not exist"
+        incr failed
+    }
 }
 
 # --------------------------------------------------------------------------

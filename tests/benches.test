@@ -81,6 +81,11 @@ test combine-12 {the basis of the worst error rate names its tap and tau} -body 
     set ::riel::decision::basis
 } -result {tap=centre tau_ps=80 input_v=1e-05 time_ns=1.476}
 
+test combine-13 {the basis of the worst error rate, worse tap second} -body {
+    ::riel::decision::combine [times $fast $slow] {99} 80e-12
+    set ::riel::decision::basis
+} -result {tap=top tau_ps=80 input_v=1e-05 time_ns=1.476}
+
 test combine-5 {an unresolved 10 uV point gives the bound of the 100 uV point} -body {
     set top {{1.19e-9 1.2e-9} {1.338e-9 1.32e-9} {"" 1.47e-9}}
     set figures [::riel::decision::combine [times $fast $top] {99}]
@@ -107,27 +112,6 @@ test combine-8 {a bent fit uses the bound instead of tau} -body {
     set bent {{1.0e-9 0.99e-9} {1.115e-9 1.1e-9} {1.40e-9 1.40e-9}}
     format %.4g [dict get [::riel::decision::combine [times $bent $fast] {99}] error_rate]
 } -result 0.000775
-
-test thresholds-1 {a threshold per tap is read} -body {
-    set found [::riel::bench::thresholds "@threshold tap=centre offset=5e-4 band=0 edge=0\n@threshold tap=top offset=-1e-6 band=2e-6 edge=0"]
-    list [expr {[dict get $found centre] == 5e-4}] [expr {[dict get $found top] == -1e-6}]
-} -result {1 1}
-
-test thresholds-2 {a garbled threshold fails} -body {
-    ::riel::bench::thresholds "@threshold tap=centre offset=nan band=0 edge=0"
-} -returnCodes error -match glob -result {*not a finite number*}
-
-test thresholds-3 {a threshold at the edge of the search fails} -body {
-    ::riel::bench::thresholds "@threshold tap=top offset=3.999e-3 band=0 edge=1"
-} -returnCodes error -match glob -result {*edge of the search (3999.0 uV)*}
-
-test thresholds-4 {a threshold record without its edge flag fails} -body {
-    ::riel::bench::thresholds "@threshold tap=top offset=1e-6 band=0"
-} -returnCodes error -match glob -result {*has no edge*}
-
-test thresholds-5 {two thresholds for one tap fail} -body {
-    ::riel::bench::thresholds "@threshold tap=top offset=1e-6 band=0 edge=0\n@threshold tap=top offset=2e-6 band=0 edge=0"
-} -returnCodes error -match glob -result {*two thresholds for tap top*}
 
 # --------------------------------------------------------------------------
 # Corners of a limits file
@@ -316,15 +300,17 @@ test energy-4 {a waveform shorter than the measured cycles fails} -body {
 
 # Writes one timed point as wrdata would: q, qb, the captured levels and
 # clk, with the Latch edge at 10.025 ns and q crossing at the given delay.
-proc point_file {folder name sign delay {period 4e-9}} {
+# The outputs start from the held decision at 0 V and 1.8 V and settle at
+# the high and low levels given.
+proc point_file {folder name sign delay {period 4e-9} {high 1.8} {low 0.0}} {
     set fall [expr {2 * $period + 2e-9}]
     set rise [expr {3 * $period}]
     set channel [open [file join $folder $name] w]
     for {set step 0} {$step <= 1700 + 1000 * ($period > 4e-9)} {incr step} {
         set time [expr {$fall - 2.5e-9 + $step * 3e-12}]
         set fraction [expr {min(1.0, max(0.0, ($time - $fall - 0.025e-9 - $delay) / 20e-12 + 0.5))}]
-        set rising [expr {1.8 * $fraction}]
-        set falling [expr {1.8 - $rising}]
+        set rising [expr {$high * $fraction}]
+        set falling [expr {1.8 - (1.8 - $low) * $fraction}]
         set q  [expr {$sign > 0 ? $rising : $falling}]
         set qb [expr {$sign > 0 ? $falling : $rising}]
         set in_time [expr {$delay < $rise - $fall}]
@@ -409,5 +395,176 @@ test figures-3 {a missing timed point fails} -setup {
     regsub {@point tap=top sign=-1 magnitude=1e-5[^\n]*\n} $text "" text
     ::riel::decision::figures $text $folder 1.2 1.8
 } -returnCodes error -match glob -result {*timed points*}
+
+# --------------------------------------------------------------------------
+# Held decisions before the timed points
+# --------------------------------------------------------------------------
+
+set held_folder [makeDirectory held]
+set held_output [bench_output $held_folder]
+
+# The bench output with the held levels of one timed point replaced
+proc held {tap sign magnitude levels} {
+    set line [lindex [regexp -all -inline -line \
+            "^@point tap=$tap sign=$sign magnitude=$magnitude .*\$" $::held_output] 0]
+    return [string map [list $line [regsub {pre_q=\S+ pre_qb=\S+} $line $levels]] $::held_output]
+}
+
+proc held_figures {text} {
+    lindex [::riel::decision::figures $text $::held_folder 1.2 1.8] 0
+}
+
+test held-1 {a held decision of the same sign before a positive point fails} -body {
+    held_figures [held top 1 1e-4 "pre_q=1 pre_qb=0"]
+} -returnCodes error -match glob -result {*decision before top +1e-4 V did not resolve*}
+
+test held-2 {a held decision of the same sign before a negative point fails} -body {
+    held_figures [held centre -1 1e-3 "pre_q=0 pre_qb=1"]
+} -returnCodes error -match glob -result {*decision before centre -1e-3 V did not resolve*}
+
+test held-3 {a held q or qb alone out of place fails} -body {
+    list [catch {held_figures [held centre 1 1e-5 "pre_q=1 pre_qb=1"]} message] \
+            [string match {*before centre +1e-5 V did not resolve*} $message] \
+            [catch {held_figures [held centre 1 1e-5 "pre_q=0 pre_qb=0"]} message] \
+            [string match {*before centre +1e-5 V did not resolve*} $message]
+} -result {1 1 1 1}
+
+test held-4 {held levels just on the right side of half pass} -body {
+    format %.3f [dict get [held_figures [held top 1 1e-3 "pre_q=0.49 pre_qb=0.51"]] decision_ns]
+} -result 1.100
+
+test held-5 {a held q just past half fails} -body {
+    held_figures [held top 1 1e-3 "pre_q=0.51 pre_qb=1"]
+} -returnCodes error -match glob -result {*decision before top +1e-3 V did not resolve*}
+
+# --------------------------------------------------------------------------
+# Output swing
+# --------------------------------------------------------------------------
+
+# The smallest output swing of the centre tap's 1 mV and 10 uV points,
+# each held at 0 V and 1.8 V before its decision, with the settled levels
+# of the points named in levels changed
+proc centre_swing {folder levels} {
+    set text ""
+    foreach magnitude {1e-3 1e-5} delay {1.0e-9 1.230e-9} {
+        foreach sign {1 -1} {
+            set name "point_centre_${sign}_$magnitude.txt"
+            set settled [expr {[dict exists $levels $name] ? [dict get $levels $name] : {1.8 0.0}}]
+            point_file $folder $name $sign $delay 4e-9 {*}$settled
+            append text "@point tap=centre sign=$sign magnitude=$magnitude file=$name\
+                    pre_q=[expr {$sign < 0}] pre_qb=[expr {$sign > 0}]\n"
+        }
+    }
+    lassign [::riel::decision::points $text $folder 1.2 1.8 4] times swings
+    format %.2f [::riel::measure::worst $swings min]
+}
+
+test swing-1 {a 1 mV point that settles 90 mV short of VDDH gives the swing} -body {
+    centre_swing [makeDirectory swing1] {point_centre_1_1e-3.txt {1.71 0.0}}
+} -result 95.00
+
+test swing-2 {a 1 mV point that settles 72 mV above ground gives the swing} -body {
+    centre_swing [makeDirectory swing2] {point_centre_-1_1e-3.txt {1.8 0.072}}
+} -result 96.00
+
+test swing-3 {the settled levels of a 10 uV point are not counted} -body {
+    centre_swing [makeDirectory swing3] {point_centre_1_1e-5.txt {1.71 0.072}}
+} -result 100.00
+
+# --------------------------------------------------------------------------
+# Late decision
+# --------------------------------------------------------------------------
+
+test outside-1 {a late decision at the end of the window fails} -body {
+    ::riel::decision::outside_window {2.0e-9}
+} -returnCodes error -match glob -result {*timed at 2.000 ns, inside the window*}
+
+test outside-2 {a late decision 1 ps past the window passes} -body {
+    ::riel::decision::outside_window {2.001e-9}
+} -result {}
+
+# The late run is replaced by late points at the top tap, written with
+# the delays of the positive and the negative sign. An empty list of
+# delays means that no late run is expected.
+proc late_stand_in {settings deck_name deck_text {pauses 0}} {
+    lappend ::late_runs $deck_name
+    if {[llength $::late_delays] == 0} { error "a late run where none was expected" }
+    return [late_output [dict get $settings SIGNOFF_DIR] {*}$::late_delays]
+}
+
+proc with_late_points {delays script} {
+    set ::late_delays $delays
+    set ::late_runs {}
+    rename ::riel::bench::run ::riel::bench::saved_run
+    interp alias {} ::riel::bench::run {} late_stand_in
+    catch {uplevel 1 $script} result options
+    interp alias {} ::riel::bench::run {}
+    rename ::riel::bench::saved_run ::riel::bench::run
+    return -options $options $result
+}
+
+proc late_settings {folder} {
+    return [dict create SIGNOFF_HEADER [file join $folder header.spice] \
+            SIGNOFF_NETLIST [file join $folder netlist.spice] SIGNOFF_DIR $folder \
+            SIGNOFF_VDD 1.2 SIGNOFF_VDDH 1.8 SIGNOFF_CORNER tt]
+}
+
+# the top tap misses the window at 1 mV
+set top_missed [times $fast {{"" 1.2e-9} {1.3e-9 1.3e-9} {1.4e-9 1.4e-9}}]
+set history {threshold 0 band 0 rising 0 falling 0}
+set late_thresholds [dict create centre $history top $history]
+
+test late-4 {a late decision inside the normal window fails} -setup {
+    set folder [makeDirectory late4]
+} -body {
+    with_late_points {1.5e-9 1.4e-9} {
+        ::riel::decision::late_decision [late_settings $folder] $late_thresholds $top_missed
+    }
+} -returnCodes error -match glob -result {*not captured but timed at 1.500 ns, inside the window*}
+
+test late-5 {a late decision 5 ps inside the normal window fails} -setup {
+    set folder [makeDirectory late5]
+} -body {
+    with_late_points {1.9e-9 1.995e-9} {
+        ::riel::decision::late_decision [late_settings $folder] $late_thresholds $top_missed
+    }
+} -returnCodes error -match glob -result {*timed at 1.995 ns, inside the window*}
+
+test late-6 {a late decision 5 ps past the normal window is taken} -setup {
+    set folder [makeDirectory late6]
+} -body {
+    with_late_points {2.005e-9 1.9e-9} {
+        format %.4f [expr {1e9 * [::riel::decision::late_decision [late_settings $folder] \
+                $late_thresholds $top_missed]}]
+    }
+} -result 2.0050
+
+test missed-1 {with every 1 mV point resolved no late run is made} -setup {
+    set folder [makeDirectory missed1]
+} -body {
+    with_late_points {} {
+        set figures [::riel::decision::late_figures [late_settings $folder] $late_thresholds \
+                [times $fast $slow] {decision_ns 1.2}]
+    }
+    list $figures $::late_runs
+} -result {{decision_ns 1.2} {}}
+
+test missed-2 {one tap that missed takes decision_ns from the late run} -setup {
+    set folder [makeDirectory missed2]
+} -body {
+    with_late_points {2.2e-9 2.4e-9} {
+        set figures [::riel::decision::late_figures [late_settings $folder] $late_thresholds \
+                $top_missed {error_rate 1.55}]
+    }
+    list [format %.3f [dict get $figures decision_ns]] $::late_runs
+} -errorOutput "note: decision_ns is timed in a 4.0 ns regeneration phase at tap top\n" -result {2.400 late.sp}
+
+test missed-3 {a late run that misses the longer window leaves decision_ns out} -setup {
+    set folder [makeDirectory missed3]
+} -body {
+    with_late_points {2.2e-9 4.1e-9} {
+        ::riel::decision::late_figures [late_settings $folder] $late_thresholds $top_missed {error_rate 1.55}
+    }
+} -errorOutput "note: the 1 mV input does not resolve in 4.0 ns either\n" -result {error_rate 1.55}
 
 cleanupTests

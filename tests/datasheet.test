@@ -1,5 +1,5 @@
 # ==========================================================================
-# datasheet.test  figures and exit status of signoff sim runs
+# datasheet.test  row figures from the values signoff sim writes
 # ==========================================================================
 
 package require tcltest 2
@@ -7,43 +7,89 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches datasheet.tcl]
 
-# Output in the form signoff sim prints
-set met {balance tt: balance_v=0.8726, shifter_idle_v=0.01043
-row balanced_shifter_idle, met on the schematic: 0.01043 V (at most 0.25) at tt
-Not a sign-off.}
-set missed {balance tt: balance_v=0.8, shifter_idle_v=0.9
-row balanced_shifter_idle, missed on the schematic: 0.9 V (at most 0.25) at tt
-Not a sign-off.}
-set crashed {balance tt: the command of bench balance exited with 1: shifter_idle_v = 0.9; see command.log
-row balanced_shifter_idle, not measured: 1 of 1 runs gave no value: at tt, the command of bench balance exited with 1
-Not a sign-off.}
+# values.csv of signoff sim, decision bench at tt on the extracted layout
+set channel [open [file join $root tests fixtures decision_tt_values.csv] r]
+set values [read $channel]
+close $channel
+set decision_rows {decision_time metastability output_swing}
 
-test datasheet-1 {a met row gives the figures} -body {
-    ::riel::datasheet::figures balance tt $met 0
-} -result {{balance balance_v 0.8726} {balance shifter_idle_v 0.01043}}
+# --------------------------------------------------------------------------
+# Rows of the configuration
+# --------------------------------------------------------------------------
 
-test datasheet-2 {a missed row with a non-zero exit still gives the figures} -body {
-    llength [::riel::datasheet::figures balance tt $missed 1]
-} -result 2
+test rows-1 {rows of the locked limits and the project table come by bench} -body {
+    cd $root
+    set rows [::riel::datasheet::rows signoff/comparator_sky130.toml]
+    list [dict get $rows decision] [dict get $rows balance]
+} -result {{decision_time metastability output_swing} balanced_shifter_idle}
 
-test datasheet-3 {a crashed bench fails} -body {
-    ::riel::datasheet::figures balance tt $crashed 1
-} -returnCodes error -match regexp -result {was not measured|not figures}
+test rows-2 {a missing configuration fails} -body {
+    ::riel::datasheet::rows [file join $root signoff nokit.toml]
+} -returnCodes error -match glob -result {*cannot read*}
 
-test datasheet-4 {a non-zero exit with every row met fails} -body {
-    ::riel::datasheet::figures balance tt $met 1
-} -returnCodes error -match glob -result {*every row met*}
+test rows-3 {a row whose figure names no bench fails} -setup {
+    set config [makeFile "\[\[spec\]\]\nname = \"gain\"\nfigure = \"gain_db\"\n" garbled.toml]
+} -body {
+    ::riel::datasheet::rows $config
+} -cleanup {
+    removeFile garbled.toml
+} -returnCodes error -match glob -result {*not BENCH.NAME*}
 
-test datasheet-5 {a garbled figure fails} -body {
-    ::riel::datasheet::figures balance tt "balance tt: balance_v=0.8x" 0
-} -returnCodes error -match glob -result {*not figures*}
+# --------------------------------------------------------------------------
+# Values
+# --------------------------------------------------------------------------
 
-test datasheet-6 {no figures fail} -body {
-    ::riel::datasheet::figures balance tt "Not a sign-off." 0
-} -returnCodes error -match glob -result {*printed no figures*}
+test datasheet-1 {every row of the bench comes with its value and unit} -body {
+    ::riel::datasheet::figures $values tt $decision_rows
+} -result {{decision_time 1.76462 ns} {metastability 0.00775 errors/cycle} {output_swing 99.9835 {% of VDDH}}}
 
-test datasheet-7 {a figure from another corner is not taken} -body {
-    ::riel::datasheet::figures balance tt "balance ff_hot: balance_v=0.8" 0
-} -returnCodes error -match glob -result {*printed no figures*}
+# A bench that crashed or gave no figure for a row leaves the row out of
+# values.csv.
+test datasheet-2 {a row with no value fails} -body {
+    set text [join [lsearch -all -inline -not [split $values \n] metastability,*] \n]
+    ::riel::datasheet::figures $text tt $decision_rows
+} -returnCodes error -result {datasheet: row metastability has no value at tt}
+
+test datasheet-3 {a row of another corner does not stand in} -body {
+    ::riel::datasheet::figures $values ss_cold $decision_rows
+} -returnCodes error -result {datasheet: row decision_time has no value at ss_cold}
+
+test datasheet-4 {a value that is not a number fails} -body {
+    ::riel::datasheet::figures [string map {1.76462 nan} $values] tt $decision_rows
+} -returnCodes error -match glob -result {*decision_time has the value 'nan'*}
+
+test datasheet-5 {a garbled line fails} -body {
+    ::riel::datasheet::figures "$values\ndecision_time,tt" tt $decision_rows
+} -returnCodes error -match glob -result {*garbled line*}
+
+test datasheet-6 {a file without its header fails} -body {
+    ::riel::datasheet::figures [join [lrange [split $values \n] 1 end] \n] tt $decision_rows
+} -returnCodes error -match glob -result {*header*}
+
+test datasheet-7 {two values of one row fail} -body {
+    ::riel::datasheet::figures "[string trim $values]\ndecision_time,tt,1.9,ns,layout" tt $decision_rows
+} -returnCodes error -match glob -result {*two values*}
+
+test datasheet-8 {an empty file fails} -body {
+    ::riel::datasheet::figures "" tt $decision_rows
+} -returnCodes error -match glob -result {*header*}
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+foreach {number arguments} {1 {} 2 {signoff/comparator_sky130.toml} 3 {signoff/comparator_sky130.toml tt}} {
+    test usage-$number "the script without all its arguments exits 2 ($arguments)" -body {
+        cd $root
+        list [catch {exec tclsh benches/datasheet.tcl {*}$arguments} message] [lindex $::errorCode 2] \
+                [string match *usage* $message]
+    } -result {1 2 1}
+}
+
+test usage-4 {a bench that no row reads fails before any run} -body {
+    cd $root
+    list [catch {exec tclsh benches/datasheet.tcl signoff/comparator_sky130.toml tt nobench} message] \
+            [lindex $::errorCode 2] $message
+} -result {1 1 {datasheet: no row of signoff/comparator_sky130.toml reads bench nobench}}
 
 cleanupTests

@@ -67,4 +67,17 @@ test match-10 {a negative capacitor fails} -body {
     ::riel::match::capacitances "C1 a vss -1f\n"
 } -returnCodes error -match glob -result {*negative capacitor*}
 
+# The limits come from the capacitance study, so every matched net must be
+# one that it loads. Extracted names of lg_core nets carry the prefix xcore_.
+test match-11 {every matched net is one that the capacitance study loads} -body {
+    source [file join $root study offset capacitance_sensitivity.tcl]
+    set unstudied {}
+    foreach {first second limit} $::riel::match::pairs {
+        foreach net [list $first $second] {
+            if {[regsub {^xcore_} $net {}] ni $::riel::sensitivity::nodes} { lappend unstudied $net }
+        }
+    }
+    list [expr {[llength $::riel::match::pairs] / 3}] $unstudied
+} -result {2 {}}
+
 cleanupTests

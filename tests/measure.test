@@ -143,6 +143,20 @@ test crossing-3 {a crossing before the window is ignored} -body {
     last_crossing {0 1 2 3} {0 1 1 1} 0.5 1.5 3
 } -result {}
 
+# In the next two cases the segment of the crossing overlaps the window,
+# so only the crossing time itself decides.
+test crossing-6 {a crossing just before the window start is ignored} -body {
+    crossings {0 1 2 3} {0 1 1 1} 0.5 0.51 3
+} -result {}
+
+test crossing-7 {a crossing just after the window end is ignored} -body {
+    crossings {0 1 2} {0 0 1} 0.5 0 1.49
+} -result {}
+
+test crossing-8 {crossings on both window ends count} -body {
+    crossings {0 1 2} {0 1 0} 0.5 0.5 1.5
+} -result {0.5 1.5}
+
 # --------------------------------------------------------------------------
 # One decision
 # --------------------------------------------------------------------------
@@ -184,6 +198,36 @@ test decision-8 {a late qb crossing counts against the window too} -body {
     dict get [decision [wave 1.1e-9 2.005e-9 1 0] 1.8 1 10e-9] resolved
 } -result 0
 
+test decision-9 {a captured decision with q alone changed fails} -body {
+    decision [wave 1.1e-9 "" 1 0] 1.8 1 10e-9
+} -returnCodes error -match glob -result {*did not both change*}
+
+test decision-10 {a captured decision with qb alone changed fails} -body {
+    decision [wave "" 1.1e-9 1 0] 1.8 1 10e-9
+} -returnCodes error -match glob -result {*did not both change*}
+
+# The outputs settle at 1.75 V and 0.04 V, q high in the first case and
+# low in the second.
+proc settled {wave} {
+    foreach name {q qb} {
+        dict set wave $name [lmap value [dict get $wave $name] {expr {0.04 + $value * 1.71 / 1.8}}]
+    }
+    return $wave
+}
+
+proc swapped {wave} {
+    return [dict replace $wave q [dict get $wave qb] qb [dict get $wave q] \
+            qcap [dict get $wave qbcap] qbcap [dict get $wave qcap]]
+}
+
+test decision-11 {the high and low levels at the window end, in both orders} -body {
+    set rising  [decision [settled [wave 1.1e-9 1.2e-9 1 0]] 1.8 1 10e-9]
+    set falling [decision [swapped [settled [wave 1.1e-9 1.2e-9 1 0]]] 1.8 -1 10e-9]
+    lmap result [list $rising $falling] {
+        format "%d %.2f %.2f" [dict get $result resolved] [dict get $result high] [dict get $result low]
+    }
+} -result {{1 1.75 0.04} {1 1.75 0.04}}
+
 # --------------------------------------------------------------------------
 # Regeneration time constant
 # --------------------------------------------------------------------------
@@ -221,6 +265,24 @@ test tau-5 {a falling decision time fails} -body {
 test tau-6 {two points are not enough} -body {
     tau {{1e-3 1.2e-9} {1e-4 1.3e-9}}
 } -returnCodes error -match glob -result {*needs three*}
+
+test tau-7 {a zero input fails} -body {
+    tau {{1e-3 1.2e-9} {1e-4 1.3e-9} {0 1.4e-9}}
+} -returnCodes error -match glob -result {*must be positive and distinct*}
+
+test tau-8 {a negative input fails} -body {
+    tau {{1e-3 1.2e-9} {1e-4 1.3e-9} {-1e-5 1.4e-9}}
+} -returnCodes error -match glob -result {*must be positive and distinct*}
+
+test tau-9 {a repeated input fails} -body {
+    tau {{1e-3 1.2e-9} {1e-3 1.2e-9} {1e-4 1.3e-9}}
+} -returnCodes error -match glob -result {*must be positive and distinct*}
+
+test tau-10 {a smallest input of 1 nV is still used} -body {
+    set points [lrange [linear_points 50e-12] 0 1]
+    lappend points [list 1e-9 [expr {1.0e-9 + 50e-12 * log(1e-3 / 1e-9)}]]
+    format %.2f [expr {[tau $points] * 1e12}]
+} -result 50.00
 
 # --------------------------------------------------------------------------
 # Error rate, Eq 4.6

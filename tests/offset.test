@@ -72,26 +72,26 @@ proc within {figures name value tolerance} {
 # --------------------------------------------------------------------------
 
 test figures-1 {thresholds of both signs come back in millivolts at their taps} -body {
-    set figures [::riel::offset::figures [ideal -0.0513 0.0127 0.0004]]
-    list [dict keys $figures] [within $figures offset_mv -51.3 [expr {500 * $width}]] \
+    set figures [::riel::offset::figures [ideal -0.0213 0.0127 0.0004]]
+    list [dict keys $figures] [within $figures offset_mv -21.3 [expr {500 * $width}]] \
             [within $figures offset_top_mv 12.7 [expr {500 * $width}]] \
             [within $figures offset_bottom_mv 0.4 [expr {500 * $width}]]
 } -result {{offset_mv offset_top_mv offset_bottom_mv} 1 1 1}
 
 test figures-2 {the taps are not swapped when the larger threshold comes first} -body {
-    set figures [::riel::offset::figures [ideal 0.080 -0.040 0.020]]
-    list [within $figures offset_mv 80 0.05] [within $figures offset_top_mv -40 0.05] \
-            [within $figures offset_bottom_mv 20 0.05]
+    set figures [::riel::offset::figures [ideal 0.030 -0.020 0.010]]
+    list [within $figures offset_mv 30 0.05] [within $figures offset_top_mv -20 0.05] \
+            [within $figures offset_bottom_mv 10 0.05]
 } -result {1 1 1}
 
 test figures-3 {the names follow the taps when the taps run in another order} -body {
     set saved $::riel::offset::taps
     set ::riel::offset::taps {bottom -0.375 top 0.375 centre 0.0}
-    set text "[ideal_tap bottom -0.086][ideal_tap top -0.041][ideal_tap centre -0.017]@done\n"
+    set text "[ideal_tap bottom -0.026][ideal_tap top -0.021][ideal_tap centre -0.017]@done\n"
     set code [catch {::riel::offset::figures $text} figures]
     set ::riel::offset::taps $saved
-    list $code [within $figures offset_mv -17 0.05] [within $figures offset_top_mv -41 0.05] \
-            [within $figures offset_bottom_mv -86 0.05]
+    list $code [within $figures offset_mv -17 0.05] [within $figures offset_top_mv -21 0.05] \
+            [within $figures offset_bottom_mv -26 0.05]
 } -result {0 1 1 1}
 
 test figures-4 {a tap without a figure name fails} -body {
@@ -108,11 +108,11 @@ test figures-4 {a tap without a figure name fails} -body {
 
 test confirm-1 {an input above the threshold that keeps the low decision fails} -body {
     ::riel::offset::figures [confirm_changed [ideal 0.0003 0 0] centre high {q=1 qb=0} {q=0 qb=1}]
-} -returnCodes error -match glob -result {*at tap centre, 0.058 mV above the threshold held the earlier decision*}
+} -returnCodes error -match glob -result {*at tap centre, 0.071 mV above the threshold held the earlier decision*}
 
 test confirm-2 {an input below a large threshold that keeps the high decision fails} -body {
-    ::riel::offset::figures [confirm_changed [ideal 0 0 -0.08] bottom low {q=0 qb=1} {q=1 qb=0}]
-} -returnCodes error -match glob -result {*at tap bottom, 2.449 mV below the threshold held the earlier decision*}
+    ::riel::offset::figures [confirm_changed [ideal 0 0 -0.0251] bottom low {q=0 qb=1} {q=1 qb=0}]
+} -returnCodes error -match glob -result {*at tap bottom, 0.815 mV below the threshold held the earlier decision*}
 
 test confirm-3 {a confirmation closer to the threshold than its margin fails} -body {
     set text [ideal 0.0003 0 0]
@@ -124,11 +124,11 @@ test confirm-3 {a confirmation closer to the threshold than its margin fails} -b
 } -returnCodes error -match glob -result {*the high confirmation at tap centre ran at*}
 
 test confirm-4 {a confirmation whose earlier decision had the same sign fails} -body {
-    ::riel::offset::figures [confirm_changed [ideal 0 0.05 0] top low {pre_q=\d pre_qb=\d} {pre_q=0 pre_qb=1}]
+    ::riel::offset::figures [confirm_changed [ideal 0 0.02 0] top low {pre_q=\d pre_qb=\d} {pre_q=0 pre_qb=1}]
 } -returnCodes error -match glob -result {*the decision before the low confirmation at tap top went the wrong way*}
 
 test confirm-5 {a tap with one confirmation fails} -body {
-    set text [ideal 0 0.05 0]
+    set text [ideal 0 0.02 0]
     set line [lindex [regexp -all -inline -line {^@confirm tap=top side=low .*$} $text] 0]
     ::riel::offset::figures [string map [list "$line\n" ""] $text]
 } -returnCodes error -match glob -result {*tap top has 1 confirmations where 2 were run*}
@@ -235,7 +235,7 @@ test replay-3 {a tap with one probe missing fails} -body {
     set text [ideal 0.01 0 0]
     set line [lindex [regexp -all -inline -line {^@bisect tap=top .*$} $text] 0]
     ::riel::offset::figures [string map [list "$line\n" ""] $text]
-} -returnCodes error -match glob -result {*tap top has 11 probes where 12 were run*}
+} -returnCodes error -match glob -result {*tap top has 9 probes where 10 were run*}
 
 # --------------------------------------------------------------------------
 # Missing and garbled output
@@ -248,6 +248,20 @@ test garbled-1 {a run without the bottom tap fails} -body {
 test garbled-2 {records for a tap that was not searched fail} -body {
     ::riel::offset::figures "[ideal 0 0 0][ideal_tap middle 0]"
 } -returnCodes error -match glob -result {*not searched*}
+
+test garbled-8 {a tap with probes and no threshold record fails} -body {
+    set text [ideal 0.01 0 0]
+    set line [lindex [regexp -all -inline -line {^@threshold tap=bottom .*$} $text] 0]
+    ::riel::offset::figures [string map [list "$line\n" ""] $text]
+} -returnCodes error -result {riel: no threshold for tap bottom}
+
+test garbled-9 {a tap with a threshold record and no probes fails} -body {
+    set text [ideal 0.01 0 0]
+    foreach line [regexp -all -inline -line {^@bisect tap=top .*$} $text] {
+        set text [string map [list "$line\n" ""] $text]
+    }
+    ::riel::offset::figures $text
+} -returnCodes error -result {riel: no threshold for tap top}
 
 test garbled-7 {a confirmation with an unknown side fails} -body {
     ::riel::offset::figures [confirm_changed [ideal 0 0 0] bottom high {side=high} {side=up}]
@@ -294,7 +308,7 @@ proc log_with {stops} {
 
 test stops-1 {the bench sets one stop after power-up and one per decision} -body {
     ::riel::offset::stops
-} -result 85
+} -result 73
 
 test stops-2 {a log with as many interruptions as stops passes} -body {
     catch {::riel::bench::check_log [log_with 103] 0 "" 103}
@@ -311,5 +325,68 @@ test stops-4 {a log with one interruption more than the stops fails} -body {
 test stops-5 {an interruption in a deck that sets no stop fails} -body {
     ::riel::bench::check_log [log_with 1] 0 ""
 } -returnCodes error -match glob -result {*stopped the transient 1 times where 0 stops were set*}
+
+# --------------------------------------------------------------------------
+# Misplaced stops
+# --------------------------------------------------------------------------
+
+# One decision of the bench's control script on a stand-in of resistors.
+# The transient first stops just after the time given, and the decision
+# then sets its stop for 8.5 ns (cycle 2). When the first stop is already
+# past 8.5 ns, the decision's stop lands at the next step. Returns the
+# misplaced count and the time of the decision's stop less 8.5 ns.
+proc decision_stop {name first end} {
+    set folder [file join $::logs $name]
+    file mkdir $folder
+    set deck [string map [list @FIRST@ $first @END@ $end @DECIDE@ [::riel::offset::decide probe]] {* misplaced stops
+Vinps inp 0 dc 0
+Vinns inn 0 dc 0
+Vq    qcap  0 dc 1
+Vqb   qbcap 0 dc 0
+Rinp  inp   0 1k
+Rinn  inn   0 1k
+Rq    qcap  0 1k
+Rqb   qbcap 0 1k
+.control
+save v(qcap) v(qbcap)
+let period = 4e-9
+let cycle = 1
+let misplaced = 0
+let probe = 1e-3
+let stop_at = @FIRST@
+stop when time > $&stop_at
+tran 2p @END@ 0 50p
+@DECIDE@
+echo "@threshold tap=stand_in misplaced=$&misplaced now=$&now stop_at=$&stop_at"
+echo "@done"
+.endc
+.end
+}]
+    set pauses [expr {$end > 8.5e-9 ? 2 : 1}]
+    set settings [dict create SIGNOFF_DIR $folder]
+    set record [lindex [::riel::measure::records [::riel::bench::run $settings stop.sp $deck $pauses] threshold] 0]
+    if {[dict get $record stop_at] != 8.5e-9} { error "the decision's stop is set for [dict get $record stop_at] s" }
+    return [list [expr {int([dict get $record misplaced])}] [expr {[dict get $record now] - 8.5e-9}]]
+}
+
+test misplaced-1 {a stop just after its time is not counted} -body {
+    lassign [decision_stop on_time 4.5e-9 20e-9] misplaced late
+    list $misplaced [expr {$late > 0 && $late < 0.1e-9}]
+} -result {0 1}
+
+test misplaced-2 {a transient that ends 10 ps before the stop is counted} -body {
+    lassign [decision_stop early 4.5e-9 8.49e-9] misplaced late
+    list $misplaced [expr {abs($late + 0.01e-9) < 1e-15}]
+} -result {1 1}
+
+test misplaced-3 {a stop just over 1 ns late is counted} -body {
+    lassign [decision_stop late 9.55e-9 20e-9] misplaced late
+    list $misplaced [expr {$late > 1.0e-9 && $late < 1.1e-9}]
+} -result {1 1}
+
+test misplaced-4 {a stop just under 1 ns late is not counted} -body {
+    lassign [decision_stop just_late 9.45e-9 20e-9] misplaced late
+    list $misplaced [expr {$late > 0.9e-9 && $late < 1.0e-9}]
+} -result {0 1}
 
 cleanupTests

@@ -8,26 +8,28 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases runner]
 
 # Runs all.tcl on some of the planted files, and returns its exit status
-# and last line.
+# and last line. The whole output is kept in ::output.
 proc runner {args} {
+    return [runner_in $::cases {*}$args]
+}
+
+proc runner_in {folder args} {
     set status [catch {exec [info nameofexecutable] [file join $::root tests all.tcl] \
-            -testdir $::cases -file $args 2>@1} output]
-    set lines [split [string trimright $output] \n]
+            -testdir $folder -file $args 2>@1} ::output]
+    set lines [split [string trimright $::output] \n]
     if {[lindex $lines end] eq "child process exited abnormally"} { set lines [lrange $lines 0 end-1] }
     return [list $status [lindex $lines end]]
 }
 
-# The same, from a copy of the planted files without their list.
-proc runner_without_list {args} {
-    set folder [file join $::root build tests runner_unlisted]
+# The same, from a copy of the planted files with the named list as
+# misses.txt, or with no list.
+proc runner_with_list {list args} {
+    set folder [file join $::root build tests runner_listed]
     file delete -force $folder
     file mkdir $folder
     foreach file [glob -directory $::cases *.test] { file copy $file $folder }
-    set status [catch {exec [info nameofexecutable] [file join $::root tests all.tcl] \
-            -testdir $folder -file $args 2>@1} output]
-    set lines [split [string trimright $output] \n]
-    if {[lindex $lines end] eq "child process exited abnormally"} { set lines [lrange $lines 0 end-1] }
-    return [list $status [lindex $lines end]]
+    if {$list ne ""} { file copy [file join $::cases $list] [file join $folder misses.txt] }
+    return [runner_in $folder {*}$args]
 }
 
 test runner-1 {passing and skipped tests give a zero exit} -body {
@@ -55,7 +57,7 @@ test runner-6 {a listed case that passes fails the run} -body {
 } -result {1 {1 passed, 1 failed}}
 
 test runner-7 {an unlisted failing case fails the run} -body {
-    runner_without_list listed_miss.test
+    runner_with_list "" listed_miss.test
 } -result {1 {0 passed, 1 failed}}
 
 test runner-8 {a job count below one fails} -body {
@@ -67,5 +69,30 @@ test runner-9 {one job at a time gives the same result} -body {
     list [catch {exec [info nameofexecutable] [file join $::root tests all.tcl] -testdir $::cases \
             -file {passing.test listed_miss.test} -jobs 1 2>@1} output] [lindex [split [string trim $output] \n] end]
 } -result {0 {1 passed, 0 failed, 1 skipped, 1 listed miss}}
+
+test runner-10 {a listed miss in a test file that is gone fails the run} -body {
+    runner_with_list stale_misses.txt passing.test
+} -result {1 {1 passed, 1 failed, 1 skipped}}
+
+test runner-11 {a file that exits with an error after its summary fails the run} -body {
+    runner late_exit.test
+} -result {1 {1 passed, 1 failed}}
+
+test runner-12 {a file that fails and then exits with an error counts once} -body {
+    runner failing_exit.test
+} -result {1 {0 passed, 1 failed}}
+
+# The two planted files write shared.txt at the same time, each in its
+# temporary folder.
+test runner-13 {two files writing the same temporary name do not clash} -setup {
+    set meeting [file join $::root build tests runner_meeting]
+    file delete -force $meeting
+    file mkdir $meeting
+    set ::env(RUNNER_MEETING) $meeting
+} -body {
+    list {*}[runner shared_a.test shared_b.test] [regexp {left behind} $::output]
+} -cleanup {
+    unset ::env(RUNNER_MEETING)
+} -result {0 {2 passed, 0 failed} 0}
 
 cleanupTests

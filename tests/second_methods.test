@@ -320,4 +320,204 @@ test error-2 {the tau in the note lies within the printed tau figures} -body {
     expr {$tau_ps >= $balanced * 0.9995 && $tau_ps <= $highest * 1.0005}
 } -result 1
 
+# --------------------------------------------------------------------------
+# Balanced point
+# --------------------------------------------------------------------------
+
+# The balance bench solves the whole block with a symmetric nodeset. The
+# plain deck crosses the loop's two half curves instead, and sweeps each
+# VDDL inverter on its own input. Both run at ff_hot, where the inverters
+# sit nearest their trip point, in a folder of their own.
+set work [file join $root build tests second_methods balance]
+source [file join $root tests lib simulation.tcl]
+
+# Starts the half-curve deck on a netlist. The curves are read by
+# finish_curves.
+proc start_curves {netlist tag} {
+    set folder [file join $::work $tag plain]
+    file mkdir $folder
+    lassign [lrange [dict get $::corners ff_hot] 2 3] vdd vddh
+    set channel [open [file join $::root tests cases balance_curves.sp]]
+    set text [string map [list @HEADER@ [header $folder ff_hot] @NETLIST@ $netlist \
+            @VDD@ $vdd @VDDH@ $vddh @CURVES@ curves.txt] [read $channel]]
+    close $channel
+    if {[regexp {@[A-Z_]+@} $text placeholder]} { error "balance_curves.sp: $placeholder left" }
+    set channel [open [file join $folder balance_curves.sp] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set channel [open |[list ngspice -b balance_curves.sp 2>@1] r]
+    cd $here
+    return [list $channel [file join $folder curves.txt]]
+}
+
+proc finish_curves {started} {
+    lassign $started channel path
+    set output [read $channel]
+    set status [catch {close $channel} message]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|failed|timestep too small|singular matrix} $line]} {
+            error "balance curves: ngspice: [string trim $line]"
+        }
+    }
+    if {$status != 0} { error "balance curves: ngspice exited with an error: $message" }
+    return [curves $path]
+}
+
+# The held level is the time column of the wrdata table
+proc curves {path} {
+    return [::riel::measure::read_wrdata $path {outp outn opb onb}]
+}
+
+# Cubic interpolation through the four samples around x, in a table of
+# rising xs. Linear interpolation on the 0.5 mV sweep leaves errors of up
+# to 10 uV at the inverter outputs, where the curves bend most.
+proc interpolate {xs ys x} {
+    set last [expr {[llength $xs] - 1}]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs $last]} { error "$x lies outside the sweep" }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} { set low $middle } else { set high $middle }
+    }
+    set first [expr {max(0, min($low - 1, $last - 3))}]
+    set points [lrange $xs $first [expr {$first + 3}]]
+    set value 0.0
+    foreach xi $points yi [lrange $ys $first [expr {$first + 3}]] {
+        set weight 1.0
+        foreach xj $points {
+            if {$xj != $xi} { set weight [expr {$weight * ($x - $xj) / ($xi - $xj)}] }
+        }
+        set value [expr {$value + $weight * $yi}]
+    }
+    return $value
+}
+
+# outn(outp(v)) - v, or "" where outp(v) lies outside the sweep
+proc loop_gap {curves level} {
+    set held [dict get $curves time]
+    set output [interpolate $held [dict get $curves outp] $level]
+    if {$output < [lindex $held 0] || $output > [lindex $held end]} { return "" }
+    return [expr {[interpolate $held [dict get $curves outn] $output] - $level}]
+}
+
+# The loop closes where outn(outp(v)) = v. Its gain exceeds 1 only at the
+# balanced point, so that is the one crossing where the gap rises, while
+# the latched states are crossings where it falls. Outputs above the top
+# of the sweep belong to the latched states and are skipped.
+proc balanced_point {curves} {
+    set held [dict get $curves time]
+    set crossings {}
+    set previous {}
+    foreach level $held {
+        set gap [loop_gap $curves $level]
+        if {$gap ne "" && [llength $previous] == 2 && [lindex $previous 1] < 0 && $gap >= 0} {
+            lappend crossings [list [lindex $previous 0] $level]
+        }
+        set previous [expr {$gap eq "" ? {} : [list $level $gap]}]
+    }
+    if {[llength $crossings] != 1} {
+        error "balance curves: [llength $crossings] rising crossings of the half curves, not one"
+    }
+
+    # bisection inside the sweep step
+    lassign [lindex $crossings 0] low high
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set gap [loop_gap $curves $middle]
+        if {$gap eq ""} { error "balance curves: the crossing left the sweep" }
+        if {$gap < 0} { set low $middle } else { set high $middle }
+    }
+    set negative [expr {($low + $high) / 2.0}]
+    set positive [interpolate $held [dict get $curves outp] $negative]
+    return [dict create outp $positive outn $negative \
+            opb [interpolate $held [dict get $curves opb] $positive] \
+            onb [interpolate $held [dict get $curves onb] $negative]]
+}
+
+# Each side of the bench's record must lie within 20 uV of the curves. The
+# two agree to a few uV, while the patched loop's sides lie 0.6 mV apart
+# at OUTP and OUTN and 1.1 mV at the inverters. The printed figures carry
+# four digits and are held to 0.1 mV. Returns the names that miss.
+proc balance_misses {run tag point} {
+    lassign $run status output
+    if {$status != 0} { error "the balance bench failed: $output" }
+    set channel [open [file join $::work $tag balance.out]]
+    set records [::riel::measure::records [read $channel] balance]
+    close $channel
+    if {[llength $records] != 1} { error "the balance bench wrote [llength $records] records" }
+    set record [lindex $records 0]
+
+    set plain_balance [expr {([dict get $point outp] + [dict get $point outn]) / 2.0}]
+    set plain_idle [expr {max([dict get $point opb], [dict get $point onb])}]
+    set rows {}
+    foreach name {outp outn opb onb} {
+        lappend rows $name [::riel::measure::number [dict get $record $name] $name] [dict get $point $name] 20e-6
+    }
+    lappend rows balance_v [figure $run balance_v] $plain_balance 1e-4 \
+            shifter_idle_v [figure $run shifter_idle_v] $plain_idle 1e-4
+
+    set misses {}
+    puts [format "balanced point at ff_hot, %s" $tag]
+    puts [format "%-16s %12s %12s %10s" Figure "Bench (V)" "Curves (V)" "Diff (uV)"]
+    foreach {name bench plain tolerance} $rows {
+        set difference [expr {$bench - $plain}]
+        puts [format "%-16s %12.6f %12.6f %10.1f" $name $bench $plain [expr {$difference * 1e6}]]
+        if {abs($difference) > $tolerance} { lappend misses $name }
+    }
+    return [list $record $misses]
+}
+
+proc higher {values first second} {
+    return [expr {[dict get $values $first] > [dict get $values $second] ? $first : $second}]
+}
+
+test balance-1 {balance_v and shifter_idle_v against the half curves at ff_hot} -body {
+    set started [start_curves $schematic schematic]
+    set run [bench balance $schematic schematic ff_hot]
+    lassign [balance_misses $run schematic [balanced_point [finish_curves $started]]] record misses
+    set misses
+} -result {}
+
+# The wider pull-up leaves OUTP the lower side and its inverter output the
+# higher, in both methods.
+test balance-2 {the comparison names the right side of an asymmetric loop} -body {
+    set netlist [patched asymmetric balance_asymmetric_pullup.patch]
+    set started [start_curves $netlist asymmetric]
+    set run [bench balance $netlist asymmetric ff_hot]
+    set point [balanced_point [finish_curves $started]]
+    lassign [balance_misses $run asymmetric $point] record misses
+    list [higher $record outp outn] [higher $point outp outn] \
+            [higher $record opb onb] [higher $point opb onb] $misses
+} -result {outn outn opb opb {}}
+
+test balance-3 {half curves whose loop gain stays below 1 have no balanced point} -body {
+    set curves [dict create time {} outp {} outn {} opb {} onb {}]
+    for {set step 0} {$step <= 120} {incr step} {
+        set level [expr {$step * 0.01}]
+        dict lappend curves time $level
+        foreach name {outp outn} { dict lappend curves $name [expr {0.9 - 0.5 * $level}] }
+        foreach name {opb onb} { dict lappend curves $name [expr {1.2 - $level}] }
+    }
+    balanced_point $curves
+} -returnCodes error -result {balance curves: 0 rising crossings of the half curves, not one}
+
+test balance-4 {a missing curves file fails} -body {
+    curves [file join $work none.txt]
+} -returnCodes error -match glob -result {*waveform file missing*}
+
+test balance-5 {a garbled curves file fails} -body {
+    set path [file join $work garbled.txt]
+    set channel [open $path w]
+    puts $channel "0 1.2 0 1.2 0 1.2\n0.001 1.2 0.001 1.2 0.001 1.2"
+    close $channel
+    curves $path
+} -returnCodes error -match glob -result {*garbled line*}
+
 cleanupTests

@@ -16,7 +16,7 @@ test asymmetry-1 {the symmetric schematic gives every figure} -body {
     set ::symmetric [bench decision $::schematic symmetric]
     lassign $::symmetric status output figures
     list $status [lsort [dict keys $figures]]
-} -result {0 {decision_ns error_rate swing_pct tau_balanced_ps tau_ps threshold_centre_uv threshold_top_uv}}
+} -result {0 {band_centre_uv band_top_uv decision_ns error_rate swing_pct tau_balanced_ps tau_ps threshold_centre_uv threshold_top_uv}}
 
 test asymmetry-2 {the search finds the 0.5 mV threshold} -body {
     set ::asymmetric [bench decision [patched asymmetric asymmetry_500uv.patch] asymmetric]
@@ -49,18 +49,33 @@ test asymmetry-4 {the search finds the 0.5 mV threshold of a source on inp} -bod
 
 # With 40 fF on each output the loop at ss_hot misses the 2.0 ns window
 # for inputs near the threshold, as the extracted layout does. The search
-# regenerates for 8 ns, so both searches resolve and the asymmetry moves
-# the threshold by its 0.5 mV.
-test search-1 {the 0.5 mV asymmetry is found within 20 uV at ss_hot on a slow loop} -body {
+# regenerates for 8 ns, so both bisections resolve, and the asymmetry
+# moves the threshold after either decision by its 0.5 mV.
+test search-1 {the 0.5 mV asymmetry moves both thresholds within 20 uV at ss_hot on a slow loop} -body {
     set taps {centre 0}
-    lassign [::riel::bench::search [settings [patched slow slow_loop.patch] slow ss_hot] $taps 0.004 10] slow
+    lassign [::riel::bench::search [settings [patched slow slow_loop.patch] slow ss_hot] $taps 0.004 10 2e-3 2e-5] \
+            - - slow
     lassign [::riel::bench::search [settings [patched slow_asymmetric slow_loop.patch asymmetry_500uv.patch] \
-            slow_asymmetric ss_hot] $taps 0.004 10] shifted
-    set moved [expr {1e6 * ([dict get $shifted centre] - [dict get $slow centre])}]
-    puts [format "slow loop at ss_hot: threshold %.1f uV, with the asymmetry %.1f uV, moved %.1f uV" \
-            [expr {1e6 * [dict get $slow centre]}] [expr {1e6 * [dict get $shifted centre]}] $moved]
-    expr {abs($moved + 500.0) < 20.0}
-} -result 1
+            slow_asymmetric ss_hot] $taps 0.004 10 2e-3 2e-5] - - shifted
+    set moved {}
+    foreach history {rising falling} {
+        set before [dict get $slow centre $history]
+        set after [dict get $shifted centre $history]
+        puts [format "slow loop at ss_hot, %s: threshold %.1f uV, with the asymmetry %.1f uV" $history \
+                [expr {1e6 * $before}] [expr {1e6 * $after}]]
+        lappend moved [expr {abs(1e6 * ($after - $before) + 500.0) < 20.0}]
+    }
+    set moved
+} -result {1 1}
+
+# In a 2 ns regeneration phase the same loop leaves inputs of a few
+# millivolts undecided, and the held decisions part the bisections.
+test search-2 {the slow loop at ss_hot fails a search that regenerates for 2 ns} -body {
+    set ::riel::bench::search_period 4.0e-9
+    ::riel::bench::search [settings [patched slow slow_loop.patch] slow_short ss_hot] {centre 0} 0.004 10 2e-3 2e-5
+} -cleanup {
+    set ::riel::bench::search_period 10.0e-9
+} -returnCodes error -match regexp -result {undecided capture|search band at tap centre}
 
 # --------------------------------------------------------------------------
 # Second method for tau

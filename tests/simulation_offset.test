@@ -50,8 +50,8 @@ test offset-3 {a loop too slow to leave a held decision fails the bench} -body {
 
 # With the gain of the loop tails on DA and DB, 200 fF no longer holds a
 # decision at tt (offset-3 is a listed miss). 300 fF held one with a bracket
-# of 0.8 V; with the 0.1 V bracket it captures no decision instead, and
-# offset-4 is a listed miss too.
+# of 0.8 V. With the 0.1 V and the 32 mV brackets it captures no decision
+# instead, and offset-4 is a listed miss too.
 test offset-4 {a loop too slow to leave a held decision fails the bench, 300 fF} -body {
     lassign [bench offset [patched slower_regeneration slower_regeneration.patch] offset_slower] status output figures
     list $status [regexp {held the earlier decision} $output] [dict size $figures]
@@ -60,22 +60,24 @@ test offset-4 {a loop too slow to leave a held decision fails the bench, 300 fF}
 # Second simulation of one mismatch sample: the decision bench's search,
 # one transient per step at reltol 1e-5 with two bisections, at the centre
 # tap. The bench reads this sample 0.1 % further from zero, and the test
-# allows 10 %, which still catches a factor of two or a swapped sign.
+# allows 10 %, which still catches a factor of two or a swapped sign. The
+# search's band and interval must stay below 0.5 mV, a tenth of the 5 mV
+# that the ratio needs.
 test offset-second-1 {the bench against the reset search on mismatch seed 7} -body {
     lassign [bench offset $::schematic offset_seed7 tt 7] status output figures
-    lassign [::riel::bench::search [settings $::schematic search_seed7 tt 7] {centre 0} 0.1 13] second
+    lassign [::riel::bench::search [settings $::schematic search_seed7 tt 7] {centre 0} 0.1 13 5e-4 5e-4] second
     set bench_mv [dict get $figures offset_mv]
     set second_mv [expr {1e3 * [dict get $second centre]}]
     puts [format "seed 7 centre: bench %.3f mV, reset search %.3f mV" $bench_mv $second_mv]
     list $status [expr {abs($second_mv) > 5.0 && abs($bench_mv / $second_mv - 1.0) < 0.1}]
 } -result {0 1}
 
-# Seed 7 reads 0.17 mV on the block with the loop tails on DA and DB, too
+# Seed 7 reads 0.16 mV on the block with the loop tails on DA and DB, too
 # close to zero for the ratio (offset-second-1 is a listed miss). Seed 21
 # read -5.49 mV in the decision-path study.
 test offset-second-2 {the bench against the reset search on mismatch seed 21} -body {
     lassign [bench offset $::schematic offset_seed21 tt 21] status output figures
-    lassign [::riel::bench::search [settings $::schematic search_seed21 tt 21] {centre 0} 0.1 13] second
+    lassign [::riel::bench::search [settings $::schematic search_seed21 tt 21] {centre 0} 0.1 13 5e-4 5e-4] second
     set bench_mv [dict get $figures offset_mv]
     set second_mv [expr {1e3 * [dict get $second centre]}]
     puts [format "seed 21 centre: bench %.3f mV, reset search %.3f mV" $bench_mv $second_mv]

@@ -1,5 +1,5 @@
 # ==========================================================================
-# study.test  decision-path study: branch split, hand gain, tables
+# study.test  study scripts: decision path, capacitance, balanced point
 # ==========================================================================
 
 package require tcltest 2
@@ -9,6 +9,8 @@ set study [file join $root study decision_path]
 source [file join $study energy_branches.tcl]
 source [file join $study hand_gain.tcl]
 source [file join $study table.tcl]
+source [file join $root study offset capacitance_sensitivity.tcl]
+source [file join $root study metastability balanced.tcl]
 
 # --------------------------------------------------------------------------
 # Branch split
@@ -127,5 +129,84 @@ test table-5 {sigma is the sample standard deviation, whatever the order} -body 
 test table-6 {one sample gives no sigma} -body {
     sigma {2}
 } -returnCodes error -result {table: 1 samples}
+
+# --------------------------------------------------------------------------
+# Capacitance sensitivity
+# --------------------------------------------------------------------------
+
+set channel [open [file join $root cells sky130 lg_comparator.spice] r]
+set today [read $channel]
+close $channel
+
+# The loaded copy must be today's schematic with one line added, last in
+# lg_core and just before its .ends.
+test capacitance-1 {every studied net is loaded inside lg_core of today's schematic} -body {
+    set placed {}
+    foreach node [lsearch -all -inline -not -exact $::riel::sensitivity::nodes none] {
+        set lines [split [::riel::sensitivity::loaded $today $node 1e-15] \n]
+        set at [lsearch -exact $lines "Cextra $node vss 1e-15"]
+        set owner [lindex [lsearch -all -inline -regexp [lrange $lines 0 $at] {^\.subckt}] end]
+        lappend placed $node [lindex $owner 1] [lindex $lines [expr {$at + 1}]] \
+                [expr {[join [lreplace $lines $at $at] \n] eq $today}]
+    }
+    set placed
+} -result {da lg_core .ends 1 db lg_core .ends 1 outp lg_core .ends 1 outn lg_core .ends 1}
+
+test capacitance-2 {a net of another subcircuit fails} -body {
+    ::riel::sensitivity::loaded $today opb
+} -returnCodes error -result {capacitance: opb is not a net of lg_core}
+
+test capacitance-3 {a renamed net fails} -body {
+    ::riel::sensitivity::loaded [regsub -all {\mda\M} $today dx] da
+} -returnCodes error -result {capacitance: da is not a net of lg_core}
+
+test capacitance-4 {a schematic without lg_core fails} -body {
+    ::riel::sensitivity::loaded [string map {"lg_core" "lg_loop"} $today] da
+} -returnCodes error -result {capacitance: the schematic holds 0 lg_core subcircuits, not one}
+
+test capacitance-5 {an lg_core without its .ends fails} -body {
+    ::riel::sensitivity::loaded [regsub {(\nXMN4 [^\n]*\n)\.ends\n} $today {\1}] da
+} -returnCodes error -result {capacitance: lg_core has no .ends}
+
+test capacitance-6 {an empty schematic fails} -body {
+    ::riel::sensitivity::loaded "" da
+} -returnCodes error -result {capacitance: the schematic holds 0 lg_core subcircuits, not one}
+
+# --------------------------------------------------------------------------
+# Balanced point
+# --------------------------------------------------------------------------
+
+proc core_line {schematic} {
+    set lines [split [::riel::balanced::deck $schematic tt 27 1.2 1e-19] \n]
+    return [lsearch -inline -regexp $lines {^Xcore }]
+}
+
+# A copy of today's schematic with other ports on lg_core
+proc core_ports {name ports} {
+    if {![regsub -line {^\.subckt lg_core .*$} $::today ".subckt lg_core $ports" text]} {
+        error "no lg_core subcircuit line to change"
+    }
+    return [result $name $text]
+}
+
+test balanced-1 {the deck instantiates lg_core of today's schematic by port name} -body {
+    core_line [file join $root cells sky130 lg_comparator.spice]
+} -result {Xcore in in in in latch_r outp outn vddl 0 lg_core}
+
+test balanced-2 {reordered ports keep their nets} -body {
+    core_line [core_ports reordered.spice "inp inn refp refn latch_r outn outp vss vddl"]
+} -result {Xcore in in in in latch_r outn outp 0 vddl lg_core}
+
+test balanced-3 {a port missing from the connection table fails} -body {
+    core_line [core_ports added_port.spice "inp inn refp refn latch_r latch_e outp outn vddl vss"]
+} -returnCodes error -result {balanced: no net for lg_core port latch_e}
+
+test balanced-4 {a connection to a port that lg_core lacks fails} -body {
+    core_line [core_ports removed_port.spice "inp inn refp latch_r outp outn vddl vss"]
+} -returnCodes error -result {balanced: refn is not a port of lg_core}
+
+test balanced-5 {a missing schematic fails} -body {
+    core_line [file join $work none.spice]
+} -returnCodes error -match glob -result {couldn't open*}
 
 cleanupTests

@@ -15,6 +15,10 @@ namespace eval ::riel::bench {
     # after extraction.
     variable search_period 10.0e-9
 
+    # Each probe of the search is a transient of a decision of the other
+    # sign and the probe itself.
+    variable search_cycles 2
+
     # A step limit keeps ngspice from landing on a clock edge after a long
     # quiet phase with a step it cannot shrink from (timestep too small).
     variable max_step      50p
@@ -102,29 +106,29 @@ proc ::riel::bench::header {folder process temp vdd vddh {seed ""}} {
 # The input is the tap (vref) plus the threshold offset (vthr) plus a step.
 # Keeping the small terms apart stops ngspice's six-digit printing from
 # rounding a microvolt step at the 375 mV tap. With alternating = 0 the inputs
-# give two cycles at vpre and then vstep (a search or a timed point),
+# give the held cycles at vpre and then vstep (a search or a timed point),
 # with alternating = 1 they alternate between +vstep and -vstep every cycle.
-proc ::riel::bench::input_pwl {polarity cycles} {
+proc ::riel::bench::input_pwl {polarity cycles {held 2}} {
     variable period
-    set points [list 0 [cycle_value $polarity 0]]
+    set points [list 0 [cycle_value $polarity 0 $held]]
     for {set cycle 1} {$cycle < $cycles} {incr cycle} {
         set start [expr {$cycle * $period + 0.5e-9}]
-        lappend points [format %.4gn [expr {$start * 1e9}]] [cycle_value $polarity [expr {$cycle - 1}]]
-        lappend points [format %.4gn [expr {($start + 0.1e-9) * 1e9}]] [cycle_value $polarity $cycle]
+        lappend points [format %.4gn [expr {$start * 1e9}]] [cycle_value $polarity [expr {$cycle - 1}] $held]
+        lappend points [format %.4gn [expr {($start + 0.1e-9) * 1e9}]] [cycle_value $polarity $cycle $held]
     }
     return "pwl([join $points " "])"
 }
 
-proc ::riel::bench::cycle_value {polarity cycle} {
-    set search [expr {$cycle < 2 ? "vpre" : "vstep"}]
+proc ::riel::bench::cycle_value {polarity cycle {held 2}} {
+    set search [expr {$cycle < $held ? "vpre" : "vstep"}]
     set alternate [expr {$cycle % 2 == 0 ? "vstep" : "(-vstep)"}]
     return "{0.2${polarity}(vref+vthr+(1-alternating)*${search}+alternating*${alternate})/2}"
 }
 
 # Inputs from piecewise-linear sources that follow the parameters, for
 # decks that run each search step as its own transient.
-proc ::riel::bench::stimulus {settings cycles} {
-    set inputs [string map [list @INP@ [input_pwl + $cycles] @INN@ [input_pwl - $cycles]] {
+proc ::riel::bench::stimulus {settings cycles {held 2}} {
+    set inputs [string map [list @INP@ [input_pwl + $cycles $held] @INN@ [input_pwl - $cycles $held]] {
 * inputs
 .param vref=0 vthr=0 vpre=-0.02 vstep=0 alternating=0
 Vinp inp  0 @INP@
@@ -217,15 +221,16 @@ Xdut in in in in clk q qb vddl vddh 0 lg_comparator
 # Threshold search
 # --------------------------------------------------------------------------
 
-# One transient is three cycles: power-up (never measured), the decision
-# of the opposite sign, and the decision under test.
-proc ::riel::bench::transient {} {
+# One transient of the timed points is three cycles: power-up (never
+# measured), the decision of the opposite sign, and the decision under
+# test. The search leaves out the power-up cycle.
+proc ::riel::bench::transient {{cycles 3}} {
     variable period
     variable max_step
     set nanoseconds [expr {$period * 1e9}]
-    set stop    [format %.4gn [expr {3 * $nanoseconds + 0.3}]]
-    set capture [format %.4gn [expr {3 * $nanoseconds + 0.15}]]
-    set held    [format %.4gn [expr {2 * $nanoseconds + 1.0}]]
+    set stop    [format %.4gn [expr {$cycles * $nanoseconds + 0.3}]]
+    set capture [format %.4gn [expr {$cycles * $nanoseconds + 0.15}]]
+    set held    [format %.4gn [expr {($cycles - 1) * $nanoseconds + 1.0}]]
     return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $held @MAXSTEP@ $max_step] {
   reset
   tran 2p @STOP@ 0 @MAXSTEP@
@@ -249,110 +254,235 @@ proc ::riel::bench::with_period {length script} {
 }
 
 # Threshold search at every tap in one ngspice run, in the longer
-# regeneration phase. Returns the thresholds by tap and the run's output.
-proc ::riel::bench::search {settings taps bracket steps {deck_name search.sp}} {
+# regeneration phase. The band between the two bisections, with the final
+# interval, must stay below band_limit, and the final interval alone below
+# interval_limit. Returns the mean thresholds by tap, the run's output, and
+# by tap the thresholds after a low (rising) and a high (falling) decision
+# with the band and the interval.
+proc ::riel::bench::search {settings taps bracket steps band_limit interval_limit {deck_name search.sp}} {
     variable search_period
+    variable search_cycles
+    ::riel::measure::number $band_limit "search band limit"
+    ::riel::measure::number $interval_limit "search interval limit"
     set output [with_period $search_period {
-        set control ".control\nsave v(qcap) v(qbcap)\n"
+        set control ".control\nsave v(qcap) v(qbcap)\nsetplot const\nlet failed = 0\n"
         foreach {tap reference} $taps {
-            append control [bisection $tap $reference $bracket $steps]
+            append control [bisection $tap $reference $bracket $steps $band_limit]
         }
         append control "echo \"@done\"\n.endc\n.end\n"
-        run $settings $deck_name "* threshold search\n[stimulus $settings 3]\n$control"
+        run $settings $deck_name "* threshold search\n[stimulus $settings $search_cycles \
+                [expr {$search_cycles - 1}]]\n$control"
     }]
-    set found [thresholds $output]
-    foreach {tap reference} $taps {
-        if {![dict exists $found $tap]} { error "riel: no threshold for tap $tap" }
+    set found {}
+    set spans {}
+    dict for {tap result} [thresholds $output [dict keys $taps] $bracket $steps $band_limit $interval_limit] {
+        dict set found $tap [dict get $result threshold]
+        dict set spans $tap $result
     }
-    return [list $found $output]
+    return [list $found $output $spans]
+}
+
+# The band and the final interval together must stay below the band
+# limit, and the interval alone below the interval limit.
+proc ::riel::bench::narrow {tap band width band_limit interval_limit} {
+    if {$width >= $interval_limit} {
+        error [format "riel: the search interval at tap %s is %.3f uV, not below the %.3f uV\
+                that the timed inputs rely on" $tap [expr {$width * 1e6}] [expr {$interval_limit * 1e6}]]
+    }
+    if {abs($band) + $width >= $band_limit} {
+        error [format "riel: the search band at tap %s is %.3f uV with a %.3f uV interval,\
+                not below the %.3f uV that the figures rely on" $tap [expr {$band * 1e6}] \
+                [expr {$width * 1e6}] [expr {$band_limit * 1e6}]]
+    }
 }
 
 # Two bisections of the threshold at one tap run side by side, one with
-# every step after a negative decision and one after a positive decision.
+# every probe after a negative decision and one after a positive decision.
 # An input that does not resolve leaves q where the earlier decision put
-# it, so the two thresholds bound the band of hysteresis and metastability
-# and their mean is reported. A level shifter that cannot flip drives both
-# searches to opposite edges, which fails.
-proc ::riel::bench::bisection {tap reference bracket steps} {
+# it, so the two thresholds bound the band of hysteresis and metastability.
+# ngspice steers on q alone. It stops probing after the first capture that
+# is undecided or follows a held decision of the wrong sign, and once the
+# two bisections lie so far apart that the band must fail, so that a level
+# shifter that cannot flip fails after its first two probes. A held
+# decision is judged only where it lies half the 20 mV step or more
+# outside the bisection's interval, because in a wide bracket the earlier
+# decision can fall on the probe's own side of the threshold.
+proc ::riel::bench::bisection {tap reference bracket steps limit} {
     variable pre_step
+    variable search_cycles
+    set apart [expr {$limit - 2.0 * $bracket / (1 << $steps)}]
+    set probe {
+  setplot const
+  if failed < 0.5
+    let @KIND@ = (@KIND@_low + @KIND@_high) / 2
+    alterparam vstep = $&@KIND@
+    let pre = @KIND@ @SIDE@ @PRE@
+    alterparam vpre = $&pre@RUN@
+    let const.q = cap_q
+    let const.qb = cap_qb
+    let const.pre_q = pre_q
+    let const.pre_qb = pre_qb
+    destroy $curplot
+    setplot const
+    echo "@probe tap=@TAP@ kind=@KIND@ probe=$&@KIND@ pre=$&pre pre_q=$&pre_q pre_qb=$&pre_qb q=$&q qb=$&qb"
+    if abs(q - qb) < 0.9
+      let failed = 1
+    end
+    if pre @BEYOND@
+      if abs(pre_q - @PRE_Q@) > 0.1
+        let failed = 1
+      end
+      if abs(pre_qb - @PRE_QB@) > 0.1
+        let failed = 1
+      end
+    end
+    if q > 0.5
+      let @KIND@_high = @KIND@
+    else
+      let @KIND@_low = @KIND@
+    end
+  end}
+    set half [expr {$pre_step / 2.0}]
+    set rising [string map [list @KIND@ rising @SIDE@ - @PRE_Q@ 0 @PRE_QB@ 1 \
+            @BEYOND@ "<= rising_low - $half"] $probe]
+    set falling [string map [list @KIND@ falling @SIDE@ + @PRE_Q@ 1 @PRE_QB@ 0 \
+            @BEYOND@ ">= falling_high + $half"] $probe]
     return [string map [list @TAP@ $tap @REF@ $reference @LOW@ -$bracket @HIGH@ $bracket \
-            @STEPS@ $steps @PRE@ $pre_step @RUN@ [transient]] {
+            @STEPS@ $steps @PRE@ $pre_step @APART@ $apart @RUN@ [transient $search_cycles]] [string map [list @RISING@ $rising \
+            @FALLING@ $falling] {
 setplot const
 let rising_low = @LOW@
 let rising_high = @HIGH@
 let falling_low = @LOW@
 let falling_high = @HIGH@
-let up = 0
-let down = 0
+let q = 0
+let qb = 0
+let pre_q = 0
+let pre_qb = 0
 alterparam alternating = 0
 alterparam vref = @REF@
 alterparam vthr = 0
-repeat @STEPS@
-  setplot const
-  let rising = (rising_low + rising_high) / 2
-  alterparam vstep = $&rising
-  let pre = rising - @PRE@
-  alterparam vpre = $&pre@RUN@
-  let const.up = cap_q * (1 - cap_qb)
-  destroy $curplot
-  setplot const
-  let falling = (falling_low + falling_high) / 2
-  alterparam vstep = $&falling
-  let pre = falling + @PRE@
-  alterparam vpre = $&pre@RUN@
-  let const.down = cap_q * (1 - cap_qb)
-  destroy $curplot
-  setplot const
-  echo "@bisect tap=@TAP@ rising=$&rising falling=$&falling after_low=$&up after_high=$&down"
-  if up > 0.5
-    let rising_high = rising
-  else
-    let rising_low = rising
+repeat @STEPS@@RISING@@FALLING@
+  if rising_low - falling_high >= @APART@
+    let failed = 1
   end
-  if down > 0.5
-    let falling_high = falling
-  else
-    let falling_low = falling
+  if falling_low - rising_high >= @APART@
+    let failed = 1
   end
 end
-setplot const
-let rising = (rising_low + rising_high) / 2
-let falling = (falling_low + falling_high) / 2
-let thr_@TAP@ = (rising + falling) / 2
-let band = rising - falling
-let width = rising_high - rising_low
-let edge = 0
-if rising_low < @LOW@ + width
-  let edge = 1
-end
-if rising_high > @HIGH@ - width
-  let edge = 1
-end
-if falling_low < @LOW@ + width
-  let edge = 1
-end
-if falling_high > @HIGH@ - width
-  let edge = 1
-end
-echo "@threshold tap=@TAP@ offset=$&thr_@TAP@ band=$&band edge=$&edge"
-}]
+}]]
 }
 
-# A threshold at the edge of the bracket may lie outside it, and fails.
-proc ::riel::bench::thresholds {text} {
-    set found {}
-    foreach record [::riel::measure::records $text threshold] {
-        foreach key {tap offset edge} {
-            if {![dict exists $record $key]} { error "riel: threshold record has no $key" }
+# A captured level of the digital bridge: 1, 0, or "" when undecided
+proc ::riel::bench::level {value what} {
+    set value [::riel::measure::number $value $what]
+    if {abs($value - 1.0) <= 0.1} { return 1 }
+    if {abs($value) <= 0.1} { return 0 }
+    return ""
+}
+
+# The held decision before a probe, where it lies half the 20 mV step or
+# more outside the interval [low, high], must have gone to its own side.
+proc ::riel::bench::held {record kind count tap low high} {
+    variable pre_step
+    set pre [dict get $record pre]
+    set half [expr {$pre_step / 2.0}]
+    if {$kind eq "rising" ? $pre > $low - $half : $pre < $high + $half} return
+    set want [expr {$kind eq "rising" ? 0 : 1}]
+    if {[level [dict get $record pre_q] pre_q] ne $want || [level [dict get $record pre_qb] pre_qb] ne 1 - $want} {
+        error [format "riel: the held decision before %s probe %d at tap %s (%.3f uV) did not go to q=%d\
+                (q=%s qb=%s)" $kind $count $tap [expr {[dict get $record probe] * 1e6}] $want \
+                [dict get $record pre_q] [dict get $record pre_qb]]
+    }
+}
+
+# Replays the probe records of a search. Every capture must be decided
+# and complementary, every probe must follow a held decision of the other
+# sign and lie where the bisection puts it, and the band with the final
+# interval must stay below the limit. A search cut short stands only where
+# the band already must fail. A threshold at the edge of the bracket may
+# lie outside it and fails. Returns, per tap, a dict of the mean threshold,
+# the thresholds of both bisections, the band (rising less falling) and the
+# final interval.
+proc ::riel::bench::thresholds {text taps bracket steps band_limit interval_limit} {
+    set records [::riel::measure::records $text probe]
+
+    # captures, in the order of the run
+    set counts {}
+    foreach record $records {
+        foreach key {tap kind probe pre pre_q pre_qb q qb} {
+            if {![dict exists $record $key]} { error "riel: probe record has no $key" }
         }
         set tap [dict get $record tap]
-        if {[dict exists $found $tap]} { error "riel: two thresholds for tap $tap" }
-        set offset [::riel::measure::number [dict get $record offset] "threshold at $tap"]
-        if {[::riel::measure::number [dict get $record edge] "edge at $tap"] > 0.5} {
-            error [format "riel: the threshold at tap %s lies at the edge of the search (%.1f uV)" \
-                    $tap [expr {$offset * 1e6}]]
+        set kind [dict get $record kind]
+        if {$tap ni $taps} { error "riel: probe record of unknown tap $tap" }
+        if {$kind ni {rising falling}} { error "riel: probe record of unknown kind $kind" }
+        dict incr counts "$tap $kind"
+        set probe [::riel::measure::number [dict get $record probe] "probe at $tap"]
+        set where [format "%s probe %d at tap %s (%.3f uV)" $kind [dict get $counts "$tap $kind"] $tap \
+                [expr {$probe * 1e6}]]
+        set q [level [dict get $record q] "q of $where"]
+        set qb [level [dict get $record qb] "qb of $where"]
+        if {$q eq "" || $qb eq "" || $q == $qb} {
+            error "riel: undecided capture at $where (q=[dict get $record q] qb=[dict get $record qb])"
         }
-        dict set found $tap $offset
+        ::riel::measure::number [dict get $record pre] "held input of $where"
+        level [dict get $record pre_q] "pre_q of $where"
+        level [dict get $record pre_qb] "pre_qb of $where"
+    }
+
+    # bisections replayed
+    set found {}
+    set final [expr {2.0 * $bracket / (1 << $steps)}]
+    foreach tap $taps {
+        set ends {}
+        set intervals {}
+        foreach kind {rising falling} {
+            set low [expr {-$bracket}]
+            set high $bracket
+            set count 0
+            foreach record $records {
+                if {[dict get $record tap] ne $tap || [dict get $record kind] ne $kind} continue
+                set probe [dict get $record probe]
+                set middle [expr {($low + $high) / 2.0}]
+                # ngspice prints six digits
+                if {abs($probe - $middle) > max(0.1 * ($high - $low), 1e-5 * abs($middle))} {
+                    error [format "riel: %s probe %d at tap %s lies at %.4f uV, off the bisection's %.4f uV" \
+                            $kind [expr {$count + 1}] $tap [expr {$probe * 1e6}] [expr {$middle * 1e6}]]
+                }
+                held $record $kind [expr {$count + 1}] $tap $low $high
+                if {[level [dict get $record q] q]} { set high $middle } else { set low $middle }
+                incr count
+            }
+            dict set intervals $kind [list $low $high $count]
+        }
+
+        # a search stopped once its bisections lay too far apart
+        lassign [dict get $intervals rising] rising_low rising_high rising_count
+        lassign [dict get $intervals falling] falling_low falling_high falling_count
+        set apart [expr {max($rising_low - $falling_high, $falling_low - $rising_high)}]
+        if {$apart + $final >= $band_limit} {
+            error [format "riel: the search band at tap %s is at least %.3f uV after %d probes,\
+                    not below the %.3f uV that the figures rely on" $tap [expr {($apart + $final) * 1e6}] \
+                    $rising_count [expr {$band_limit * 1e6}]]
+        }
+        foreach kind {rising falling} {
+            lassign [dict get $intervals $kind] low high count
+            if {$count != $steps} {
+                error "riel: the $kind search at tap $tap has $count probes, not $steps"
+            }
+            set width [expr {$high - $low}]
+            if {$low < -$bracket + $width || $high > $bracket - $width} {
+                error [format "riel: the threshold at tap %s lies at the edge of the search (%.1f uV)" \
+                        $tap [expr {($low + $high) / 2e-6}]]
+            }
+            dict set ends $kind [expr {($low + $high) / 2.0}]
+        }
+        set rising [dict get $ends rising]
+        set falling [dict get $ends falling]
+        narrow $tap [expr {$rising - $falling}] $width $band_limit $interval_limit
+        dict set found $tap [dict create threshold [expr {($rising + $falling) / 2.0}] rising $rising \
+                falling $falling band [expr {$rising - $falling}] width $width]
     }
     return $found
 }

@@ -12,7 +12,7 @@ namespace eval ::riel::measure {
     variable window      2.0e-9
 
     # record kinds printed by the bench decks
-    variable kinds {bisect confirm threshold point done balance drive}
+    variable kinds {bisect probe confirm threshold point done balance drive}
 }
 
 # --------------------------------------------------------------------------

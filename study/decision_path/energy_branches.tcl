@@ -99,7 +99,8 @@ close $channel
 dict set settings SIGNOFF_NETLIST $split_netlist
 
 # energy bench cycles about the threshold, with the branch currents
-lassign [::riel::bench::search $settings {centre 0} $::riel::energy::bracket $::riel::energy::steps] thresholds
+set limit [expr {2.0 * $::riel::energy::step}]
+lassign [::riel::bench::search $settings {centre 0} $::riel::energy::bracket $::riel::energy::steps $limit $limit] thresholds
 set control [::riel::energy::control $::riel::energy::step energy.txt [dict get $thresholds centre]]
 set vectors {}
 set names {}

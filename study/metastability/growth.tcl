@@ -41,21 +41,20 @@ set ::riel::bench::max_step 2p
 
 # The schematic is symmetric, but a decision moves the next threshold
 # towards itself by about 29 nV at tt, so inputs of 1 nV and 1 pV about
-# zero lay on the wrong side of it and never resolved. The search reports
-# the mean of the two thresholds and the band between them. Each input
-# follows a decision of the opposite sign, so it is applied about the mean
-# plus or minus half the band.
+# zero lay on the wrong side of it and never resolved. Each input follows
+# a decision of the opposite sign, so it is applied about the threshold
+# that the bisection after that decision found.
 #
 # The search runs in the bench's 10 ns period, which is the period of an
 # 8 ns window. With a 2 ns window the threshold at tt differs by more
-# than 1 pV, so there the 1 pV inputs are not placed about it.
+# than 1 pV, so there the 1 pV inputs are not placed about it. The band
+# and interval may span the whole bracket, because every input is placed
+# about its own bisection.
 proc thresholds {settings bracket steps} {
-    lassign [::riel::bench::search $settings {centre 0.0} $bracket $steps threshold.sp] found output
-    set record [lindex [::riel::measure::records $output threshold] 0]
-    set middle [dict get $found centre]
-    set half [expr {[::riel::measure::number [dict get $record band] band] / 2.0}]
-    set after_low  [expr {$middle + $half}]
-    set after_high [expr {$middle - $half}]
+    lassign [::riel::bench::search $settings {centre 0.0} $bracket $steps $bracket $bracket threshold.sp] \
+            - - spans
+    set after_low  [dict get $spans centre rising]
+    set after_high [dict get $spans centre falling]
 
     # last step of the search and the sixth digit of its probes
     set largest [expr {max(abs($after_low), abs($after_high), 1e-15)}]
