@@ -298,11 +298,12 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "decision.tcl"} {
     if {[catch {
         set settings [::riel::bench::environment]
         # Every timed input must decide against either history, and the
-        # smallest must lie outside the final interval of its bisection.
+        # final interval must stay within a fifth of the smallest input,
+        # which keeps the tau fit within about 15 %.
         set magnitudes $::riel::decision::magnitudes
         lassign [::riel::bench::search $settings $::riel::decision::taps $::riel::decision::bracket \
                 $::riel::decision::steps [expr {2.0 * [::riel::measure::worst $magnitudes max]}] \
-                [expr {2.0 * [::riel::measure::worst $magnitudes min]}]] means output thresholds
+                [expr {0.2 * [::riel::measure::worst $magnitudes min]}]] means output thresholds
         set deck "* decision bench\n[::riel::bench::stimulus $settings 3]\n[::riel::decision::control $thresholds]"
         set text [::riel::bench::run $settings decision.sp $deck]
         set balanced_tau [::riel::decision::balanced_tau $settings]

@@ -93,9 +93,9 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 
 The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the timed points holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
 
-The threshold search runs in its own deck with a 10 ns period (the 2.0 ns reset and 8 ns of regeneration), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Each probe is one transient of two cycles, a decision 20 mV to the other side and the probe. Two bisections run side by side from +-4 mV, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier decision. After extraction it is -12 uV at the centre tap at ss_cold, -64 uV at ss_hot and +4 uV at ff_hot (the threshold after a low decision lies lower at the slow corners), in scratch runs of the search on the netlist extracted from commit 94ae60b. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
+The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side from +-4 mV, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -16 uV at ss_cold and -29 uV at ss_hot (the threshold after a low decision lies lower), against -12 uV and -66 uV when the held decision also regenerated for 8 ns, in scratch runs of the search on the netlist extracted from commit 94ae60b. The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
 
-The decision bench searches the centre tap and the top tap (375 mV) in 12 steps, which narrows each bisection to 2 uV. It then applies +1 mV, +100 uV and +10 uV above the rising threshold and -1 mV, -100 uV and -10 uV below the falling one at 250 MS/s, so each input is measured from the threshold that its own history sets. Its band limit is 2 mV, so that a 1 mV input decides against either history, and the final interval must stay below 20 uV, twice the smallest input. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
+The decision bench searches the centre tap and the top tap (375 mV) in 12 steps, which narrows each bisection to 2 uV. It then applies +1 mV, +100 uV and +10 uV above the rising threshold and -1 mV, -100 uV and -10 uV below the falling one at 250 MS/s, so each input is measured from the threshold that its own history sets. Its band limit is 2 mV, so that a 1 mV input decides against either history, and the final interval must stay below 2 uV, a fifth of the smallest input, which keeps the tau fit within about 15 %. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,102 @@ The times in the following table come from ``.ci/run`` on a clean clone of commi
      - 800 s
    * - whole .ci/run
      - 2130 s
+
+7. Crossings
+============
+
+The specification's ranges allow process and supply crossings beyond its five corners. ``study/crossings/crossings.tcl`` ran the balance, decision and offset benches once on the extracted layout at each crossing in the following table, outside CI, on commit 94ae60b with the benches of the working tree of that day (search with a power-up cycle, offset bracket of 0.1 V). A star marks a figure outside its row, and a dash a figure that the bench did not print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - VDDL / VDDH (V)
+     - shifter_idle_v (V)
+     - decision_ns
+     - error_rate
+     - swing_pct
+     - band centre / top (uV)
+     - offset centre / top / bottom (mV)
+   * - sf, -40 C
+     - 1.14 / 1.98
+     - 6.1e-5
+     - 2.94*
+     - 1.55*
+     - 99.999
+     - -7.8 / -13.7
+     - -0.024 / 0.024 / 0.024
+   * - sf, -40 C
+     - 1.14 / 1.62
+     - 6.1e-5
+     - 3.06*
+     - 1.55*
+     - 99.999
+     - -7.8 / -13.7
+     - -0.024 / 0.024 / 0.024
+   * - sf, 125 C
+     - 1.14 / 1.98
+     - 0.021
+     - 2.11*
+     - 1.55*
+     - 99.999
+     - -23.4 / -29.3
+     - 0.024 / 0.073 / 0.024
+   * - sf, 125 C
+     - 1.14 / 1.62
+     - 0.021
+     - 2.16*
+     - 1.55*
+     - 99.999
+     - -23.4 / -29.3
+     - 0.024 / 0.073 / 0.024
+   * - fs, -40 C
+     - 1.14 / 1.98
+     - 0.0049
+     - 1.92
+     - 0.0775*
+     - 99.27
+     - 2.0 / 3.9
+     - 0.024 / 0.073 / 0.024
+   * - fs, -40 C
+     - 1.14 / 1.62
+     - 0.0049
+     - 1.97
+     - 0.0775*
+     - 64.9*
+     - 2.0 / 3.9
+     - 0.024 / 0.073 / 0.024
+   * - fs, 125 C
+     - 1.14 / 1.98
+     - 0.108
+     - 2.16*
+     - 1.55*
+     - 99.99
+     - 466.8 / 466.8
+     - bench fails*
+   * - fs, 125 C
+     - 1.14 / 1.62
+     - 0.108
+     - 2.19*
+     - 1.55*
+     - 99.99
+     - 466.8 / 466.8
+     - bench fails*
+   * - ff, 125 C
+     - 1.14 / 1.62
+     - 0.095
+     - 1.81
+     - 0.0775*
+     - 99.93
+     - 7.8 / 11.7
+     - 0.024 / 0.073 / 0.024
+   * - ss, -40 C
+     - 1.26 / 1.98
+     - 2.0e-4
+     - 1.85
+     - 0.00775*
+     - 99.94
+     - -3.9 / -3.9
+     - 0.024 / 0.024 / 0.024
+
+The balance row holds at every crossing. The slow NMOS of sf delays the loop start as at ss_cold, so the 1 mV decision misses the 2.0 ns window (it is timed in a 4.0 ns phase, up to 3.06 ns), and the error rate falls back to the 20 mV bound. At fs and 125 C the threshold after a low decision lies 467 uV above the one after a high decision. The offset bench's confirmations then find inputs 52 uV to 175 uV from the threshold that keep the earlier decision, and the bench fails. At fs, -40 C and VDDH 1.62 V the centre-tap 1 mV decision crosses VDDH/2 at 1.973 ns and the falling output is still at 0.569 V at the end of the window, so swing_pct reads 64.9 %. The error rate misses at every crossing, as it does at the five corners. These cases stand in ``signoff/pending`` under ``riel:crossings:sky130``.

@@ -192,7 +192,7 @@ A rerun of the first landing from a clean clone and a reading of its code found 
      - tests/capture.test, on a stand-in comparator with a set delay
    * - 4
      - At ss_cold and ss_hot on the extracted layout the threshold search stopped at its first step, because that step did not resolve in 2.0 ns.
-     - The search runs in a 10 ns period (8 ns regeneration) as two bisections, one after negative and one after positive decisions. Each timed point is placed about the threshold of its own history (section 8).
+     - Each probe of the search regenerates for 8 ns after a power-up cycle and a held decision at the operating 4 ns period. Two bisections run, one after negative and one after positive decisions, and each timed point is placed about the threshold of its own history (section 8).
      - tests/simulation.test, search-1 (both thresholds of a loop slowed to miss the window move by a 0.5 mV asymmetry within 20 uV at ss_hot) and search-2 (the same loop fails a search with 2 ns of regeneration)
    * - 5
      - At ff_hot on the extracted layout the tau at the loop's balanced point was above the fitted tau, so the error rate read low.
@@ -302,3 +302,40 @@ The decision path was changed as described in sky130 decision path, sections 1 a
      - open: the kickback bench is not built (``signoff/pending``)
 
 The review also worked the following cases without finding a fault: the 1 mV decision within 2.0 ns at ss_hot and ss_cold at both taps with no memory of the earlier decision; the balanced point at ss_cold (0.863 V, MN1 in moderate inversion at 45 mV overdrive, gm1 times the tail's on-resistance 0.056, tau 34.2 ps from a growth transient against 34.1 ps from the bench); the balanced points at ss_hot and ff_cold; the high output held by the pull-ups at ff_hot; the reset (0.7 nA per tail at ff_hot); the tails turning on at the top tap at ss_cold; and the tail mismatch (10 mV on MN3's gate moves the threshold by 3.73 mV at tt, about 0.6 mV at the input for its VT sigma). At tt, seeds 101 to 120 gave offset sigmas of 3.97, 4.48 and 4.86 mV for b, above the 2.87, 3.22 and 3.48 mV of seeds 1 to 40.
+
+8. Review of the threshold search and timed points
+==================================================
+
+The search now prints every probe with the held decision before it, and its Tcl side replays both bisections and fails on an undecided capture, a held decision of the wrong sign, a probe off the bisection, a short bisection, a threshold at the edge of the bracket and a band or final interval past the limits that its bench gives. Scratch runs on the netlist extracted from commit 94ae60b showed that the block remembers its earlier decision at the slow corners by tens of microvolts, so each timed point is placed about the threshold of its own history instead of the mean. An independent review from the specification and the changed plan alone, with its own decks on the extracted netlist at ss_hot, ss_cold and fs at 125 C (input common mode 0.1 V), found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The memory depends on how long the earlier decision regenerated. At ss_hot the thresholds after a low and a high decision were -41.3 and 126.7 uV in a 10 ns search period, and 4.6 and 84.7 uV after a held decision at the operating 4 ns period. Placed from the 10 ns search, both 10 uV points decided the wrong way, and tau read 24 % high at ss_hot and 53 % low at fs and 125 C.
+     - high
+     - The power-up cycle and the held decision of every probe now run at the operating period, and only the probe's regeneration phase is stretched to 8 ns. At ss_hot the centre thresholds after a low and a high decision moved from -4.9 and 61.5 uV to 14.6 and 43.9 uV (scratch runs, common mode 0.2 V, netlist extracted from commit 94ae60b).
+     - tests/search.test (clock-1, clock-2)
+   * - 2
+     - At ss_hot in the 4 ns period every timed point misses the window, and the capture then shows the held decision of the other sign as a clean, complementary decision.
+     - medium
+     - None needed in the bench. An input counts only when the captured ``q`` and ``qb`` are complementary and of the input's sign and both crossings lie inside the window, so these points count as unresolved, the error rate falls back to the bound of the smallest resolved input, and the late run times the 1 mV points. Tau at ss_hot is therefore not measured, and the metastability row stays in ``signoff/pending``.
+     - tests/measure.test (decision-1 to decision-11)
+   * - 3
+     - The memory depends on the size of the earlier input. At ss_hot a 200 mV earlier decision moved the threshold after a low decision by 10.5 uV against a 20 mV one.
+     - low
+     - None. The band is stated for the bench's 20 mV earlier decision (datasheet, section 3).
+     - none
+   * - 4
+     - An interval limit of twice the smallest input would let the 10 uV point lie anywhere from 0.5 to 19.5 uV from its threshold, which moves tau by -15 % to +65 %.
+     - low
+     - The decision bench's interval limit is a fifth of the smallest input (2 uV). The 12-step search leaves 1.95 uV.
+     - tests/search.test (band-4, band-5)
+
+The review also found that the per-history placement gives the intended input exactly once the histories match (at ss_hot 1 mV, 100 uV and 10 uV decided in 2.053, 2.327 and 2.601 ns, both segments 119 ps), that the mean placement gives the input plus half the band, that the 1 mV decision time moves by at most 12 ps with the placement, and that the 2 mV band limit hides nothing at these corners (largest band 0.71 mV at fs and 125 C in a 10 ns period, 0.48 mV at 4 ns). It noted that at ss_hot on the extracted netlist the 1 mV decision takes 2.01 to 2.16 ns for input common modes of 0 to 0.2 V, over the row, which the decision_time row in ``signoff/pending`` already records.

@@ -180,6 +180,23 @@ test band-5 {an interval just past its own limit fails} -body {
 } -returnCodes error -match glob -result {*search interval at tap centre is 20.100 uV*}
 
 # --------------------------------------------------------------------------
+# Probe clock
+# --------------------------------------------------------------------------
+
+# Clock edges of a probe in ns: the power-up and held cycles at the
+# operating 4 ns period with 2 ns of reset, then 8 ns of regeneration
+test clock-1 {the held cycles keep the operating period and only the probe is stretched} -body {
+    regexp {pwl\((.*)\)} [::riel::bench::search_clock 2] -> points
+    lmap {start - end -} [lrange $points 2 end] {
+        format %.3f/%.3f [expr {[string trimright $start n] - 0.001}] [expr {[string trimright $end n] - 0.051}]
+    }
+} -result {2.000/2.000 4.000/4.000 6.000/6.000 8.000/8.000 10.000/10.000 18.000/18.000}
+
+test clock-2 {the probe is captured at the end of its stretched phase and the held decision before it} -body {
+    regexp -all -inline {at=\S+} [::riel::bench::search_transient 2]
+} -result {at=18.15n at=18.15n at=9n at=9n}
+
+# --------------------------------------------------------------------------
 # Stand-in decks
 # --------------------------------------------------------------------------
 

@@ -10,20 +10,19 @@ namespace eval ::riel::bench {
     variable reset         2.0e-9
     variable pre_step      0.02
 
-    # The threshold search regenerates for 8 ns, so that an input a few
-    # microvolts from the threshold still resolves at the slow corners
-    # after extraction.
+    # The probe of the threshold search regenerates for 8 ns, so that an
+    # input a few microvolts from the threshold still resolves at the slow
+    # corners after extraction. The cycles before it (power-up and the
+    # held decision) keep the operating period, because the memory of the
+    # earlier decision depends on how long it regenerated.
     variable search_period 10.0e-9
-
-    # Each probe of the search is a transient of a decision of the other
-    # sign and the probe itself.
-    variable search_cycles 2
+    variable search_held   2
 
     # A step limit keeps ngspice from landing on a clock edge after a long
     # quiet phase with a step it cannot shrink from (timestep too small).
     variable max_step      50p
 
-    # Tolerances of the timed benches, tight enough for a 10 uV step.
+    # timed benches, tight enough for a 10 uV step
     variable tolerances    "reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear"
 }
 
@@ -49,8 +48,7 @@ proc ::riel::bench::environment {} {
     return $settings
 }
 
-# Corners of a limits file as a dict of name to process, temperature,
-# VDDL and VDDH, for runs outside signoff
+# Corners of a limits file, for runs outside signoff
 proc ::riel::bench::corners {limits} {
     set channel [open $limits r]
     set text [read $channel]
@@ -83,8 +81,7 @@ proc ::riel::bench::corners {limits} {
     return $corners
 }
 
-# A corner header in the form signoff writes, for runs outside it. A seed
-# selects the kit's mismatch library of the process under that seed.
+# Corner header as signoff writes it, with the mismatch library under a seed
 proc ::riel::bench::header {folder process temp vdd vddh {seed ""}} {
     if {$seed ne "" && ![string is integer -strict $seed]} {
         error "riel: the seed must be an integer, not '$seed'"
@@ -103,11 +100,9 @@ proc ::riel::bench::header {folder process temp vdd vddh {seed ""}} {
 # Common stimulus
 # --------------------------------------------------------------------------
 
-# The input is the tap (vref) plus the threshold offset (vthr) plus a step.
-# Keeping the small terms apart stops ngspice's six-digit printing from
-# rounding a microvolt step at the 375 mV tap. With alternating = 0 the inputs
-# give the held cycles at vpre and then vstep (a search or a timed point),
-# with alternating = 1 they alternate between +vstep and -vstep every cycle.
+# The tap (vref), the threshold (vthr) and the step stay separate terms,
+# because ngspice prints six digits and would round a microvolt step at
+# the 375 mV tap.
 proc ::riel::bench::input_pwl {polarity cycles {held 2}} {
     variable period
     set points [list 0 [cycle_value $polarity 0 $held]]
@@ -125,9 +120,8 @@ proc ::riel::bench::cycle_value {polarity cycle {held 2}} {
     return "{0.2${polarity}(vref+vthr+(1-alternating)*${search}+alternating*${alternate})/2}"
 }
 
-# Inputs from piecewise-linear sources that follow the parameters, for
-# decks that run each search step as its own transient.
-proc ::riel::bench::stimulus {settings cycles {held 2}} {
+# Inputs that follow the parameters
+proc ::riel::bench::stimulus {settings cycles {held 2} {clock ""}} {
     set inputs [string map [list @INP@ [input_pwl + $cycles $held] @INN@ [input_pwl - $cycles $held]] {
 * inputs
 .param vref=0 vthr=0 vpre=-0.02 vstep=0 alternating=0
@@ -136,25 +130,20 @@ Vinn inn  0 @INN@
 Vrfp refp 0 {0.2+vref/2}
 Vrfn refn 0 {0.2-vref/2}
 }]
-    return [fixture $settings $inputs]
+    return [fixture $settings $inputs "" $clock]
 }
 
-# The deck around the inputs: models, netlist, supplies, clock, capture
-# flops, load and the block. The clock is high for the reset time at the
-# start of every period, so a longer period lengthens only the
-# regeneration phase.
-proc ::riel::bench::fixture {settings inputs {options ""}} {
-    variable period
-    variable reset
+# Models, supplies, clock, capture flops, load and the block. The clock is
+# high for the reset time at the start of every period, so a longer period
+# lengthens only the regeneration phase.
+proc ::riel::bench::fixture {settings inputs {options ""} {clock ""}} {
     variable tolerances
     if {$options eq ""} { set options $tolerances }
+    if {$clock eq ""} { set clock [oscillator] }
     set header  [dict get $settings SIGNOFF_HEADER]
     set netlist [dict get $settings SIGNOFF_NETLIST]
-    set frequency [format %.6g [expr {1.0 / $period}]]
-    set duty [format %.6g [expr {$reset / $period}]]
-    set phase [format %.6g [expr {360.0 * (1.0 - $reset / $period)}]]
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @FREQUENCY@ $frequency \
-            @DUTY@ $duty @PHASE@ $phase @INPUTS@ $inputs @OPTIONS@ $options] {
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @CLOCK@ $clock \
+            @INPUTS@ $inputs @OPTIONS@ $options] {
 .include @HEADER@
 .include @NETLIST@
 @INPUTS@
@@ -163,12 +152,7 @@ Vddl vddl 0 {vdd}
 Vddh vddh 0 {vddh}
 
 * clock phases
-Vcntl cntl 0 0
-Aosc  cntl dclk clock_osc
-.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[@FREQUENCY@ @FREQUENCY@] duty_cycle=@DUTY@
-+ init_phase=@PHASE@ rise_delay=1e-12 fall_delay=1e-12)
-Aclk  [dclk] [clk] clock_dac
-.model clock_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
+@CLOCK@
 
 * capture
 * The flops are clocked by the analog clk at VDDL/2, not by the digital
@@ -196,6 +180,45 @@ Xdut inp inn refp refn clk q qb vddl vddh 0 lg_comparator
 }]
 }
 
+# Clock of a fixed period through a dac_bridge with 50 ps edges
+proc ::riel::bench::oscillator {} {
+    variable period
+    variable reset
+    set frequency [format %.6g [expr {1.0 / $period}]]
+    set duty [format %.6g [expr {$reset / $period}]]
+    set phase [format %.6g [expr {360.0 * (1.0 - $reset / $period)}]]
+    return [string map [list @FREQUENCY@ $frequency @DUTY@ $duty @PHASE@ $phase] {Vcntl cntl 0 0
+Aosc  cntl dclk clock_osc
+.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[@FREQUENCY@ @FREQUENCY@] duty_cycle=@DUTY@
++ init_phase=@PHASE@ rise_delay=1e-12 fall_delay=1e-12)
+Aclk  [dclk] [clk] clock_dac
+.model clock_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)}]
+}
+
+# Clock of a search probe: the held cycles at the operating period, then
+# one cycle whose regeneration phase is stretched to the search period.
+# Its edges start 1 ps after each event and ramp for 50 ps, as the
+# oscillator's do.
+proc ::riel::bench::search_clock {held} {
+    variable period
+    variable reset
+    variable search_period
+    set edges {}
+    for {set cycle 0} {$cycle < $held} {incr cycle} {
+        lappend edges [expr {$cycle * $period + $reset}] [expr {($cycle + 1) * $period}]
+    }
+    lappend edges [expr {$held * $period + $reset}] [expr {$held * $period + $search_period}]
+    set points [list 0 {{vdd}}]
+    set level {vdd}
+    foreach edge $edges {
+        set next [expr {$level eq "vdd" ? 0 : "vdd"}]
+        lappend points [format %.6gn [expr {($edge + 1e-12) * 1e9}]] [expr {$level eq "vdd" ? "{vdd}" : 0}]
+        lappend points [format %.6gn [expr {($edge + 51e-12) * 1e9}]] [expr {$next eq "vdd" ? "{vdd}" : 0}]
+        set level $next
+    }
+    return "Vclk clk 0 pwl([join $points " "])"
+}
+
 # --------------------------------------------------------------------------
 # Balanced point
 # --------------------------------------------------------------------------
@@ -221,9 +244,7 @@ Xdut in in in in clk q qb vddl vddh 0 lg_comparator
 # Threshold search
 # --------------------------------------------------------------------------
 
-# One transient of the timed points is three cycles: power-up (never
-# measured), the decision of the opposite sign, and the decision under
-# test. The search leaves out the power-up cycle.
+# Power-up, held decision, decision under test
 proc ::riel::bench::transient {{cycles 3}} {
     variable period
     variable max_step
@@ -240,8 +261,25 @@ proc ::riel::bench::transient {{cycles 3}} {
   meas tran pre_qb  find v(qbcap) at=@HELD@}]
 }
 
-# Runs a script with the clock period, and with it the regeneration phase
-# and the measured window, lengthened. The reset phase keeps its length.
+# Transient of a search probe after the held cycles
+proc ::riel::bench::search_transient {held} {
+    variable period
+    variable search_period
+    variable max_step
+    set end [expr {($held * $period + $search_period) * 1e9}]
+    set stop    [format %.4gn [expr {$end + 0.3}]]
+    set capture [format %.4gn [expr {$end + 0.15}]]
+    set before  [format %.4gn [expr {$held * $period * 1e9 + 1.0}]]
+    return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $before @MAXSTEP@ $max_step] {
+  reset
+  tran 2p @STOP@ 0 @MAXSTEP@
+  meas tran cap_q   find v(qcap)  at=@CAPTURE@
+  meas tran cap_qb  find v(qbcap) at=@CAPTURE@
+  meas tran pre_q   find v(qcap)  at=@HELD@
+  meas tran pre_qb  find v(qbcap) at=@HELD@}]
+}
+
+# Script run with a longer regeneration phase and window
 proc ::riel::bench::with_period {length script} {
     variable period
     variable reset
@@ -253,26 +291,20 @@ proc ::riel::bench::with_period {length script} {
     return -options $options $result
 }
 
-# Threshold search at every tap in one ngspice run, in the longer
-# regeneration phase. The band between the two bisections, with the final
-# interval, must stay below band_limit, and the final interval alone below
-# interval_limit. Returns the mean thresholds by tap, the run's output, and
-# by tap the thresholds after a low (rising) and a high (falling) decision
-# with the band and the interval.
+# Threshold search at every tap in one ngspice run. Returns the mean
+# thresholds, the output, and per tap the thresholds after a low (rising)
+# and a high (falling) decision with the band and the final interval.
 proc ::riel::bench::search {settings taps bracket steps band_limit interval_limit {deck_name search.sp}} {
-    variable search_period
-    variable search_cycles
+    variable search_held
     ::riel::measure::number $band_limit "search band limit"
     ::riel::measure::number $interval_limit "search interval limit"
-    set output [with_period $search_period {
-        set control ".control\nsave v(qcap) v(qbcap)\nsetplot const\nlet failed = 0\n"
-        foreach {tap reference} $taps {
-            append control [bisection $tap $reference $bracket $steps $band_limit]
-        }
-        append control "echo \"@done\"\n.endc\n.end\n"
-        run $settings $deck_name "* threshold search\n[stimulus $settings $search_cycles \
-                [expr {$search_cycles - 1}]]\n$control"
-    }]
+    set control ".control\nsave v(qcap) v(qbcap)\nsetplot const\nlet failed = 0\n"
+    foreach {tap reference} $taps {
+        append control [bisection $tap $reference $bracket $steps $band_limit]
+    }
+    append control "echo \"@done\"\n.endc\n.end\n"
+    set deck [stimulus $settings [expr {$search_held + 1}] $search_held [search_clock $search_held]]
+    set output [run $settings $deck_name "* threshold search\n$deck\n$control"]
     set found {}
     set spans {}
     dict for {tap result} [thresholds $output [dict keys $taps] $bracket $steps $band_limit $interval_limit] {
@@ -282,8 +314,7 @@ proc ::riel::bench::search {settings taps bracket steps band_limit interval_limi
     return [list $found $output $spans]
 }
 
-# The band and the final interval together must stay below the band
-# limit, and the interval alone below the interval limit.
+# Band and interval against their limits
 proc ::riel::bench::narrow {tap band width band_limit interval_limit} {
     if {$width >= $interval_limit} {
         error [format "riel: the search interval at tap %s is %.3f uV, not below the %.3f uV\
@@ -296,20 +327,15 @@ proc ::riel::bench::narrow {tap band width band_limit interval_limit} {
     }
 }
 
-# Two bisections of the threshold at one tap run side by side, one with
-# every probe after a negative decision and one after a positive decision.
-# An input that does not resolve leaves q where the earlier decision put
-# it, so the two thresholds bound the band of hysteresis and metastability.
-# ngspice steers on q alone. It stops probing after the first capture that
-# is undecided or follows a held decision of the wrong sign, and once the
-# two bisections lie so far apart that the band must fail, so that a level
-# shifter that cannot flip fails after its first two probes. A held
-# decision is judged only where it lies half the 20 mV step or more
-# outside the bisection's interval, because in a wide bracket the earlier
-# decision can fall on the probe's own side of the threshold.
+# Two bisections side by side, after low and after high decisions.
+# ngspice stops probing at the first undecided capture or wrong held
+# decision, and once the bisections lie too far apart for the band limit,
+# so a level shifter that cannot flip fails after two probes. A held
+# decision is judged only half the 20 mV step or more outside the interval,
+# because in a wide bracket it can fall on the probe's own side.
 proc ::riel::bench::bisection {tap reference bracket steps limit} {
     variable pre_step
-    variable search_cycles
+    variable search_held
     set apart [expr {$limit - 2.0 * $bracket / (1 << $steps)}]
     set probe {
   setplot const
@@ -348,7 +374,7 @@ proc ::riel::bench::bisection {tap reference bracket steps limit} {
     set falling [string map [list @KIND@ falling @SIDE@ + @PRE_Q@ 1 @PRE_QB@ 0 \
             @BEYOND@ ">= falling_high + $half"] $probe]
     return [string map [list @TAP@ $tap @REF@ $reference @LOW@ -$bracket @HIGH@ $bracket \
-            @STEPS@ $steps @PRE@ $pre_step @APART@ $apart @RUN@ [transient $search_cycles]] [string map [list @RISING@ $rising \
+            @STEPS@ $steps @PRE@ $pre_step @APART@ $apart @RUN@ [search_transient $search_held]] [string map [list @RISING@ $rising \
             @FALLING@ $falling] {
 setplot const
 let rising_low = @LOW@
@@ -373,7 +399,7 @@ end
 }]]
 }
 
-# A captured level of the digital bridge: 1, 0, or "" when undecided
+# Captured level: 1, 0, or "" when undecided
 proc ::riel::bench::level {value what} {
     set value [::riel::measure::number $value $what]
     if {abs($value - 1.0) <= 0.1} { return 1 }
@@ -381,8 +407,7 @@ proc ::riel::bench::level {value what} {
     return ""
 }
 
-# The held decision before a probe, where it lies half the 20 mV step or
-# more outside the interval [low, high], must have gone to its own side.
+# Held decision before a probe
 proc ::riel::bench::held {record kind count tap low high} {
     variable pre_step
     set pre [dict get $record pre]
@@ -396,14 +421,9 @@ proc ::riel::bench::held {record kind count tap low high} {
     }
 }
 
-# Replays the probe records of a search. Every capture must be decided
-# and complementary, every probe must follow a held decision of the other
-# sign and lie where the bisection puts it, and the band with the final
-# interval must stay below the limit. A search cut short stands only where
-# the band already must fail. A threshold at the edge of the bracket may
-# lie outside it and fails. Returns, per tap, a dict of the mean threshold,
-# the thresholds of both bisections, the band (rising less falling) and the
-# final interval.
+# Replay of the probe records. A search cut short stands only where its
+# band must already fail, and a threshold at the edge of the bracket may
+# lie outside it.
 proc ::riel::bench::thresholds {text taps bracket steps band_limit interval_limit} {
     set records [::riel::measure::records $text probe]
 
@@ -491,8 +511,7 @@ proc ::riel::bench::thresholds {text taps bracket steps band_limit interval_limi
 # ngspice
 # --------------------------------------------------------------------------
 
-# Runs one deck in the run folder. Any error line, a non-zero exit or a
-# missing end marker fails the bench.
+# One deck in the run folder
 proc ::riel::bench::run {settings deck_name deck_text {pauses 0}} {
     set folder [dict get $settings SIGNOFF_DIR]
     set deck [file join $folder $deck_name]
@@ -518,10 +537,8 @@ proc ::riel::bench::run {settings deck_name deck_text {pauses 0}} {
     return [check_log $log $status $message $pauses $errors]
 }
 
-# A deck that stops its transient at set times (stop when time = ...) and
-# resumes it expects one interruption per stop; any other count fails.
-# The lines of the error output, when it is named, are judged with those of
-# the standard output, and the records are read from the standard output.
+# Log check. A deck that stops its transient at set times must show one
+# interruption per stop.
 proc ::riel::bench::check_log {log status message {pauses 0} {errors ""}} {
     if {![file readable $log]} {
         error "riel: ngspice wrote no output ($message)"

@@ -3,17 +3,14 @@
 # ==========================================================================
 
 # tclsh study/decision_path/energy_branches.tcl CANDIDATE CORNER
-#
-# The energy bench's cycles run on a copy of the candidate in which the
-# VDDL terminals of each branch's PMOS sources go through a 0 V source of
-# their own. The rest of VDDL (well and bulk charge, leakage) is the total
-# less the branches. The total is the energy bench's figure.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root benches energy.tcl]
 source [file join $here common.tcl]
 
+# The rest of VDDL (well and bulk charge, leakage) is the total less the
+# branches.
 set branches {
     tail    {XMPT}
     pullups {XMPU1 XMPU2}

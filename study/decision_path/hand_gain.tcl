@@ -3,15 +3,6 @@
 # ==========================================================================
 
 # tclsh study/decision_path/hand_gain.tcl CANDIDATE
-#
-# At tt and the centre tap, one transient of the decision stimulus with a
-# zero input gives DA, the currents of MP1 and MP2, gm of MP1 and the
-# current and threshold of the tail MN3. Integrating from the clk fall,
-#   G1(t) = (integral of gm_MP1) / C_DA,  C_DA = (charge of MP1 and MP2) / V_DA
-# and a step on MN3's gate acts through MN3's current, so the figure to
-# compare with the gain bench's step on MN3 is G1 weighted by that current
-# while DA is above MN3's threshold. The gain bench then runs with its
-# loop step on MN3.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -21,7 +12,9 @@ source [file join $here common.tcl]
 # From the clk fall, G1(t) = (integral of gm) * V_DA / (charge of MP1 and
 # MP2). Returns G1 where DA first reaches MN3's threshold (on), where it
 # reaches 95 % of VDDL (release), and G1 weighted by MN3's current in
-# between (weighted). A node that never gets there fails.
+# between (weighted), which is the figure to set against the gain bench's
+# step on MN3, because that step acts through MN3's current. A node that
+# never gets there fails.
 proc hand_figures {wave fall vddl} {
     foreach quantity {time da gm input reference tail vth} {
         if {![dict exists $wave $quantity]} { error "hand gain: no $quantity in the waveform" }

@@ -3,12 +3,6 @@
 # ==========================================================================
 
 # tclsh study/decision_path/run.tcl CANDIDATE BENCH CORNER ?SEED?
-#
-# The bench runs as signoff runs it, on study/decision_path/CANDIDATE.spice
-# (or on CANDIDATE itself when it names a .spice file), in
-# build/study/decision_path/CANDIDATE/BENCH_CORNER (with _sSEED). A seed
-# selects the kit's mismatch library under that .option seed. The figures
-# go to result.txt there and to the standard output.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]

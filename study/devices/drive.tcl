@@ -2,10 +2,7 @@
 # drive.tcl  PMOS drive per um at the slow cold corner
 # ==========================================================================
 
-# Biases a 1 um pfet_01v8 (L = 0.15) and a 1 um pfet_01v8_lvt (L = 0.35)
-# with |VGS| = VDDL and |VDS| = VDDL/2 at ss, -40 C and 1.14 V, and prints
-# the current per um of each. These are the two PMOS kinds that could
-# carry the VDDL logic. Runs outside CI: tclsh study/devices/drive.tcl
+# Runs outside CI: tclsh study/devices/drive.tcl
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches lib bench.tcl]
@@ -14,7 +11,7 @@ set folder [file join $root build study drive]
 file mkdir $folder
 set header [::riel::bench::header $folder ss -40 1.14 1.98]
 
-# deck
+# |VGS| = VDDL and |VDS| = VDDL/2 on 1 um of each PMOS kind
 set channel [open [file join $folder drive.sp] w]
 puts $channel "* pmos drive
 .include $header

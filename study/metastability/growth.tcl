@@ -2,11 +2,6 @@
 # growth.tcl  decision time down to picovolt inputs
 # ==========================================================================
 
-# At each corner the bench's search finds the threshold after a low and
-# after a high decision. Every input is then applied about the threshold
-# left by a decision of the opposite sign, and its decision time is
-# printed. The window argument sets the regeneration phase, with the reset
-# phase unchanged. GROWTH_INPUTS replaces the list of inputs (in volts).
 # Runs outside CI: tclsh study/metastability/growth.tcl WINDOW_NS CORNER ...
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -20,6 +15,9 @@ if {[llength $::argv] < 2} {
 set corners [::riel::bench::corners [file join $root signoff comparator_sky130.limits.toml]]
 set inputs {1e-3 1e-6 1e-9 1e-12}
 if {[info exists ::env(GROWTH_INPUTS)]} { set inputs $::env(GROWTH_INPUTS) }
+
+# The window sets the regeneration phase, and the reset phase keeps its
+# length.
 set bracket 1e-6
 set steps   24
 

@@ -2,9 +2,8 @@
 * delayed_output.spice  stand-in comparator with a set output delay
 * ==========================================================================
 
-* q rises and qb falls exactly one delay after clk falls through VDDL/2,
-* with 1 ps output edges, so the capture flop can be timed against the
-* end of the regeneration phase. It is a test stand-in, never a design.
+* Test stand-in, never a design. q rises and qb falls one delay after clk
+* falls through VDDL/2.
 .param delay=1.99n
 
 .subckt lg_comparator inp inn refp refn clk q qb vddl vddh vss

@@ -2,14 +2,7 @@
 * known_gain.spice  stand-in comparator with a set gain to its loop device
 * ==========================================================================
 
-* The stand-in decides at every clk fall on the sign of
-*   (g1 - g3) - (refp - refn) - gn1 / gain
-* where g1 and g3 are the gates of XMP1 and XMP3 and gn1 is the gate of
-* XMN1, held at zero. Each of the three is a gate copier whose drain
-* follows its gate, so the gain bench's sources in series with the gates
-* act on the decision as on the block's devices. A step on gn1 moves the
-* threshold by step / gain, and the bench must report the gain set here.
-* It is a test stand-in, never a design.
+* Test stand-in, never a design.
 .param gain=4
 
 .subckt gate_copy d g s b
@@ -21,6 +14,7 @@ XMP1  g1  inp  vss vss gate_copy
 XMP3  g3  inn  vss vss gate_copy
 Vhold hold vss dc 0
 XMN1  gn1 hold vss vss gate_copy
+* A step on gn1 moves the threshold by step / gain.
 Bx    x   vss  v = v(g1) - v(g3) - v(refp) + v(refn) - v(gn1) / gain
 Ad    [x] [dx] decide_adc
 .model decide_adc adc_bridge(in_low=0 in_high=0 rise_delay=1e-15 fall_delay=1e-15)
