@@ -8,8 +8,8 @@ namespace eval ::riel::decision {
     variable basis      ""
     variable taps       {centre 0.0 top 0.375}
     variable magnitudes {1e-3 1e-4 1e-5}
-    variable bracket    0.004
-    variable steps      12
+    variable bracket    0.002
+    variable steps      11
 }
 
 # --------------------------------------------------------------------------

@@ -9,7 +9,7 @@ namespace eval ::riel::energy {
     variable warm_up  2
     variable step     1e-3
     variable bracket  0.004
-    variable steps    8
+    variable steps    6
 }
 
 # --------------------------------------------------------------------------

@@ -93,9 +93,9 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 
 The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the timed points holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
 
-The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side from +-4 mV, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -16 uV at ss_cold and -29 uV at ss_hot (the threshold after a low decision lies lower), against -12 uV and -66 uV when the held decision also regenerated for 8 ns, in scratch runs of the search on the netlist extracted from commit 94ae60b. The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
+The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side, from +-2 mV in the decision bench and +-4 mV in the energy bench, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -16 uV at ss_cold and -29 uV at ss_hot (the threshold after a low decision lies lower), against -12 uV and -66 uV when the held decision also regenerated for 8 ns, in scratch runs of the search on the netlist extracted from commit 94ae60b. The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
 
-The decision bench searches the centre tap and the top tap (375 mV) in 12 steps, which narrows each bisection to 2 uV. It then applies +1 mV, +100 uV and +10 uV above the rising threshold and -1 mV, -100 uV and -10 uV below the falling one at 250 MS/s, so each input is measured from the threshold that its own history sets. Its band limit is 2 mV, so that a 1 mV input decides against either history, and the final interval must stay below 2 uV, a fifth of the smallest input, which keeps the tau fit within about 15 %. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
+The decision bench searches the centre tap and the top tap (375 mV) in 11 steps, which narrows each bisection to 1.95 uV. It then applies +1 mV, +100 uV and +10 uV above the rising threshold and -1 mV, -100 uV and -10 uV below the falling one at 250 MS/s, so each input is measured from the threshold that its own history sets. Its band limit is 2 mV, so that a 1 mV input decides against either history, and the final interval must stay below 2 uV, a fifth of the smallest input, which keeps the tau fit within about 15 %. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The decision bench searches the centre tap and the top tap (375 mV) in 12 steps,
    * - band_centre_uv, band_top_uv
      - rising less falling threshold
 
-The energy bench searches the centre threshold in 8 steps, then runs twelve cycles of +-1 mV about the mean threshold, alternating every cycle, so its band and final interval together must stay below 2 mV. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
+The energy bench searches the centre threshold in 6 steps (125 uV), then runs twelve cycles of +-1 mV about the mean threshold, alternating every cycle, so its band and final interval together must stay below 2 mV. energy_fj is the charge drawn from VDDL and VDDH over the last ten cycles times each supply, per decision. The bench fails unless the captured ``q`` toggles in every one of those cycles. When it fails that way, it repeats the cycles with 20 mV steps and notes that energy in its log for the pending record.
 
 The balance bench solves the operating point with ``clk`` low, equal inputs and a symmetric nodeset, and reports the balanced level (balance_v) and the larger VDDL inverter output (shifter_idle_v) for the project's row ``balanced_shifter_idle``.
 

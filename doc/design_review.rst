@@ -20,7 +20,7 @@ The architecture went through a design review before design work, from the speci
      - Input sources on VDDL with drain switches lose the first-stage gain (0.03 to 0.12 at release) and reset through static current.
      - serious
      - Not used. The block has the tail-switched first stage. The decision-path study compared it with a current-limited tail (candidate c), which saved a third of the energy but missed the decision window at ss_cold and ss_hot (sky130 decision path, section 3).
-     - gain bench ``benches/gain.tcl`` in the decision-path study; RIEL's own gain check comes with the sizer
+     - gain bench ``benches/gain.tcl`` in the decision-path study. RIEL's own gain check comes with the sizer (``riel:sizer:sky130`` in ``signoff/pending``)
    * - 2
      - Stage two's offset share was underestimated, because only one device per side carries the signal.
      - serious
@@ -106,7 +106,7 @@ The changes to the core (pull-ups, lvt PMOS on VDDL, wide MP7 and MP8, low-trip 
      - 40 mismatch samples at tt gave 32 mV of offset sigma at the centre tap. A 10 mV step on the gate of MN1 moved the threshold by about 20 mV, so the loop devices (2/0.15) dominate.
      - serious
      - The loop tails are now driven by DA and DB, so the loop decides after the first stage has given its gain (14.4 at tt, 29.3 at ss_cold, sky130 decision path). The offset sigma of 40 samples at tt after extraction is 3.31, 4.33 and 3.99 mV at the centre, top and bottom taps.
-     - offset rows in sign-off; gain bench ``benches/gain.tcl`` (tests/gain.test) in the decision-path study
+     - offset rows in sign-off, and the gain bench ``benches/gain.tcl`` (tests/gain.test) in the decision-path study
    * - 2
      - Energy per decision 0.93 to 1.77 pJ over corners. The tail switch charges about 500 fC per cycle at tt, and the pull-ups alone drew 150 fJ at ff_hot.
      - serious
@@ -254,10 +254,16 @@ The offset bench departs from the plan of RIEL architecture, section 4, which bi
      - doc/offset_bench.rst, section 3
    * - 6
      - The quartered input pair lowers the offset on the schematic (seed 6 bottom tap -121.85 mV unchanged, -87.52 mV quartered), so the bracket's premise of a doubled sigma was wrong and the input_pair_quartered fault fails the sigma row only because the block already fails it.
-     - The bracket's reason was rewritten (ten sigma of that block; the bracket is now twenty times the 5 mV of the offset rows, Offset bench: method and budget, section 2). The cause, loop devices that decide before the first stage has given gain, was removed by the loop tails on DA and DB (sky130 decision path). The quartered pair now gives 5.88 mV at the centre tap after extraction against 3.31 mV unchanged (40 samples at tt, signoff run on commit 0017376), so the fault fails the sigma row on its own.
+     - The bracket's reason was rewritten as twenty times the 5 mV of the offset rows, in place of ten sigma of that block (Offset bench: method and budget, section 2). The bracket is now 32 mV for the CI budget (section 9). The cause, loop devices that decide before the first stage has given gain, was removed by the loop tails on DA and DB (sky130 decision path). The quartered pair now gives 5.88 mV at the centre tap after extraction against 3.31 mV unchanged (40 samples at tt, signoff run on commit 0017376), so the fault fails the sigma row on its own.
      - fault input_pair_quartered in the sign-off configuration
 
-The review also confirmed the following without finding a fault: every stop, capture and input change falls in the reset phase; a 5 mV source in series with the gate of MP1 reads +5.0049 mV at the centre tap at tt and at ss_hot; the one-transient search at reltol 1e-5 equals the reset two-bisection search on seeds 1 and 9; the five corners without mismatch agree with reltol 1e-5 within one final interval; and a weak output reset fails at the end of the bracket.
+The review also confirmed the following without finding a fault:
+
+* every stop, capture and input change falls in the reset phase,
+* a 5 mV source in series with the gate of MP1 reads +5.0049 mV at the centre tap at tt and at ss_hot,
+* the one-transient search at reltol 1e-5 equals the reset two-bisection search on seeds 1 and 9,
+* the five corners without mismatch agree with reltol 1e-5 within one final interval,
+* a weak output reset fails at the end of the bracket.
 
 The first build of the quartered layout shorted ``inp`` to ``refp`` and ``inn`` to ``refn``, because the metal2 drain and tail levels over each input row were fixed distances that lay on the gate tracks of a narrower finger. The levels are now fractions of the finger's half width, and the gate tracks reach the metal4 input lines on a narrow array. The product layout is unchanged (KLayout's layout comparison of the GDS before and after gave no difference). The patch draws the quartered pair as two fingers of 3.125/1 per device, and its layout passes drc, lvs and pex.
 
@@ -301,7 +307,15 @@ The decision path was changed as described in sky130 decision path, sections 1 a
      - None yet.
      - open: the kickback bench is not built (``signoff/pending``)
 
-The review also worked the following cases without finding a fault: the 1 mV decision within 2.0 ns at ss_hot and ss_cold at both taps with no memory of the earlier decision; the balanced point at ss_cold (0.863 V, MN1 in moderate inversion at 45 mV overdrive, gm1 times the tail's on-resistance 0.056, tau 34.2 ps from a growth transient against 34.1 ps from the bench); the balanced points at ss_hot and ff_cold; the high output held by the pull-ups at ff_hot; the reset (0.7 nA per tail at ff_hot); the tails turning on at the top tap at ss_cold; and the tail mismatch (10 mV on MN3's gate moves the threshold by 3.73 mV at tt, about 0.6 mV at the input for its VT sigma). At tt, seeds 101 to 120 gave offset sigmas of 3.97, 4.48 and 4.86 mV for b, above the 2.87, 3.22 and 3.48 mV of seeds 1 to 40.
+The review also worked the following cases without finding a fault:
+
+* the 1 mV decision within 2.0 ns at ss_hot and ss_cold at both taps with no memory of the earlier decision,
+* the balanced point at ss_cold (0.863 V, MN1 in moderate inversion at 45 mV overdrive, gm1 times the tail's on-resistance 0.056, tau 34.2 ps from a growth transient against 34.1 ps from the bench),
+* the balanced points at ss_hot and ff_cold,
+* the high output held by the pull-ups at ff_hot,
+* the reset (0.7 nA per tail at ff_hot),
+* the tails turning on at the top tap at ss_cold,
+* the tail mismatch (10 mV on MN3's gate moves the threshold by 3.73 mV at tt, about 0.6 mV at the input for its VT sigma). At tt, seeds 101 to 120 gave offset sigmas of 3.97, 4.48 and 4.86 mV for b, above the 2.87, 3.22 and 3.48 mV of seeds 1 to 40.
 
 8. Review of the threshold search and timed points
 ==================================================
@@ -335,7 +349,34 @@ The search now prints every probe with the held decision before it, and its Tcl 
    * - 4
      - An interval limit of twice the smallest input would let the 10 uV point lie anywhere from 0.5 to 19.5 uV from its threshold, which moves tau by -15 % to +65 %.
      - low
-     - The decision bench's interval limit is a fifth of the smallest input (2 uV). The 12-step search leaves 1.95 uV.
+     - The decision bench's interval limit is a fifth of the smallest input (2 uV). The search (11 steps from +-2 mV) leaves 1.95 uV.
      - tests/search.test (band-4, band-5)
 
 The review also found that the per-history placement gives the intended input exactly once the histories match (at ss_hot 1 mV, 100 uV and 10 uV decided in 2.053, 2.327 and 2.601 ns, both segments 119 ps), that the mean placement gives the input plus half the band, that the 1 mV decision time moves by at most 12 ps with the placement, and that the 2 mV band limit hides nothing at these corners (largest band 0.71 mV at fs and 125 C in a 10 ns period, 0.48 mV at 4 ns). It noted that at ss_hot on the extracted netlist the 1 mV decision takes 2.01 to 2.16 ns for input common modes of 0 to 0.2 V, over the row, which the decision_time row in ``signoff/pending`` already records.
+
+9. Review of the CI budget changes
+==================================
+
+CI on two cores was cut without easing a row, sample count, corner or fault. The search leaves out no cycle of a probe's history but stretches only the probe, a search stops as soon as its verdict is known, and the offset bench brackets each threshold within +-32 mV (10 halvings, 62.5 uV). An independent review from the specification and the changed plan alone, with its own decks on the extracted netlist, found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The plan did not say how far apart the two bisections must lie before a search stops. At fs, 125 C, VDDL 1.14 V and VDDH 1.62 V the thresholds after a low and a high decision are +0.128 and -0.067 mV. After the first probe at 0 the two intervals are [0, 4] and [-4, 0] mV, so a rule on the distance between their probes would stop a block that passes.
+     - medium
+     - The rule is the gap between the intervals, the lower end of one less the upper end of the other, which is 0 there. ngspice and the replay use the same rule.
+     - tests/search.test (records-21, records-24, records-25)
+   * - 2
+     - A time-out bounds one run, and nothing bounds CI as a whole. Three runs sharing one core took 3.7 times as long as one alone.
+     - low
+     - ``.ci/run`` stops ``make test`` at the 60 minutes of the specification and fails. The time-outs stay at least three times each bench's longest two-core run (section 6 of the datasheet gives the margins).
+     - ``.ci/run``
+
+The review also found the following without a fault. A block that meets the 5 mV sigma row with a 1 mV mean leaves the +-32 mV bracket with a probability of 3.6e-8 over 40 samples at three taps, and the 62.5 uV interval biases a sigma by 0.26 % at most and a systematic offset by 31 uV at most. A first decision taken straight from the operating point was within 24 uV of one after a power-up cycle in its decks, but the bench's own first capture read q and qb both low at ss_cold in a scratch run, so every probe keeps its power-up cycle. Two and three cycles per probe gave equal thresholds at fs and 125 C.

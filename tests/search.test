@@ -142,6 +142,21 @@ test records-21 {a search stopped with its bisections apart fails on its band} -
     ::riel::bench::thresholds $text centre 0.004 12 2e-5 2e-5
 } -returnCodes error -match glob -result {*band at tap centre is at least 4001.953 uV after 2 probes*}
 
+# The gap between the two bisections' intervals stops a search, never the
+# distance between their probes. After the first probe at 0 a rising
+# threshold of +0.128 mV and a falling one of -0.067 mV leave intervals
+# [0, 4] and [-4, 0] mV, whose probes lie 4 mV apart.
+test records-24 {thresholds on either side of the first probe do not stop the search} -body {
+    set found [::riel::bench::thresholds [probes centre 0.128e-3 -0.067e-3] centre 0.004 12 2e-3 2e-6]
+    format %.1f [expr {[dict get $found centre band] * 1e6}]
+} -result 195.3
+
+test records-25 {a search stopped with intervals [2, 4] and [-4, -2] mV fails on its band} -body {
+    set lines [split [string trim [probes centre 0.003 -0.003]] \n]
+    set text [join [concat [lrange $lines 0 1] [lrange $lines 12 13]] \n]
+    ::riel::bench::thresholds $text centre 0.004 12 2e-3 2e-6
+} -returnCodes error -match glob -result {*band at tap centre is at least 4001.953 uV after 2 probes*}
+
 test records-16 {a threshold one interval inside the edge stands} -body {
     set found [::riel::bench::thresholds [probes centre 0.00399 0.00399] centre 0.004 12 2e-5 2e-5]
     expr {[dict get $found centre threshold] > 0.0039}

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests [file rootname [file tail [info script]]]]
 source [file join $root tests lib simulation.tcl]
+source [file join $root benches decision.tcl]
 
 # --------------------------------------------------------------------------
 # Design review row 5: built-in asymmetry
@@ -38,9 +39,11 @@ test asymmetry-3 {tau agrees with the symmetric schematic within 5 %} -body {
 # threshold sits at -493 uV (asymmetry-2 is a listed miss). With the source
 # on both gates the threshold is -0.5 mV by symmetry.
 test asymmetry-4 {the search finds the 0.5 mV threshold of a source on inp} -body {
-    lassign [bench decision [patched asymmetric_inp asymmetry_inp_500uv.patch] asymmetric_inp] status output figures
-    puts "asymmetric threshold with the source on inp [dict get $figures threshold_centre_uv] uV"
-    expr {$status == 0 && abs([dict get $figures threshold_centre_uv] + 500.0) < 5.0}
+    lassign [::riel::bench::search [settings [patched asymmetric_inp asymmetry_inp_500uv.patch] asymmetric_inp] \
+            {centre 0} $::riel::decision::bracket $::riel::decision::steps 2e-3 2e-6] found
+    set threshold [expr {1e6 * [dict get $found centre]}]
+    puts [format "asymmetric threshold with the source on inp %.3f uV" $threshold]
+    expr {abs($threshold + 500.0) < 5.0}
 } -result 1
 
 # --------------------------------------------------------------------------

@@ -13,7 +13,7 @@ The two commands below are run from the repository root.
 | `make` | checks the sky130 netlist, draws the layout into `build/sky130/lg_comparator.gds`, runs the decision, energy, balance and offset benches on the schematic at tt (the offset bench with its 40 mismatch samples too) through `signoff sim`, and prints the figure of every row that they serve from the `spec/values.csv` that it writes. A row without a value fails the step |
 | `make test` | runs the unit tests (`make unit`), then `signoff run` on every configuration in `signoff/` and the capacitance match of the netlist it extracted (`benches/capacitance_match.tcl`), then prints `signoff/pending` |
 
-`make layout`, `make unit` and `make datasheet` run the single steps. `make unit` runs every tcltest file in `tests/` in its own tclsh, two at a time (`tclsh tests/all.tcl -jobs N` sets the count), and ends with the line 'N passed, N failed'. A file that raises an error while loading counts as failed. `tests/misses.txt` lists failing cases that stay in with their reasons. They are printed as listed misses and do not fail the run, and a listed case that passes fails it until it is taken off the list. `.ci/run` installs the packages it needs and calls `make test`.
+`make layout`, `make unit` and `make datasheet` run the single steps. `make unit` runs every tcltest file in `tests/` in its own tclsh, two at a time (`tclsh tests/all.tcl -jobs N` sets the count), and ends with the line 'N passed, N failed'. A file that raises an error while loading counts as failed. `tests/misses.txt` lists failing cases that stay in with their reasons. They are printed as listed misses and do not fail the run, and a listed case that passes fails it until it is taken off the list. `.ci/run` installs the packages it needs and calls `make test`, which it stops, and fails, at the 60 minutes that the specification gives CI. `make test` prints the wall time of each stage (`ci-stage` lines).
 
 ## 2. Tools
 
