@@ -126,7 +126,7 @@ The offset bench bisects the threshold at the centre tap and at the top and bott
 4. Figures
 ==========
 
-The schematic figures below come from ``study/decision_path/run.tcl adopted`` (the benches on the schematic of commit 0017376, sky130 decision path, section 3), and the layout figures from ``signoff run signoff/comparator_sky130.toml`` on commit 0017376 (extracted layout). A dash means that the bench did not print the figure at that corner.
+The schematic figures below come from ``study/decision_path/run.tcl adopted`` (the benches of commit 0017376 on its schematic, sky130 decision path, section 3), and the layout figures from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 03d4e80 (extracted layout, the benches as described in section 3). A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -159,18 +159,18 @@ The schematic figures below come from ``study/decision_path/run.tcl adopted`` (t
      - 0.864 / 1.307
      - 22.6 / 46.5
      - 21.0 / 46.0
-     - 1.0e-23 / 2.4e-8
+     - 1.0e-23 / 2.3e-8
      - 1591 / 1878
    * - ff_hot
      - 1.010 / 1.459
-     - 36.7 / 75.8
+     - 36.7 / 70.0
      - 38.8 / 75.8
-     - 4.9e-13 / 5.9e-5
+     - 4.9e-13 / 4.3e-5
      - 2151 / 2487
 
 The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.106 V at ff_hot, at most 0.02 V elsewhere), the offset rows, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_cold and ss_hot, where even the energy bench's 20 mV steps are not captured, the metastability row is missed at every corner, the energy row wherever it is measured, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. The loop starts only when DA and DB pass VTn, so the capacitance on DA and DB sets the decision time at the slow corners (sky130 decision path, section 6).
 
-The offset figures are listed in the following table, from the same sign-off run (extracted layout) and from the study runs on the schematic of commit 0017376. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 49 uV, so the systematic figures are the grid points nearest the threshold.
+The offset figures are listed in the following table, from the same sign-off run (extracted layout) and from the study runs on the schematic of commit 0017376. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 62.5 uV, so the systematic figures are the grid points nearest the threshold.
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +180,9 @@ The offset figures are listed in the following table, from the same sign-off run
      - offset_top_mv
      - offset_bottom_mv
    * - systematic, layout, tt / ss_cold / ss_hot / ff_cold / ff_hot (mV)
-     - 0.024 / 0.024 / -0.024 / 0.024 / 0.024
-     - 0.073 / 0.024 / 0.122 / 0.073 / 0.073
-     - 0.024 / 0.024 / -0.024 / 0.024 / 0.024
+     - 0.031 / 0.031 / -0.031 / 0.031 / 0.031
+     - 0.031 / 0.031 / 0.094 / 0.031 / 0.094
+     - 0.031 / 0.031 / -0.031 / 0.031 / 0.031
    * - sigma of 40 samples at tt, layout / schematic (mV)
      - 3.31 / 3.04
      - 4.33 / 3.42
@@ -217,32 +217,67 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``stu
      - 17.0 to 19.7
      - 27.5
 
-These figures are below the block's tau_balanced_ps of section 4. The core alone carries no level shifter on OUTP and OUTN, while the block's deck does. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
+With the core's ports as they are today, the study reads 25.3 ps per step at tt (run on the schematic of commit 94ae60b). These figures are below the block's tau_balanced_ps of section 4. The core alone carries no level shifter on OUTP and OUTN, while the block's deck does. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
 
-The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 0.957 V at ff_hot (signoff run on commit 0017376).
+The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 0.957 V at ff_hot (signoff run on commit 0017376). The balance bench's figures are checked against a second deck in ``tests/second_methods.test``, which holds one output of each of two cores and sweeps it, so the balanced point is where the two half curves cross, and sweeps each VDDL inverter on its own input. At ff_hot on the schematic the curves cross at 0.824189 V and the inverters give 0.106682 V, against the bench's 0.8242 V and 0.1067 V, and with MPU1 made 0.1 % wider both methods name OUTN as the higher output and its inverter as the lower one (``tests/second_methods.test`` run on commit 94ae60b).
 
 6. CI budget
 ============
 
-The times in the following table come from ``.ci/run`` on a clean clone of commit 5e792d5 with an empty HOME, pinned to two cores (``taskset``) of a shared machine on which other runs were pinned to other cores. That run failed only on the lock, over a pending row that was then removed, and its offset bench ran at reltol 1e-3. The bench now runs at reltol 1e-4, which takes about twice as long per run (``doc/offset_bench.rst``, section 5), so the offset shares below are about half of what the present bench needs.
+``make test`` prints the wall time of each stage (``ci-stage`` lines), and ``.ci/run`` stops it, and fails, at the 60 minutes that the specification gives CI. The following table compares ``.ci/run`` on clean clones of commit 94ae60b (before the cuts of this section) and of commit 03d4e80, each with an empty HOME and pinned to two cores of this machine. The two runs overlapped for their first twelve minutes and the first ran alone afterwards, so its total is if anything low. Bench times are the sum over a bench's runs, with the longest run in parentheses, and signoff runs two of them at a time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - Time
-   * - install, unit tests (make unit) and layout
-     - about 395 s
-   * - signoff run: drc, lvs, pex
-     - 10 s
-   * - signoff run: decision, energy and balance benches at five corners, and the offset bench at five corners and on 40 samples
-     - 926 s
-   * - the offset bench alone (``signoff sim``, 45 runs, two pinned cores, commit 5e792d5)
-     - 399 s
-   * - signoff run: four faults, each rebuilding the layout and running its row (input_pair_quartered: offset_sigma on 40 samples)
-     - 800 s
-   * - whole .ci/run
-     - 2130 s
+   * - Stage
+     - 94ae60b (s)
+     - 03d4e80 (s)
+   * - unit tests (make unit)
+     - 217
+     - 198
+   * - layout (make layout)
+     - 0
+     - 0
+   * - signoff: drc, lvs, pex
+     - 6
+     - 5
+   * - signoff spec (wall)
+     - 895
+     - 764
+   * - offset bench, 45 runs
+     - 938 (25)
+     - 797 (20)
+   * - decision bench, 5 runs
+     - 598 (124)
+     - 544 (121)
+   * - energy bench, 5 runs
+     - 216 (45)
+     - 170 (37)
+   * - balance bench, 5 runs
+     - 4 (1)
+     - 2 (1)
+   * - signoff faults (wall)
+     - 883
+     - 658
+   * - fault input_pair_quartered, 40 offset runs
+     - 720
+     - 644
+   * - fault weak_shifter_decision, 5 decision runs
+     - 446
+     - 13
+   * - fault weak_shifter_energy, 5 energy runs
+     - 156
+     - 13
+   * - fault weak_pullups, 5 balance runs
+     - 6
+     - 5
+   * - whole ``.ci/run``
+     - 1999
+     - 1623
+
+The cuts ease no row, sample count, corner or fault. A search now stops as soon as its verdict is known, so a level shifter that cannot flip fails at its first probe instead of running the whole search. Each probe of the search regenerates for 8 ns only in its own cycle, the decision bench searches from +-2 mV in 11 steps and the energy bench in 6, and the offset bench brackets each threshold within +-32 mV in 10 halvings (62.5 uV) in place of +-0.1 V in 12 (49 uV). The input_pair_quartered fault, whose 40 offset runs take about 15 s each alone on one core and up to 41 s two at a time, now sets most of the fault stage.
+
+Each bench's time-out in the sign-off configuration is at least three times its longest run above: decision 20 minutes against 121 s, energy 10 against 37 s, offset 5 against 41 s (with the input pair quartered) and balance 5 against 1 s. On the same machine, a clean clone of commit 94ae60b run while other work loaded it more heavily took 2380 s.
 
 7. Crossings
 ============

@@ -49,8 +49,8 @@ The architecture went through a design review before design work, from the speci
    * - 7
      - CI over budget.
      - serious
-     - Each bench starts ngspice once per deck (the decision bench runs a threshold search, the timed points, the balanced point and, when 1 mV misses the window, a late run) and loops inside it. Times are in the CI budget of the datasheet.
-     - open: nothing gates the CI time; .ci/run prints it
+     - Each bench starts ngspice once per deck (the decision bench runs a threshold search, the timed points, the balanced point and, when 1 mV misses the window, a late run) and loops inside it. Searches stop as soon as their verdict is known (section 9). The time of each stage is in the CI budget of the datasheet.
+     - ``.ci/run``, which stops and fails at the specification's 60 minutes and prints the time of each stage
    * - 8
      - Small inputs that do not resolve void the run.
      - serious

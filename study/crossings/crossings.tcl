@@ -10,7 +10,8 @@ namespace eval ::riel::crossings {
     variable root   [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable out    [file join $root build study crossings]
     variable source [file join $out source]
-    variable cores  {4 5}
+    # One run on each core, pinned. RIEL_CORES names other cores.
+    variable cores  [expr {[info exists ::env(RIEL_CORES)] ? $::env(RIEL_CORES) : {0 1}}]
 
     # Name, process, temperature, VDDL and VDDH of each case
     variable cases {
