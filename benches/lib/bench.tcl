@@ -247,30 +247,25 @@ Xdut in in in in clk q qb vddl vddh 0 lg_comparator
 # Power-up, held decision, decision under test
 proc ::riel::bench::transient {{cycles 3}} {
     variable period
-    variable max_step
     set nanoseconds [expr {$period * 1e9}]
-    set stop    [format %.4gn [expr {$cycles * $nanoseconds + 0.3}]]
-    set capture [format %.4gn [expr {$cycles * $nanoseconds + 0.15}]]
-    set held    [format %.4gn [expr {($cycles - 1) * $nanoseconds + 1.0}]]
-    return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $held @MAXSTEP@ $max_step] {
-  reset
-  tran 2p @STOP@ 0 @MAXSTEP@
-  meas tran cap_q   find v(qcap)  at=@CAPTURE@
-  meas tran cap_qb  find v(qbcap) at=@CAPTURE@
-  meas tran pre_q   find v(qcap)  at=@HELD@
-  meas tran pre_qb  find v(qbcap) at=@HELD@}]
+    return [measured_run [expr {$cycles * $nanoseconds}] [expr {($cycles - 1) * $nanoseconds + 1.0}]]
 }
 
 # Transient of a search probe after the held cycles
 proc ::riel::bench::search_transient {held} {
     variable period
     variable search_period
+    return [measured_run [expr {($held * $period + $search_period) * 1e9}] [expr {$held * $period * 1e9 + 1.0}]]
+}
+
+# One transient to the capture at end ns, with the held decision read at
+# before ns
+proc ::riel::bench::measured_run {end before} {
     variable max_step
-    set end [expr {($held * $period + $search_period) * 1e9}]
     set stop    [format %.4gn [expr {$end + 0.3}]]
     set capture [format %.4gn [expr {$end + 0.15}]]
-    set before  [format %.4gn [expr {$held * $period * 1e9 + 1.0}]]
-    return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $before @MAXSTEP@ $max_step] {
+    set held    [format %.4gn $before]
+    return [string map [list @STOP@ $stop @CAPTURE@ $capture @HELD@ $held @MAXSTEP@ $max_step] {
   reset
   tran 2p @STOP@ 0 @MAXSTEP@
   meas tran cap_q   find v(qcap)  at=@CAPTURE@
