@@ -56,6 +56,8 @@ test:
 	    echo "ci-stage signoff-$$name $$(( $$(date +%s) - start )) s"; \
 	    echo "== capacitance match $$name"; \
 	    tclsh benches/capacitance_match.tcl build/signoff/$$name/netlists/$(CELL).spice || status=1; \
+	    echo "== wiring table $$name"; \
+	    tclsh bin/riel wiring-check $${name#comparator_} build/signoff/$$name/netlists/$(CELL).spice || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

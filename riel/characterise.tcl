@@ -87,9 +87,10 @@ echo @done
 }
 
 # Threshold and current factor of every device of a mismatch run
-proc ::riel::characterise::mismatch_read {kit device folder} {
+proc ::riel::characterise::mismatch_read {kit device w l folder} {
     variable pairs
     variable linear
+    variable per_square
     set sign [sign $kit $device]
     set names {}
     for {set index 0} {$index < 2 * $pairs} {incr index} { lappend names i(Vd$index) }
@@ -99,7 +100,8 @@ proc ::riel::characterise::mismatch_read {kit device folder} {
     set devices {}
     foreach name $names {
         set current [currents $sign [dict get $table $name] $name]
-        lappend devices [::riel::fit::extrapolated $gate $current $linear]
+        lassign [::riel::fit::extrapolated $gate $current $linear] extrapolated beta
+        lappend devices [list [::riel::fit::constant_current $gate $current [expr {$per_square * $w / $l}]] $beta]
     }
     return $devices
 }
@@ -530,7 +532,7 @@ proc ::riel::characterise::group {kit device w l seed_list folder} {
     set thresholds {}
     set factors {}
     foreach seed $seed_list {
-        lassign [differences [mismatch_read $kit $device [file join $folder mismatch $device ${w}x$l $seed]]] vt beta
+        lassign [differences [mismatch_read $kit $device $w $l [file join $folder mismatch $device ${w}x$l $seed]]] vt beta
         lappend thresholds {*}$vt
         lappend factors {*}$beta
     }
@@ -591,9 +593,9 @@ proc ::riel::characterise::characterisation_text {name command data} {
     set text [::riel::store::banner characterisation.tcl "$name device facts for RIEL" $command riel/characterise.tcl]
     append text "
 # A_VT (mV um) and A_beta (% um) follow Eq 4.1 and Eq 4.2: sigma of the
-# difference within a pair of equal devices. The threshold is extrapolated
-# at the largest transconductance with the drain 50 mV from the source,
-# and the current factor is that transconductance over the drain voltage.
+# difference within a pair of equal devices, with the drain 50 mV from the
+# source. The threshold is the gate voltage at [format %.0f [expr {$per_square * 1e9}]] nA per square, and the
+# current factor is the largest transconductance over the drain voltage.
 # Each area holds [expr {$pairs * $seeds}] pairs ($pairs per run, $seeds seeds) at tt and 27 C.
 # Thresholds (V, magnitude) are {linear saturated} for W = $width um at each
 # length, the saturated one at [format %.0f [expr {$per_square * 1e9}]] nA per square with the drain at VDDL.
