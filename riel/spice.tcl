@@ -66,6 +66,7 @@ proc ::riel::spice::pool {jobs_list {progress ""}} {
     variable results {}
     variable failure ""
     variable finished 0
+    unset -nocomplain ::auto_execs(ngspice)
     if {[auto_execok ngspice] eq ""} { error "riel: ngspice is not on the PATH" }
     set queue $jobs_list
     set total [llength $queue]

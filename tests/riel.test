@@ -209,7 +209,7 @@ proc write_file {path text} {
 
 test table-1 {a wrdata table reads by column} -body {
     set path [write_file [file join $scratch table1.txt] " v-sweep i(Vd0) i(Vd1)\n 0 1e-9 2e-9\n 0.002 3e-9 4e-9\n"]
-    dict get [::riel::spice::table $path {i(Vd0) i(Vd1)}] i(Vd1)
+    lmap value [dict get [::riel::spice::table $path {i(Vd0) i(Vd1)}] i(Vd1)] { format %.2g $value }
 } -result {2e-09 4e-09}
 
 test table-2 {a column in the wrong place fails} -body {
@@ -380,7 +380,7 @@ test store-3 {a generated file without a required key fails} -body {
 } -returnCodes error -match glob -result {*has no b}
 
 test store-4 {a garbled generated file fails} -body {
-    set path [write_file [file join $scratch store4.tcl] "set table {a 1\n"]
+    set path [write_file [file join $scratch store4.tcl] "set table \{a 1\n"]
     ::riel::store::load $path table {a}
 } -returnCodes error -match glob -result {*does not read*}
 

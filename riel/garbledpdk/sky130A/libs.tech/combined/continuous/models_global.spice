@@ -1,0 +1,3 @@
+* garbled
+.lib tt
+this line is no SPICE

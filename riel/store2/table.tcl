@@ -1,0 +1,1 @@
+set table {a 2}

@@ -1,0 +1,2 @@
+exec true
+set table {a 1}

@@ -1,0 +1,2 @@
+* case
+C0 xcore_da 0 1f
