@@ -44,7 +44,7 @@ Each figure is compared once with a second method, and the command fails unless 
 2. sg13g2
 =========
 
-The figures below come from ``bin/riel characterise sg13g2 --jobs 6`` on the tree of commit 9089e59 (``kits/sg13g2/characterisation.tcl``). Every comparison of section 1 agrees. The mismatch fits are listed in the following table.
+The figures below come from ``bin/riel characterise sg13g2`` on commit 45adb97 (``kits/sg13g2/characterisation.tcl``). Every comparison of section 1 agrees. The mismatch fits are listed in the following table.
 
 .. list-table::
    :header-rows: 1
