@@ -26,8 +26,8 @@ namespace eval ::riel::characterise {
     variable extents     {0.3 1.0}
 
     # Loop device at the balanced point: gate and drain at this fraction
-    # of VDDL, near the 0.85 V nodeset that the balance bench uses at
-    # 1.2 V
+    # of VDDL (0.84 V on sky130), near the 0.824 V balanced level that
+    # the balance bench reads at tt
     variable balanced    0.7
 
     # A current-factor spread below this (% um) is read as none, because
@@ -194,7 +194,8 @@ proc ::riel::characterise::threshold_read {kit polarity folder} {
     foreach {device l linear_name saturation_name} $layout {
         set level [expr {$per_square * $width / $l}]
         if {[catch {
-            lassign [::riel::fit::extrapolated $gate [currents $sign [dict get $table $linear_name] $linear_name] $linear] vt
+            set vt [::riel::fit::constant_current $gate \
+                    [currents $sign [dict get $table $linear_name] $linear_name] $level]
             set saturated [::riel::fit::constant_current $gate \
                     [currents $sign [dict get $table $saturation_name] $saturation_name] $level]
         } message]} {
@@ -475,7 +476,7 @@ proc ::riel::characterise::run {name {jobs 2}} {
         set l [lindex [dict get $facts lengths] 0]
         set extracted [lindex [dict get $thresholds $device $l tt] 0]
         dict set checks threshold.$device [list $extracted [format %.4f [expr {abs([dict get $values threshold.$device])}]] \
-                "extrapolated threshold at tt, L = $l, against the model's own vth"]
+                "constant-current threshold at tt, L = $l, against the model's own vth"]
     }
 
     # every second method must agree
@@ -598,7 +599,8 @@ proc ::riel::characterise::characterisation_text {name command data} {
 # current factor is the largest transconductance over the drain voltage.
 # Each area holds [expr {$pairs * $seeds}] pairs ($pairs per run, $seeds seeds) at tt and 27 C.
 # Thresholds (V, magnitude) are {linear saturated} for W = $width um at each
-# length, the saturated one at [format %.0f [expr {$per_square * 1e9}]] nA per square with the drain at VDDL.
+# length, both at [format %.0f [expr {$per_square * 1e9}]] nA per square, with the drain 50 mV from the
+# source and at VDDL.
 # Capacitances are in fF per um^2 of gate or drain and per um of width or
 # drain perimeter, at tt and 27 C, from .op at the bias {gate drain source
 # bulk} of each role.
