@@ -105,9 +105,69 @@ The 10 um square devices give 12.05 fF/um^2 (PMOS) and 12.26 fF/um^2 (NMOS) agai
 3. sky130
 =========
 
-``bin/riel characterise sky130 --jobs 7`` on commit 9089e59 stopped at the threshold comparison, so ``kits/sky130/characterisation.tcl`` is not written and the RIEL sizer row stays in ``signoff/pending``. The threshold of pfet_01v8_lvt extrapolated at its largest transconductance is 0.4937 V at L = 0.35 um, against 0.291 V from the model's own vth. The transconductance of that model rises up to about 1.35 V of gate drive with 50 mV on the drain, and a scratch deck showed that the extrapolated threshold follows only a fifth of a threshold shift (delvto), where the constant-current threshold follows it. The same sweep on nfet_01v8 follows delvto one to one. The mismatch figures now use the constant-current threshold for that reason. The threshold table and its check need the same change before the sky130 file can be written.
+The figures below come from ``bin/riel characterise sky130 --jobs 6`` on commit 746b6b8 with the change of commit 1740929 in its tree (``kits/sky130/characterisation.tcl``, whose header reads 746b6b8+changes). An earlier run on commit 9089e59 stopped at the threshold comparison: the threshold of pfet_01v8_lvt extrapolated at its largest transconductance was 0.4937 V at L = 0.35 um against 0.291 V from the model's own vth, because the transconductance of that model rises up to about 1.35 V of gate drive with 50 mV on the drain, and a scratch deck showed that the extrapolated threshold follows only a fifth of a threshold shift (delvto). Both thresholds are therefore taken at 100 nA per square. Every comparison of section 1 agrees. The mismatch fits are listed in the following table.
 
-The sky130 capacitances of the first run (commit 02bc14e) agreed with both second methods. The committed wiring table (``kits/sky130/wiring.tcl``, from ``signoff extract`` on commit 02bc14e, whose layout is that of commit 4695c20) is listed in the following table.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - A_VT (mV um), 95 % interval
+     - second fit
+     - documented times sqrt 2
+     - A_beta (% um)
+     - second fit
+   * - pfet_01v8_lvt
+     - 14.38 (13.31 to 15.64)
+     - 12.69
+     - 15.40
+     - 0.76
+     - 0.72
+   * - nfet_01v8
+     - 5.89 (5.45 to 6.40)
+     - 6.24
+     - 4.75
+     - 0.10
+     - 0.14
+   * - pfet_01v8
+     - 8.61
+     - 9.02
+     - 8.28
+     - 0.20
+     - 0.21
+
+The sky130 models vary the threshold alone, and they scale it by geometry factors that grow at small width and length (for nfet_01v8 at 1 x 0.5 um the factor is 1.5), so the per-area coefficient of nfet_01v8 falls from 7.28 mV um at 1 x 0.5 um to 4.40 mV um at 6 x 4 um. The current-factor spread comes from the threshold's effect on mobility in the model. nfet_01v8 has no nfet_01v8_lvt counterpart in the block, so that type is not characterised.
+
+The capacitances per role at tt are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Device, W/L (um)
+     - Gate (fF/um^2)
+     - Overlap (fF/um)
+     - Junction (fF/um^2)
+     - Junction (fF/um)
+   * - input
+     - pfet_01v8_lvt 25/1
+     - 5.90
+     - 0.020
+     - 0.538
+     - 0.137
+   * - loop
+     - nfet_01v8 3/0.15
+     - 5.01
+     - 0.246
+     - 0.891
+     - 0.144
+   * - tail
+     - pfet_01v8_lvt 32/0.35
+     - 8.01
+     - 0.020
+     - 0.741
+     - 0.233
+
+The saturated threshold of nfet_01v8 at L = 0.15 um is highest at fs_cold (0.706 V, against 0.692 V at ss_cold), and that of pfet_01v8_lvt at L = 0.35 um is lowest at fs_hot, where the device carries 100 nA per square with its gate at the source (-0.110 V). The committed wiring table (``kits/sky130/wiring.tcl``, from ``signoff extract`` on commit 02bc14e, whose layout is that of commit 4695c20) is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -126,5 +186,3 @@ The sky130 capacitances of the first run (commit 02bc14e) agreed with both secon
      - 12.765
      - 28.284
      - 21.150
-
-The sky130 models vary the threshold alone, and they scale it by geometry factors that grow at small width and length (for nfet_01v8 at 1 x 0.5 um the factor is 1.5), so the per-area coefficients grow toward the smallest area.
