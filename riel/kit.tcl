@@ -165,7 +165,8 @@ proc ::riel::kit::cases {kit} {
     return $cases
 }
 
-# Corners of a locked limits file: name {process temp vdd}
+# Corners of a locked limits file: name {process temp vdd vddh}, with vddh
+# empty where the corner gives none
 proc ::riel::kit::corners {limits} {
     if {![file readable $limits]} { error "riel: limits file missing: $limits" }
     set channel [open $limits r]
@@ -183,6 +184,8 @@ proc ::riel::kit::corners {limits} {
         if {!$inside} continue
         if {[regexp {^(name|process|vdd|temp)\s*=\s*"?([^"\s]+)"?$} $line -> key value]} {
             lset found end [dict replace [lindex $found end] $key $value]
+        } elseif {[regexp {^params\s*=\s*\{\s*vddh\s*=\s*([^\s\}]+)\s*\}$} $line -> value]} {
+            lset found end [dict replace [lindex $found end] vddh $value]
         }
     }
     set corners {}
@@ -195,8 +198,12 @@ proc ::riel::kit::corners {limits} {
                 error "riel: corner [dict get $corner name] in $limits has $key '[dict get $corner $key]'"
             }
         }
+        if {[dict exists $corner vddh] && ![string is double -strict [dict get $corner vddh]]} {
+            error "riel: corner [dict get $corner name] in $limits has vddh '[dict get $corner vddh]'"
+        }
+        set vddh [expr {[dict exists $corner vddh] ? [dict get $corner vddh] : ""}]
         dict set corners [dict get $corner name] [list [dict get $corner process] \
-                [dict get $corner temp] [dict get $corner vdd]]
+                [dict get $corner temp] [dict get $corner vdd] $vddh]
     }
     if {[dict size $corners] == 0} { error "riel: no corners in $limits" }
     return $corners

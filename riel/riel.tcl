@@ -18,7 +18,7 @@ proc ::riel::number {value what} {
     return [expr {double($value)}]
 }
 
-foreach part {kit fit spice store characterise wiring} {
+foreach part {kit fit spice store characterise wiring budget size} {
     source [file join $::riel::folder $part.tcl]
 }
 unset part

@@ -11,7 +11,10 @@ package require riel
 testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists ::env(PDK_ROOT)]
         && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
 
-set scratch [file join [::tcltest::temporaryDirectory] riel]
+# A run from the project's root would otherwise make its scratch folder
+# inside the package folder riel/.
+set scratch [file join [::tcltest::temporaryDirectory] riel_test_scratch]
+file delete -force $scratch
 file mkdir $scratch
 
 # --------------------------------------------------------------------------
@@ -518,4 +521,5 @@ test command-2 {bin/riel without a command prints its use and exits 2} -body {
     list [lindex [dict get $options -errorcode] end] [string match {usage: bin/riel*} $message]
 } -result {2 1}
 
+file delete -force $scratch
 cleanupTests

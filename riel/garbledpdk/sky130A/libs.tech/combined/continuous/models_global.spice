@@ -1,3 +1,0 @@
-* garbled
-.lib tt
-this line is no SPICE

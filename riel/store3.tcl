@@ -1,1 +1,0 @@
-set table {a 1}

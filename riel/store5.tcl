@@ -1,2 +1,0 @@
-exec true
-set table {a 1}

@@ -1,2 +1,0 @@
-* case
-C0 xcore_da 0 1f
