@@ -12,13 +12,23 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := decision energy balance offset
 
-.PHONY: all netlist layout datasheet unit test clean
+.PHONY: all size rebuilt netlist layout datasheet unit test clean
 
 # --------------------------------------------------------------------------
 # Main job
 # --------------------------------------------------------------------------
 
-all: netlist layout datasheet
+all: size netlist layout datasheet
+
+# The sizes come from the committed characterisation, so the views are
+# rewritten in place and stay equal to the committed ones.
+size:
+	tclsh bin/riel size $(KIT) --views
+
+# A copy for the sign-off's rebuilt check, which compares it with the
+# committed views
+rebuilt:
+	tclsh bin/riel size $(KIT) --views --out $(BUILD)/riel
 
 netlist: cells/$(KIT)/$(CELL).spice
 	tclsh benches/netlist_check.tcl cells/$(KIT)/$(CELL).spice $(CELL)
@@ -47,6 +57,8 @@ test:
 	echo "ci-stage unit $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory layout; \
 	echo "ci-stage layout $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory rebuilt; \
+	echo "ci-stage rebuilt $$(( $$(date +%s) - start )) s"
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
