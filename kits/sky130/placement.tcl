@@ -18,7 +18,7 @@ set drawn {
     hold 4.5  pullup 3  loop 3  loop_tail 4  shift_in_p 2  shift_in_n 1.4
     dcvs_n 2  dcvs_p 0.42  shift_out_p 1  shift_out_n 0.5
 }
-set drawn_range {input {6.25 9.0} neutral {1.1 1.6}}
+set drawn_range {input {6.25 9.5} neutral {1.1 1.7}}
 
 # Devices drawn with one length variable of the template
 set shared_lengths {{clock_p1 clock_p2} {clock_n1 clock_n2} {dcvs_n dcvs_p shift_out_p shift_out_n}}
