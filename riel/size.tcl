@@ -320,14 +320,19 @@ proc ::riel::size::node_caps {characterisation settings wiring} {
 }
 
 # Energy per decision by branch (fJ). Every node that swings is recharged
-# once per cycle, the tail from where reset leaves it, and the pull-up of
-# the low output conducts from the split to the end of regeneration.
-proc ::riel::size::energy {nodes vdd vddh tail_swing pullup_current split_time regeneration} {
+# once per cycle, the tail from where reset leaves it. Both pull-ups
+# conduct from the loop start, while the loop pulls both outputs down,
+# then the one on the low output alone until the end of regeneration, and
+# the high output is recharged through its pull-up.
+proc ::riel::size::energy {nodes vdd vddh tail_swing pullup_current loop_start split_time regeneration} {
     if {$tail_swing < 0} { error "riel: the tail swing is negative ($tail_swing V)" }
-    set static_time [expr {max(0.0, $regeneration - $split_time)}]
+    if {$split_time < $loop_start} { error "riel: the outputs split before the loop starts" }
+    set both [expr {min($split_time, $regeneration) - min($loop_start, $regeneration)}]
+    set one [expr {max(0.0, $regeneration - $split_time)}]
+    set static [expr {abs($pullup_current) * (2.0 * $both + $one) * $vdd * 1e15}]
     return [dict create \
             tail    [expr {([dict get $nodes tail] * $tail_swing + 2 * [dict get $nodes da] * $vdd) * $vdd}] \
-            pullups [expr {abs($pullup_current) * $static_time * $vdd * 1e15}] \
+            pullups [expr {$static + [dict get $nodes out] * $vdd * $vdd / 2.0}] \
             clock   [expr {([dict get $nodes latch_r] + [dict get $nodes clock_n1]) * $vdd * $vdd}] \
             hold    [expr {[dict get $nodes out] * $vdd * $vdd}] \
             shifter [expr {[dict get $nodes shift_low] * $vdd * $vdd + [dict get $nodes shift_high] * $vddh * $vddh}]]
@@ -671,7 +676,9 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
         set vtp [threshold $characterisation $input_type [dict get $sizes input l] $corner]
         set swing [expr {$vdd - (0.2 + abs($vtp))}]
         set pull [dict get $stage $corner split pullup]
-        set energy [energy $nodes $vdd $vddh $swing $pull [expr {[dict get $worst out100_ns] * 1e-9}] 2.0e-9]
+        set centre [dict get $timing $corner centre]
+        set energy [energy $nodes $vdd $vddh $swing $pull [expr {[dict get $centre loop_start_ns] * 1e-9}] \
+                [expr {[dict get $centre out100_ns] * 1e-9}] 2.0e-9]
         dict set per_corner $corner [dict create timing [dict get $timing $corner] worst $worst \
                 metastability $meta energy $energy tail_swing $swing]
     }
@@ -710,17 +717,14 @@ proc ::riel::size::resize {settings sizes characterisation budget} {
 # passed.
 proc ::riel::size::run {name options} {
     set options [dict merge [dict create fixed 0 out $::riel::root report 1 corners {} jobs 2 \
-            measured "" folder [file join $::riel::root build riel $name] command "bin/riel size $name"] $options]
+            folder [file join $::riel::root build riel $name] command "bin/riel size $name"] $options]
     set kit [::riel::kit::get $name]
     set spec [spec [dict get $kit limits]]
     set settings [settings $name]
     set characterisation [::riel::characterise::load $name]
     set wiring [::riel::wiring::load $name]
     set placement [placement $name]
-    set measured {}
-    if {[dict get $options measured] ne ""} {
-        set measured [::riel::store::load [dict get $options measured] measured {}]
-    }
+    set measured [measured $name]
     set corners [dict get $options corners]
     if {$corners eq ""} { set corners [dict keys [dict get $kit corners]] }
     foreach corner $corners {
@@ -781,6 +785,56 @@ proc ::riel::size::run {name options} {
 }
 
 # --------------------------------------------------------------------------
+# Calibration
+# --------------------------------------------------------------------------
+
+# Figures measured on the extracted layout of the sizes as they stand:
+# corner -> figure -> value, from the calibration study's two generated
+# files, or an empty dict where the kit has none. The extracted energy is
+# split by terminals, and the level shifter's branch takes both supplies.
+proc ::riel::size::measured {name} {
+    set folder [file join $::riel::root study calibration]
+    set nodes [file join $folder measured_$name.tcl]
+    set signoff [file join $folder signoff_$name.tcl]
+    if {![file exists $nodes] && ![file exists $signoff]} { return {} }
+    set result {}
+    dict for {corner values} [::riel::store::load $nodes measured {}] {
+        dict for {key value} $values {
+            switch -glob -- $key {
+                energy_schematic_fj - vtn_v - threshold_uv - band_uv - tq_rise_ns - tq_fall_ns {}
+                energy_fj {
+                    foreach branch {tail pullups clock hold total} {
+                        dict set result $corner [expr {$branch eq "total" ? "energy_fj" : "energy_${branch}_fj"}] \
+                                [::riel::number [dict get $value $branch] "$corner energy $branch"]
+                    }
+                    dict set result $corner energy_shifter_fj [expr {[dict get $value shifter] + [dict get $value vddh]}]
+                }
+                default { dict set result $corner $key [::riel::number $value "$corner $key"] }
+            }
+        }
+    }
+    dict for {corner values} [::riel::store::load $signoff signoff {}] {
+        dict for {key value} $values { dict set result $corner $key [::riel::number $value "$corner $key"] }
+    }
+    return $result
+}
+
+# Predicted against measured: rows of corner, figure, both values and
+# their ratio, for every figure that both give
+proc ::riel::size::calibration {predicted measured} {
+    set rows {}
+    dict for {corner values} $measured {
+        dict for {key value} $values {
+            if {![dict exists $predicted $corner $key]} continue
+            if {$value == 0} { error "riel: the measured $key at $corner is zero" }
+            set guess [dict get $predicted $corner $key]
+            lappend rows [list $corner $key $guess $value [expr {double($guess) / $value}]]
+        }
+    }
+    return $rows
+}
+
+# --------------------------------------------------------------------------
 # Report
 # --------------------------------------------------------------------------
 
@@ -818,6 +872,8 @@ proc ::riel::size::predicted {budget} {
                 loop_start_ns [dict get $centre loop_start_ns] \
                 out100_ns     [dict get $centre out100_ns] \
                 tq_ns         [dict get $data worst tq_ns] \
+                decision_ns   [dict get $data worst tq_ns] \
+                regen_level_v [dict get $centre regen_level_v] \
                 tau_ps        [dict get $data worst tau_ps] \
                 tau_slope_ps  [dict get $data worst tau_slope_ps] \
                 gain_centre   [dict get $centre loop_gain] \
@@ -934,8 +990,11 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
     # energy
     append text [heading "5. Energy" -]
     append text "The energy per decision is the switched charge of every node times its\n"
-    append text "supply, with the pull-up of the low output conducting from the 100 mV split to\n"
-    append text "the end of regeneration. It is listed by branch in the following table (fJ).\n\n"
+    append text "supply. Both pull-ups conduct from the loop start to the 100 mV split, and\n"
+    append text "the one on the low output to the end of regeneration, at the current of the\n"
+    append text "first-stage operating point with the outputs split. The high output is\n"
+    append text "recharged through its pull-up, from half of VDDL. The figures are listed by\n"
+    append text "branch in the following table (fJ).\n\n"
     set rows {}
     dict for {corner data} [dict get $final corners] {
         set energy [dict get $data energy]
@@ -992,15 +1051,10 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
         append text "measured on the extracted layout in the following table. A prediction that\n"
         append text "misses by more than 25 % is marked.\n\n"
         set rows {}
-        set figures [predicted $first]
-        dict for {corner values} $measured {
-            dict for {key value} $values {
-                if {![dict exists $figures $corner $key]} continue
-                set guess [dict get $figures $corner $key]
-                set ratio [expr {$value != 0 ? $guess / $value : 0}]
-                lappend rows [list $corner $key [format %.4g $guess] [format %.4g $value] [format %.2f $ratio] \
-                        [expr {abs($ratio - 1.0) > 0.25 ? "miss" : ""}]]
-            }
+        foreach row [calibration [predicted $first] $measured] {
+            lassign $row corner key guess value ratio
+            lappend rows [list $corner $key [format %.4g $guess] [format %.4g $value] [format %.2f $ratio] \
+                    [expr {abs($ratio - 1.0) > 0.25 ? "miss" : ""}]]
         }
         append text [table {Corner Figure Predicted Measured Ratio Mark} $rows]\n
     }

@@ -224,19 +224,22 @@ test meta-3 {a tau of zero fails} -body {
 
 test energy-1 {each branch by hand} -body {
     set nodes {tail 100.0 da 50.0 latch_r 20.0 clock_n1 10.0 out 30.0 shift_low 4.0 shift_high 10.0}
-    set energy [::riel::size::energy $nodes 1.2 1.8 0.5 100e-6 0.5e-9 2.0e-9]
+    set energy [::riel::size::energy $nodes 1.2 1.8 0.5 100e-6 0.3e-9 0.5e-9 2.0e-9]
     lmap branch {tail pullups clock hold shifter} { format %.2f [dict get $energy $branch] }
-} -result [list [format %.2f [expr {(100 * 0.5 + 100 * 1.2) * 1.2}]] [format %.2f [expr {100e-6 * 1.5e-9 * 1.2 * 1e15}]] \
+} -result [list [format %.2f [expr {(100 * 0.5 + 100 * 1.2) * 1.2}]] \
+        [format %.2f [expr {100e-6 * (2 * 0.2e-9 + 1.5e-9) * 1.2 * 1e15 + 30 * 1.44 / 2}]] \
         [format %.2f [expr {30 * 1.44}]] [format %.2f [expr {30 * 1.44}]] [format %.2f [expr {4 * 1.44 + 10 * 3.24}]]]
 
-test energy-2 {a split after the end of regeneration leaves no static charge} -body {
+test energy-2 {a loop that starts after the end of regeneration draws no static charge} -body {
     set nodes {tail 100.0 da 50.0 latch_r 20.0 clock_n1 10.0 out 30.0 shift_low 4.0 shift_high 10.0}
-    dict get [::riel::size::energy $nodes 1.2 1.8 0.5 100e-6 2.5e-9 2.0e-9] pullups
-} -result 0.0
+    format %.3f [dict get [::riel::size::energy $nodes 1.2 1.8 0.5 100e-6 2.2e-9 2.5e-9 2.0e-9] pullups]
+} -result [format %.3f [expr {30 * 1.44 / 2}]]
 
-test energy-3 {a negative tail swing fails} -body {
-    ::riel::size::energy {tail 1 da 1 latch_r 1 clock_n1 1 out 1 shift_low 1 shift_high 1} 1.2 1.8 -0.1 0 0 2e-9
-} -returnCodes error -match glob -result {*tail swing is negative*}
+test energy-3 {a negative tail swing fails, and so does a split before the loop start} -body {
+    set nodes {tail 1 da 1 latch_r 1 clock_n1 1 out 1 shift_low 1 shift_high 1}
+    list [catch {::riel::size::energy $nodes 1.2 1.8 -0.1 0 0 0 2e-9} a] [string match {*tail swing is negative*} $a] \
+            [catch {::riel::size::energy $nodes 1.2 1.8 0.1 0 1e-9 0.5e-9 2e-9} b] [string match {*split before the loop*} $b]
+} -result {1 1 1 1}
 
 test nodes-1 {the DA capacitance grows with the input width and with the wiring table} -body {
     set wiring [::riel::wiring::load sky130]
@@ -271,7 +274,7 @@ test views-2 {an input finger outside the drawn range stops the parameters} -bod
     set sizes [dict get $settings devices]
     dict set sizes input w 40
     ::riel::size::params $kit $sizes [::riel::size::placement sky130] "bin/riel size sky130"
-} -returnCodes error -match glob -result {*drawn for input fingers of 6.25 to 9 um, the sizes need 10 um*}
+} -returnCodes error -match glob -result {*drawn for input fingers of 6.25 to 9.5 um, the sizes need 10 um*}
 
 test views-3 {reset devices that leave the loop's size stop the parameters} -body {
     set kit [::riel::kit::get sky130]
