@@ -890,6 +890,59 @@ proc ::riel::size::predicted {budget} {
     return $figures
 }
 
+# What sets each time and energy row that the prediction misses
+proc ::riel::size::floors {budget spec} {
+    set text ""
+    set corners [dict get $budget corners]
+    set worst_tq ""
+    set worst_ratio ""
+    set worst_energy ""
+    dict for {corner data} $corners {
+        set worst [dict get $data worst]
+        if {$worst_tq eq "" || [dict get $worst tq_ns] > [dict get [lindex $worst_tq 1] tq_ns]} { set worst_tq [list $corner $worst] }
+        set ratio [dict get $data metastability ratio]
+        if {$worst_ratio eq "" || $ratio < [lindex $worst_ratio 1]} { set worst_ratio [list $corner $ratio $worst] }
+        set total [tcl::mathop::+ {*}[dict values [dict get $data energy]]]
+        if {$worst_energy eq "" || $total > [lindex $worst_energy 1]} { set worst_energy [list $corner $total [dict get $data energy]] }
+    }
+    lassign $worst_tq corner worst
+    if {[dict get $worst tq_ns] > [dict get $spec decision_time max]} {
+        append text [format "The decision time is out of reach with these sizes at %s, where the loop starts\n" $corner]
+        append text [format "only %.2f ns after the clock edge and the outputs split by 100 mV at %.2f ns.\n" \
+                [dict get $corners $corner timing centre loop_start_ns] [dict get $corners $corner timing centre out100_ns]]
+        append text "The integration of DA and DB up to the loop tails' threshold sets it.\n\n"
+    }
+    lassign $worst_ratio corner ratio worst
+    set needed [dict get $corners $corner metastability needed]
+    if {$ratio < $needed} {
+        set tau [dict get $worst tau_ps]
+        append text [format "The metastability row is out of reach at %s, where (2.0 ns - tq) / tau is %.1f\n" $corner $ratio]
+        set latest [expr {2.0 - $needed * $tau * 1e-3}]
+        if {$latest > 0} {
+            append text [format "against %.1f. With tau at %.0f ps the 1 mV decision would have to reach q by\n" $needed $tau]
+            append text [format "%.2f ns, against %.2f ns predicted.\n\n" $latest [dict get $worst tq_ns]]
+        } else {
+            append text [format "against %.1f. With tau at %.0f ps, %.1f tau alone exceeds the 2.0 ns window, so\n" $needed $tau $needed]
+            append text [format "tau must fall below %.0f ps before any decision time can meet the row.\n\n" [expr {2000.0 / $needed}]]
+        }
+    }
+    lassign $worst_energy corner total energy
+    if {$total > [dict get $spec energy max]} {
+        append text [format "The energy row is out of reach at %s (%.0f fJ against %g fJ). The tail switch\n" \
+                $corner $total [dict get $spec energy max]]
+        append text [format "branch takes %.0f fJ. It recharges the input devices' gate charge, whose area\n" [dict get $energy tail]]
+        append text "the offset rows set, and DA and DB to VDDL every cycle, so it is a floor of\n"
+        if {[dict get $energy tail] > [dict get $spec energy max]} {
+            append text "this topology at these input areas that alone exceeds the row.\n\n"
+        } else {
+            append text [format "this topology at these input areas. The rest (%.0f fJ) is in the pull-ups, the\n" \
+                    [expr {$total - [dict get $energy tail]}]]
+            append text "clock buffer, the hold devices and the level shifter.\n\n"
+        }
+    }
+    return $text
+}
+
 proc ::riel::size::report {kit spec settings first final own measured command fixed} {
     set name [dict get $kit name]
     set sizes [dict get $final sizes]
@@ -937,11 +990,13 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
         append text "The prediction with the $label is listed in the following table (mV).\n\n"
         set rows {}
         dict for {tap prediction} [dict get $budget offset] {
+            set stage [dict get $prediction stage]
             lappend rows [list $tap [format %.3f [dict get $prediction factor]] [format %.2f [dict get $prediction input]] \
-                    [format %.2f [dict get $prediction loop]] [format %.2f [dict get $prediction total]] \
-                    [format %.2f [dict get $prediction target]] [format %g [dict get $prediction limit]]]
+                    [format %.2f [dict get $stage loop]] [format %.2f [dict get $stage hold]] [format %.2f [dict get $stage loop_tail]] \
+                    [format %.2f [dict get $prediction total]] [format %.2f [dict get $prediction target]] \
+                    [format %g [dict get $prediction limit]]]
         }
-        append text [table {Tap "Tap factor" Input Loop Total Target Row} $rows]\n
+        append text [table {Tap "Tap factor" Input "MN1, MN2" "MP7, MP8" "MN3, MN4" Total Target Row} $rows]\n
     }
 
     # capacitance match
@@ -975,17 +1030,18 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
                 [format %.2e [dict get $meta error_rate]] [format %.0f [dict get $meta rate_msps]]]
     }
     append text [table {Corner "latch_r ns" "Loop start ns" "100 mV ns" "tq ns" "tau point ps" "tau slope ps" Ratio Needed "Errors/cycle" "MS/s"} $rows]\n
-    append text "The gains at each corner are listed in the following table. The gain to the\n"
-    append text [format "loop must reach %g at ss_cold and at the top tap.\n\n" [dict get $settings gain_least]]
+    append text "The gains from the input at each corner are listed in the following table:\n"
+    append text "to DA - DB at the loop start, and to the gates of MN1, MP7 and MN3 as the\n"
+    append text [format "output split over that of a gate step. The gain to the loop (MN1) must reach\n%g at ss_cold and at the top tap.\n\n" [dict get $settings gain_least]]
     set rows {}
     dict for {corner data} [dict get $final corners] {
-        set row [list $corner]
         foreach tap {centre top} {
-            lappend row [format %.2f [dict get $data timing $tap first_gain]] [format %.1f [dict get $data timing $tap loop_gain]]
+            set figures [dict get $data timing $tap]
+            lappend rows [list $corner $tap [format %.2f [dict get $figures first_gain]] [format %.1f [dict get $figures loop_gain]] \
+                    [format %.1f [dict get $figures hold_gain]] [format %.2f [dict get $figures tail_gain]]]
         }
-        lappend rows $row
     }
-    append text [table {Corner "First stage, centre" "Loop, centre" "First stage, top" "Loop, top"} $rows]\n
+    append text [table {Corner Tap "DA - DB" "MN1 gate" "MP7 gate" "MN3 gate"} $rows]\n
 
     # energy
     append text [heading "5. Energy" -]
@@ -1043,6 +1099,7 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
                 "[dict get $settings gain_least] least" [expr {[lindex $least 1] >= [dict get $settings gain_least] ? "met" : "not met"}]]
     }
     append text [table {Row Where Predicted Limit Verdict} $rows]\n
+    append text [floors $final $spec]
 
     # calibration
     if {[dict size $measured] > 0} {
@@ -1057,6 +1114,27 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
                     [expr {abs($ratio - 1.0) > 0.25 ? "miss" : ""}]]
         }
         append text [table {Corner Figure Predicted Measured Ratio Mark} $rows]\n
+    }
+
+    # sign-off of both drawn blocks
+    set folder [file join $::riel::root study calibration]
+    set drawn [file join $folder signoff_$name.tcl]
+    set budget_drawn [file join $folder signoff_${name}_budget.tcl]
+    if {[file exists $drawn] && [file exists $budget_drawn]} {
+        set left [::riel::store::load $drawn signoff {}]
+        set right [::riel::store::load $budget_drawn signoff {}]
+        append text [heading "8. Sign-off of the starting and the budget's sizes" -]
+        append text "Both sets of sizes were drawn, extracted and run through sign-off. The\n"
+        append text "figures of the two runs are listed in the following table\n"
+        append text "(study/calibration/signoff_$name.tcl and signoff_${name}_budget.tcl).\n\n"
+        set rows {}
+        dict for {corner values} $left {
+            dict for {key value} $values {
+                if {![dict exists $right $corner $key]} continue
+                lappend rows [list $corner $key [format %.4g $value] [format %.4g [dict get $right $corner $key]]]
+            }
+        }
+        append text [table {Corner Figure "Starting sizes" "Budget's sizes"} $rows]\n
     }
     return $text
 }

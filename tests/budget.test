@@ -329,10 +329,10 @@ test netlist-1 {devices under lg_comparator, with their nets at its level} -cons
     list [dict size $devices] [dict get $devices xcore.xmn1] [dict get $devices xls.xmip1 nets]
 } -result {35 {device nfet_01v8 nets {d outn g outp s xcore.lt1 b vss}} {d xls.opb g outp s vddl b vddl}}
 
-test netlist-2 {the core with wiring to its ground and a source at the gate of XMN1} -body {
+test netlist-2 {the core with wiring to its ground and sources at the gates of XMN1, XMP7 and XMN3} -body {
     set text [::riel::budget::core_text [read_file $netlist] {OUTP 12.77 DA 28.5} gate]
     regexp -all -line -inline {^(?:XMN1 .*|Vloop.*|Cwire.*)$} $text
-} -result {{XMN1 outn loop_xmn1 lt1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15} {Cwire_outp outp vss 12.77f} {Cwire_da da vss 28.5f} {Vloop_xmn1 loop_xmn1 outp dc {vgate}}}
+} -result {{XMN1 outn loop_xmn1 lt1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15} {Cwire_outp outp vss 12.77f} {Cwire_da da vss 28.5f} {Vloop_xmn1 loop_xmn1 outp dc {vgate}} {Vloop_xmp7 loop_xmp7 da dc {vgate_hold}} {Vloop_xmn3 loop_xmn3 da dc {vgate_tail}}}
 
 test netlist-3 {a wiring net the table does not know fails} -body {
     ::riel::budget::core_text [read_file $netlist] {OUTQ 1.0} gate
@@ -372,7 +372,7 @@ proc starts {kit device length} {
 
 proc budget {kit netlist corner folder} {
     set device [expr {$kit eq "sky130" ? "nfet_01v8" : "lv_nmos"}]
-    set length [expr {$kit eq "sky130" ? 0.25 : 0.13}]
+    set length 0.25
     set options [dict create corners $corner folder [file join $::scratch $folder] \
             wiring [dict get [::riel::wiring::load $kit] nets] loop_start [starts $kit $device $length] \
             taps {centre 0.0}]
@@ -391,8 +391,8 @@ test run-1 {the sky130 schematic at tt gives figures of the right sense} -constr
     sense [budget sky130 $netlist tt run1]
 } -result {1 1 1 1 1}
 
-test run-2 {the sg13g2 stand-in at tt gives figures of the right sense} -constraints sg13g2 -body {
-    sense [budget sg13g2 [file join $root tests cases budget_sg13g2.spice] tt run2]
+test run-2 {the sized sg13g2 schematic at tt gives figures of the right sense} -constraints sg13g2 -body {
+    sense [budget sg13g2 [file join $root cells sg13g2 lg_comparator.spice] tt run2]
 } -result {1 1 1 1 1}
 
 # Pull-up conductance opposes the loop's gain, so wider pull-ups must

@@ -19,6 +19,19 @@ test asymmetry-1 {the symmetric schematic gives every figure} -body {
     list $status [lsort [dict keys $figures]]
 } -result {0 {band_centre_uv band_top_uv decision_ns error_rate swing_pct tau_balanced_ps tau_ps threshold_centre_uv threshold_top_uv}}
 
+# Design review row 11: the switching point must not read tau short of the
+# bench's slope on the same netlist, the schematic without wiring.
+test riel-tau-1 {RIEL's tau at tt is not below the decision bench's slope tau} -body {
+    lappend ::auto_path $::root
+    package require riel
+    set kit [::riel::kit::get sky130]
+    set timing [::riel::budget::run $kit $::schematic [dict create corners tt folder [file join $::work riel_tau] \
+            wiring {} loop_start [dict create tt [lindex [dict get [::riel::characterise::load sky130] thresholds nfet_01v8 0.25 tt] 1]]]]
+    set bench [dict get [lindex $::symmetric 2] tau_ps]
+    set riel [tcl::mathfunc::max [dict get $timing tt centre tau_ps] [dict get $timing tt top tau_ps]]
+    list [expr {$riel >= $bench}] [format "%.1f %.1f" $riel $bench]
+} -match glob -result {1 *}
+
 test asymmetry-2 {the search finds the 0.5 mV threshold} -body {
     set ::asymmetric [bench decision [patched asymmetric asymmetry_500uv.patch] asymmetric]
     lassign $::asymmetric status output figures

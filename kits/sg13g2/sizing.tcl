@@ -36,7 +36,10 @@ dict set sizing drain_extent 0.31
 # --------------------------------------------------------------------------
 
 # The input length is one that the characterisation tables, so that the
-# threshold per corner is measured rather than interpolated.
+# threshold per corner is measured rather than interpolated. The loop
+# devices and their tails are 0.25 um long, because at 0.13 um their
+# mismatch alone filled the offset budget at the top tap (5.8 mV against
+# 4.08 mV, through a gain to the loop of 2.7 at tt).
 dict set sizing devices {
     clock_p1    {type plvt w 4    l 0.13}
     clock_n1    {type n    w 1    l 0.13}
@@ -45,11 +48,11 @@ dict set sizing devices {
     tail        {type plvt w 16   l 0.13}
     input       {type plvt w 6    l 0.5}
     neutral     {type plvt w 0.52 l 0.5}
-    reset       {type n    w 1.5  l 0.13}
+    reset       {type n    w 4    l 0.25}
     hold        {type plvt w 8    l 0.25}
     pullup      {type plvt w 1.5  l 0.25}
-    loop        {type n    w 1.5  l 0.13}
-    loop_tail   {type n    w 16   l 0.13}
+    loop        {type n    w 4    l 0.25}
+    loop_tail   {type n    w 16   l 0.25}
     shift_in_p  {type plvt w 1    l 0.13}
     shift_in_n  {type n    w 0.7  l 0.13}
     dcvs_n      {type n    w 1    l 0.13}

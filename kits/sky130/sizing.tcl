@@ -21,8 +21,8 @@ dict set sizing types {plvt pfet_01v8_lvt p pfet_01v8 n nfet_01v8}
 dict set sizing margin_se    2
 
 # The loop gets a fifth of the variance. Its devices also set the time
-# budget, so they are sized for speed first and only grown past that when
-# their share is exceeded.
+# budget, so they keep their sizes here, and where they take more than
+# their share the input devices take less.
 dict set sizing loop_share   0.2
 
 # The DA/DB and OUTP/OUTN capacitance match may take a tenth of the
@@ -72,3 +72,25 @@ dict set sizing devices {
 # the loop row.
 dict set sizing neutral_ratio 0.088
 dict set sizing reset_follows loop
+
+# --------------------------------------------------------------------------
+# Adopted sizes
+# --------------------------------------------------------------------------
+
+# The offset budget asks for 36 to 37 um input devices (the width sits at a
+# rounding edge that moves with the extracted wiring). Both blocks were
+# drawn, extracted and run through sign-off, and both meet the same rows.
+# The 25 um inputs are kept, because the wider ones gave no offset margin
+# on the sign-off seeds and cost 13 % more energy for 0.13 ns at ss_cold.
+dict set sizing adopted {
+    input   {w 25}
+    neutral {w 2.2}
+}
+dict set sizing adopted_reason {
+    {The input devices are adopted at 25/1 um, not the budget's 36/1 to 37/1 um.}
+    {Both blocks were drawn, extracted and signed off (sizing of the sky130}
+    {comparator, section 8). They meet the same rows, the wider inputs gave no}
+    {offset margin on the sign-off seeds (4.39 and 4.22 mV at the top and bottom}
+    {taps against 4.33 and 3.99 mV), and they cost 13 % more energy for a decision}
+    {0.13 ns faster at ss_cold, where both miss the decision time.}
+}

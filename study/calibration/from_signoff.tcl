@@ -2,17 +2,18 @@
 # from_signoff.tcl  sign-off figures of the calibrated block
 # ==========================================================================
 
-# Runs outside CI: tclsh study/calibration/from_signoff.tcl VALUES_CSV COMMIT
+# Runs outside CI: tclsh study/calibration/from_signoff.tcl SPEC_FOLDER COMMIT NAME ?NOTE?
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 namespace eval ::riel { variable root $::root }
 source [file join $root riel store.tcl]
 
-if {[llength $::argv] != 2} {
-    puts stderr "usage: tclsh study/calibration/from_signoff.tcl VALUES_CSV COMMIT"
+if {[llength $::argv] ni {3 4}} {
+    puts stderr "usage: tclsh study/calibration/from_signoff.tcl SPEC_FOLDER COMMIT NAME ?NOTE?"
     exit 2
 }
-lassign $::argv path commit
+lassign $::argv folder commit name note
+set path [file join $folder values.csv]
 
 # row name -> figure name in the calibration
 set wanted {
@@ -37,15 +38,29 @@ foreach line [lrange $lines 1 end] {
     if {![string is double -strict $value]} { error "$path: $row at $where is not a number" }
     dict set figures $where [dict get $wanted $row] $value
 }
+# The energy row has no value where q did not toggle, so the bench's own
+# line is read at the corners that printed one.
+foreach log [lsort [glob -nocomplain [file join $folder energy * command.log]]] {
+    set corner [file tail [file dirname $log]]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^energy_fj = (\S+)$} $text -> value]} {
+        if {![string is double -strict $value]} { error "$log: energy_fj is not a number" }
+        dict set figures $corner energy_fj $value
+    }
+}
+
 foreach key [dict values $wanted] {
     set seen 0
     dict for {corner values} $figures { if {[dict exists $values $key]} { set seen 1 } }
     if {!$seen} { error "$path has no figure for $key" }
 }
 
-set text [::riel::store::banner signoff_sky130.tcl "sky130 sign-off figures of the calibrated block" \
-        "tclsh study/calibration/from_signoff.tcl $path $commit" study/calibration/from_signoff.tcl]
-append text "\n# Figures of 'signoff run signoff/comparator_sky130.toml' in .ci/run on\n# commit $commit, extracted layout.\n\nset signoff \{\n"
+set text [::riel::store::banner $name.tcl "sky130 sign-off figures of one drawn block" \
+        [concat tclsh study/calibration/from_signoff.tcl $folder $commit $name [expr {$note eq "" ? "" : [list $note]}]] \
+        study/calibration/from_signoff.tcl]
+append text "\n# Figures of 'signoff run signoff/comparator_sky130.toml' on commit $commit,\n# extracted layout. $note\n\nset signoff \{\n"
 append text [::riel::store::format_dict $figures *]
 append text "\}\n"
-::riel::store::write [file join $root study calibration signoff_sky130.tcl] $text
+::riel::store::write [file join $root study calibration $name.tcl] $text
