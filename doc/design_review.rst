@@ -380,3 +380,43 @@ CI on two cores was cut without easing a row, sample count, corner or fault. The
      - ``.ci/run``
 
 The review also found the following without a fault. A block that meets the 5 mV sigma row with a 1 mV mean leaves the +-32 mV bracket with a probability of 3.6e-8 over 40 samples at three taps, and the 62.5 uV interval biases a sigma by 0.26 % at most and a systematic offset by 31 uV at most. A first decision taken straight from the operating point was within 24 uV of one after a power-up cycle in its decks, but the bench's own first capture read q and qb both low at ss_cold in a scratch run, so every probe keeps its power-up cycle. Two and three cycles per probe gave equal thresholds at fs and 125 C.
+
+10. Time budget in the reviewed plan
+====================================
+
+The design review of the comparator plan added rows 10 to 14 on the time budget before RIEL's sizing was built. Each is kept in the following table with the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The metastability budget counted all of 2.0 ns after the loop start as regeneration, while the level shifter and the slow early growth take about 0.65 ns.
+     - serious
+     - RIEL's budget is (2.0 ns - tq) / tau of at least 20.47 at every corner, with tq the 1 mV decision time to q or qb (sizing reports, section 4).
+     - tests/calibration.test (decision-1, decision-2 and tau-1: RIEL's tq and slope tau against the decision bench on the extracted layout at tt, ss_cold and ss_hot, error-1 for Eq 4.6), and the metastability row in sign-off. error-2 (the error rate itself at tt) is a listed miss
+   * - 11
+     - The balanced point with DA and DB at VDDL is the fastest point of the trajectory, so tau read there is short.
+     - serious
+     - The switching point holds DA and DB at the level they keep while the loop regenerates, read from the transient, and RIEL uses the larger of its tau and the slope tau.
+     - tests/simulation.test (riel-tau-1: RIEL's tau on the schematic at tt is not below the decision bench's slope tau on the same netlist), tests/calibration.test (tau-2), tests/budget.test (point-1 to point-7)
+   * - 12
+     - C / gm leaves out the always-on pull-ups' conductance, which opposes the loop's gain.
+     - serious
+     - tau = C / (gm - gds - g_pullup), with gm reduced by the loop device's own tail.
+     - tests/budget.test (pullup-1: pull-ups widened from 3 to 9 um raise RIEL's tau at ss_hot, point-6)
+   * - 13
+     - C(DA) VTn / I1 puts the loop start about 200 ps early.
+     - serious
+     - The loop start is read from a transient of the clock buffer, first stage and loop with the wiring table's capacitances.
+     - tests/calibration.test (start-1 and start-2: RIEL's loop start within 25 % of the node times of the extracted block at tt and ss_cold, 0.86 and 0.83)
+   * - 14
+     - The wiring capacitance of the last extracted layout does not exist when CI sizes.
+     - serious
+     - The wiring table is generated outside CI and committed. ``make test`` compares every fresh extraction with it (5 % or 0.2 fF), and the sign-off's ``[[rebuilt]]`` entries compare the committed schematic and layout parameters with the ones that ``make rebuilt`` writes from the committed files.
+     - ``bin/riel wiring-check`` in ``make test`` (tests/riel.test, wiring cases), ``[[rebuilt]]`` in signoff/comparator_sky130.toml

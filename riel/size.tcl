@@ -834,6 +834,23 @@ proc ::riel::size::calibration {predicted measured} {
     return $rows
 }
 
+# Text giving the cause of every missed figure, from the kit's committed
+# list. A miss without a cause stops the report.
+proc ::riel::size::causes {name rows} {
+    set path [file join $::riel::root study calibration misses_$name.tcl]
+    set marked {}
+    foreach row $rows { if {[lindex $row end] eq "miss"} { dict set marked [lindex $row 1] 1 } }
+    if {[dict size $marked] == 0} { return "" }
+    if {![file exists $path]} { error "riel: the calibration misses [join [dict keys $marked] {, }] and $path gives no cause" }
+    set known [::riel::store::load $path misses {}]
+    set text "The causes of the misses are given below, by figure.\n\n"
+    foreach key [lsort [dict keys $marked]] {
+        if {![dict exists $known $key]} { error "riel: $path gives no cause for the missed $key" }
+        append text "[lindex $key 0]\n    [join [wrap [dict get $known $key] 72] "\n    "]\n\n"
+    }
+    return $text
+}
+
 # --------------------------------------------------------------------------
 # Report
 # --------------------------------------------------------------------------
@@ -855,6 +872,21 @@ proc ::riel::size::table {header rows} {
         append text [string trimright [join [lmap cell $row width $widths { format %-*s $width $cell }] "  "]]\n
     }
     return "$text$rule\n"
+}
+
+proc ::riel::size::wrap {text width} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    if {$line ne ""} { lappend lines $line }
+    return $lines
 }
 
 proc ::riel::size::heading {text character} {
@@ -1114,6 +1146,7 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
                     [expr {abs($ratio - 1.0) > 0.25 ? "miss" : ""}]]
         }
         append text [table {Corner Figure Predicted Measured Ratio Mark} $rows]\n
+        append text [causes $name $rows]
     }
 
     # sign-off of both drawn blocks
