@@ -165,9 +165,9 @@ proc ::riel::kit::cases {kit} {
     return $cases
 }
 
-# Corners of a locked limits file: name {process temp vdd vddh}, with vddh
-# empty where the corner gives none
-proc ::riel::kit::corners {limits} {
+# Tables [[KIND]] of a locked limits file, each a dict of its keys with
+# the quotes taken off the values. A line that is not 'key = value' fails.
+proc ::riel::kit::tables {limits kind} {
     if {![file readable $limits]} { error "riel: limits file missing: $limits" }
     set channel [open $limits r]
     set text [read $channel]
@@ -177,19 +177,24 @@ proc ::riel::kit::corners {limits} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
             if {$inside} { lappend found {} }
             continue
         }
-        if {!$inside} continue
-        if {[regexp {^(name|process|vdd|temp)\s*=\s*"?([^"\s]+)"?$} $line -> key value]} {
-            lset found end [dict replace [lindex $found end] $key $value]
-        } elseif {[regexp {^params\s*=\s*\{\s*vddh\s*=\s*([^\s\}]+)\s*\}$} $line -> value]} {
-            lset found end [dict replace [lindex $found end] vddh $value]
+        if {!$inside || $line eq "" || [string match #* $line]} continue
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            error "riel: $limits has a $kind line that does not read: $line"
         }
+        lset found end [dict replace [lindex $found end] $key [string trim $value \"]]
     }
+    return $found
+}
+
+# Corners of a locked limits file: name {process temp vdd vddh}, with vddh
+# empty where the corner gives none
+proc ::riel::kit::corners {limits} {
     set corners {}
-    foreach corner $found {
+    foreach corner [tables $limits corner] {
         foreach key {name process temp vdd} {
             if {![dict exists $corner $key]} { error "riel: a corner in $limits has no $key" }
         }
@@ -198,10 +203,13 @@ proc ::riel::kit::corners {limits} {
                 error "riel: corner [dict get $corner name] in $limits has $key '[dict get $corner $key]'"
             }
         }
-        if {[dict exists $corner vddh] && ![string is double -strict [dict get $corner vddh]]} {
-            error "riel: corner [dict get $corner name] in $limits has vddh '[dict get $corner vddh]'"
+        set vddh ""
+        if {[dict exists $corner params]} {
+            if {![regexp {^\{\s*vddh\s*=\s*([^\s\}]+)\s*\}$} [dict get $corner params] -> vddh]
+                    || ![string is double -strict $vddh]} {
+                error "riel: corner [dict get $corner name] in $limits has params '[dict get $corner params]'"
+            }
         }
-        set vddh [expr {[dict exists $corner vddh] ? [dict get $corner vddh] : ""}]
         dict set corners [dict get $corner name] [list [dict get $corner process] \
                 [dict get $corner temp] [dict get $corner vdd] $vddh]
     }

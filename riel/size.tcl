@@ -56,25 +56,7 @@ namespace eval ::riel::size {
 # that the sizing needs and cannot read fails.
 proc ::riel::size::spec {limits} {
     variable rows
-    if {![file readable $limits]} { error "riel: limits file missing: $limits" }
-    set channel [open $limits r]
-    set text [read $channel]
-    close $channel
-    set found {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq "\[\[spec\]\]"}]
-            if {$inside} { lappend found {} }
-            continue
-        }
-        if {!$inside || $line eq "" || [string match #* $line]} continue
-        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            error "riel: $limits has a spec line that does not read: $line"
-        }
-        lset found end [dict replace [lindex $found end] $key [string trim $value \"]]
-    }
+    set found [::riel::kit::tables $limits spec]
     set spec {}
     foreach row $found {
         if {![dict exists $row name]} { error "riel: a spec row in $limits has no name" }

@@ -327,6 +327,21 @@ test kit-6 {a garbled corner temperature fails} -body {
     ::riel::kit::corners $path
 } -returnCodes error -match glob -result {*has temp 'warm'*}
 
+test kit-10 {a garbled VDDH in a corner fails} -body {
+    set path [write_file [file join $scratch limits3.toml] "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\nvdd = 1.2\nparams = {vddh = high}\n"]
+    ::riel::kit::corners $path
+} -returnCodes error -match glob -result {*corner tt * has params '{vddh = high}'*}
+
+test kit-11 {a corner line that does not read fails} -body {
+    set path [write_file [file join $scratch limits4.toml] "\[\[corner\]\]\nname = \"tt\"\nprocess tt\n"]
+    ::riel::kit::corners $path
+} -returnCodes error -match glob -result {*corner line that does not read: process tt*}
+
+test kit-12 {a corner's VDDH is read} -body {
+    set path [write_file [file join $scratch limits5.toml] "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\nvdd = 1.2\nparams = {vddh = 1.8}\n"]
+    ::riel::kit::corners $path
+} -result {tt {tt 27 1.2 1.8}}
+
 test kit-7 {a garbled seed fails} -constraints ngspice -body {
     ::riel::kit::header [::riel::kit::get sky130] tt 27 seven
 } -returnCodes error -match glob -result {*seed must be an integer*}
