@@ -395,5 +395,16 @@ test command-4 {an unreadable spec row stops the sizing and writes nothing} -bod
     list $status [string match {*max of spec row energy*} $message] [file exists [file join $out cells]]
 } -result {1 1 0}
 
+test command-5 {a budget with no feasible size stops with its cause and writes nothing} -constraints ngspice -body {
+    set fake [fake_root infeasible]
+    set path [file join $fake kits sky130 sizing.tcl]
+    write_file $path [string map {{input_w_max  100} {input_w_max  20}} [read_file $path]]
+    set out [file join $scratch out_infeasible]
+    set status [catch {with_root $fake { ::riel::size::run sky130 [dict create out $out folder [file join $out run] \
+            corners tt report 0] }} message]
+    list $status [string match {*no feasible size: the input devices need W = * um, above the largest of 20 um*} $message] \
+            [file exists [file join $out cells]] [file exists [file join $out layout]]
+} -result {1 1 0 0}
+
 file delete -force $scratch
 cleanupTests
