@@ -20,7 +20,7 @@ The architecture went through a design review before design work, from the speci
      - Input sources on VDDL with drain switches lose the first-stage gain (0.03 to 0.12 at release) and reset through static current.
      - serious
      - Not used. The block has the tail-switched first stage. The decision-path study compared it with a current-limited tail (candidate c), which saved a third of the energy but missed the decision window at ss_cold and ss_hot (sky130 decision path, section 3).
-     - gain bench ``benches/gain.tcl`` in the decision-path study. RIEL's own gain check comes with the sizer (``riel:sizer:sky130`` in ``signoff/pending``)
+     - gain bench ``benches/gain.tcl`` in the decision-path study, and RIEL's gain to the loop at every corner and tap (sizing reports, section 4), whose shortfall below 10 stands in ``riel:sizer:sky130`` in ``signoff/pending``. tests/calibration.test (gain-1, gain-2) compares it with the gain bench
    * - 2
      - Stage two's offset share was underestimated, because only one device per side carries the signal.
      - serious
@@ -29,13 +29,13 @@ The architecture went through a design review before design work, from the speci
    * - 3
      - A CMOS latch has a slow metastable point at ss_cold, and a switching point with MP7 and MP8 conducting halves tau.
      - serious
-     - NMOS-only loop. The sizer's switching point is not built yet.
-     - open: RIEL's switching point is not built. The decision bench's tau and the tau at the loop's balanced point are printed at every corner, and the metastability row is pending
+     - NMOS-only loop. RIEL's switching point holds DA and DB at the level they keep while the loop regenerates, with OUTP equal to OUTN (section 10, row 11).
+     - tests/budget.test (point-1 to point-7), tests/simulation.test (riel-tau-1). The metastability row is pending
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
-     - DA/DB and OUTP/OUTN are drawn as mirror images. ``make test`` checks their extracted capacitances against 35 aF and 115 aF, each worth 0.1 mV of offset on the schematic at tt (study/offset/capacitance_sensitivity.tcl at commit 94ae60b: -2.80 mV per fF on DA, +0.867 mV per fF on OUTP). RIEL's derivation of the match is not built yet.
-     - benches/capacitance_match.tcl in make test (tests/match.test, tests/study.test), and the offset_systematic rows, which are met after extraction
+     - DA/DB and OUTP/OUTN are drawn as mirror images. ``make test`` checks their extracted capacitances against 35 aF and 115 aF, each worth 0.1 mV of offset on the schematic at tt (study/offset/capacitance_sensitivity.tcl at commit 94ae60b: -2.80 mV per fF on DA, +0.867 mV per fF on OUTP). RIEL derives the match from its own model (sizing of the sky130 comparator, section 3: 1.92 mV per fF on DA and 1.44 mV per fF on OUTP, so 52 aF and 69 aF), and the check keeps the study's tighter DA limit and its OUTP limit, which the extraction meets at 5.5 aF either way.
+     - benches/capacitance_match.tcl in make test (tests/match.test, tests/study.test), tests/calibration.test (match-1, RIEL's sensitivities against the study's), and the offset_systematic rows, which are met after extraction
    * - 5
      - Small inputs about the nominal threshold resolve the wrong way when the block has a systematic offset.
      - serious

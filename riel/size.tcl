@@ -896,6 +896,10 @@ proc ::riel::size::predicted {budget} {
                 energy_fj     [tcl::mathop::+ {*}[dict values [dict get $data energy]]]]
         dict for {branch value} [dict get $data energy] { dict set figures $corner energy_${branch}_fj $value }
     }
+    if {[dict exists $budget match]} {
+        dict set figures tt da_mv_per_ff [dict get $budget match da_mv_per_ff]
+        dict set figures tt out_mv_per_ff [dict get $budget match out_mv_per_ff]
+    }
     if {[dict exists $budget offset]} {
         dict for {tap prediction} [dict get $budget offset] {
             dict set figures tt offset_${tap}_mv [dict get $prediction total]

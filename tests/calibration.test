@@ -171,6 +171,20 @@ test decision-2 {1 mV decision time within 25 % of the decision bench at three c
 } -result {1 1 1}
 
 # --------------------------------------------------------------------------
+# Capacitance match
+# --------------------------------------------------------------------------
+
+# The capacitance study on the schematic at tt (study/offset/
+# capacitance_sensitivity.tcl, commit 94ae60b) read -2.80 mV per fF on DA
+# and +0.867 mV per fF on OUTP.
+test match-1 {RIEL's offset per fF on DA and on OUTP within a factor of two of the study} -constraints ngspice -body {
+    set da [expr {[dict get [prediction] tt da_mv_per_ff] / 2.80}]
+    set out [expr {[dict get [prediction] tt out_mv_per_ff] / 0.867}]
+    list [expr {$da > 0.5 && $da < 2.0}] [expr {$out > 0.5 && $out < 2.0}] \
+            [expr {[dict get [prediction] tt da_mv_per_ff] > [dict get [prediction] tt out_mv_per_ff]}]
+} -result {1 1 1}
+
+# --------------------------------------------------------------------------
 # Error rate
 # --------------------------------------------------------------------------
 
