@@ -51,13 +51,16 @@ datasheet: netlist
 unit:
 	tclsh tests/all.tcl
 
-# Each stage prints its wall time, for the CI budget in the datasheet.
+# Each stage prints its wall time, for the CI budget in the datasheet, and
+# a stage that fails ends the run with its status.
+UNIT ?= $(MAKE) --no-print-directory unit
+
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory unit; \
+	@start=$$(date +%s); $(UNIT) || exit 1; \
 	echo "ci-stage unit $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory layout; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory layout || exit 1; \
 	echo "ci-stage layout $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory rebuilt; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory rebuilt || exit 1; \
 	echo "ci-stage rebuilt $$(( $$(date +%s) - start )) s"
 	@status=0; \
 	for config in $(CONFIGS); do \

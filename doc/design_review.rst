@@ -420,3 +420,58 @@ The design review of the comparator plan added rows 10 to 14 on the time budget 
      - serious
      - The wiring table is generated outside CI and committed. ``make test`` compares every fresh extraction with it (5 % or 0.2 fF), and the sign-off's ``[[rebuilt]]`` entries compare the committed schematic and layout parameters with the ones that ``make rebuilt`` writes from the committed files.
      - ``bin/riel wiring-check`` in ``make test`` (tests/riel.test, wiring cases), ``[[rebuilt]]`` in signoff/comparator_sky130.toml
+
+11. Review of RIEL's sizing as built
+====================================
+
+The sizing as built (steps, offset and time models, adopted sizes, wiring table and the rebuilt check) was reviewed by a review that had no part in it, given only the user's brief and a description of the sizing. It ran the sizing and the gain bench on the budget's own netlist at tt. Its findings are kept in the following table with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The gain to MN1 read at a 50 mV output split was 12.9 and 8.2 at tt (centre and top), against 9.29 and 6.50 from the gain bench's threshold shift on the same netlist. The ratio falls as it is read later (26.5, 11.8, 8.2, 7.3 and 6.5 at 10, 20, 50, 100 and 200 mV at the top tap), so the offset was under-predicted.
+     - serious
+     - The gains are read at a 200 mV split. The calibration now gives 9.7 and 6.5 at tt against 9.63 and 6.65 measured after extraction, and 21.2 and 9.9 at ss_cold against 21.7 and 10.6.
+     - tests/calibration.test (gain-1, gain-2), tests/budget.test (loop-gain-3 and loop-gain-4 just short of and just past 200 mV)
+   * - 2
+     - The adopted 25/1 um inputs are predicted above the sizing's own offset target (4.75 mV at the top tap against 4.08 mV), and nothing checked an adopted size.
+     - serious
+     - The sizing stops, writing nothing, when the written sizes predict an offset above a row. The report prints the target as its own row, and the adopted inputs stand in riel:sizer:sky130 as trading the sample margin, not the row.
+     - tests/size.test (command-6: a kit whose mismatch reads 15 % higher stops the fixed sizes)
+   * - 3
+     - The rebuilt check could not see the budget: with every A_VT scaled by 1.3 the views rebuilt equal to the committed ones, predicted at 5.83 mV.
+     - serious
+     - The views run (``make rebuilt``) applies the check of finding 2, so such a change fails CI there. The report itself is not rebuilt in CI, because it needs every corner.
+     - tests/size.test (command-6)
+   * - 4
+     - ``make test`` took each stage's exit status from its time print, so a failing unit stage could not fail CI.
+     - serious
+     - Each stage ends the run with its status.
+     - tests/make.test (stage-1, stage-2)
+   * - 5
+     - The budget's netlist carries no drain junction areas, so tq and tau read short (tq at ss_hot 1.87 ns against 2.44 ns after extraction, a predicted pass where the block fails).
+     - serious
+     - Not mended. The calibration lists tq at 0.77 to 0.81 of the extracted figure, and the report's rows are predictions only. Junction areas from the finger geometry are the next step.
+     - open: named in riel:sizer:sky130 through the calibration misses
+   * - 6
+     - The tail swing is taken at the centre tap's common mode, while at the top tap the tail falls about 0.19 V further (about 88 fJ).
+     - minor
+     - Not mended. The energy row is out by about ten times on sky130.
+     - open
+   * - 7
+     - The wiring table comes from the 25/1 um layout, so the budget's width is computed with another layout's wiring.
+     - minor
+     - The claim of a consistent table was dropped. The budget's width is stated as computed with the drawn block's wiring, and the signed-off 36/1 um block carried its own.
+     - none
+   * - 8
+     - ``--out`` left the scratch folder in the project's build folder, which ``make size`` and ``make rebuilt`` share.
+     - minor
+     - The scratch folder is placed under ``--out``.
+     - tests/size.test (command-6 checks that the project's build folder is left alone)

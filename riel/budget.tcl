@@ -18,12 +18,14 @@ namespace eval ::riel::budget {
     variable tolerances   "reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear"
     variable load         5f
 
-    # Gain pairs: +-1 mV at the input or in series with the gate of XMN1.
-    # The loop gain is read when the input pair has split the outputs by
-    # read_level either way.
+    # Gain pairs: +-1 mV at the input or in series with a device's gate.
+    # The ratio falls as the outputs split, because the input acts before
+    # the loop starts and the gate step keeps acting as the loop grows. At
+    # a 200 mV split it meets the gain bench's threshold shift (6.5 against
+    # 6.50 at the top tap at tt), while at 50 mV it read a quarter higher.
     variable probe        1e-3
     variable out_level    0.1
-    variable read_level   0.05
+    variable read_level   0.2
 
     # Switching point: OUTP and OUTN must agree within this, in V
     variable symmetry     1e-3

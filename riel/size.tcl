@@ -699,7 +699,10 @@ proc ::riel::size::resize {settings sizes characterisation budget} {
 # passed.
 proc ::riel::size::run {name options} {
     set options [dict merge [dict create fixed 0 out $::riel::root report 1 corners {} jobs 2 \
-            folder [file join $::riel::root build riel $name] command "bin/riel size $name"] $options]
+            command "bin/riel size $name"] $options]
+    if {![dict exists $options folder]} {
+        dict set options folder [file join [dict get $options out] build riel $name]
+    }
     set kit [::riel::kit::get $name]
     set spec [spec [dict get $kit limits]]
     set settings [settings $name]
@@ -728,12 +731,23 @@ proc ::riel::size::run {name options} {
     if {![dict get $options fixed]} {
         # The tap factors and gains move with the input width, so the
         # width is resized on the figures of the last pass until it holds.
+        # A width that comes back after another one is a rounding edge, and
+        # the wider of the two is kept.
         set budget $first
+        set seen [dict create [dict get $start input w] $first]
         set sized [resize $settings $start $characterisation $budget]
         set pass 1
         while {$sized ne [dict get $budget sizes]} {
-            if {$pass >= 4} { error "riel: the input width does not settle in four passes" }
+            set width [dict get $sized input w]
+            if {[dict exists $seen $width]} {
+                set widest [tcl::mathfunc::max $width [dict get $budget sizes input w]]
+                set budget [dict get $seen $widest]
+                set sized [dict get $budget sizes]
+                break
+            }
+            if {$pass >= 8} { error "riel: the input width does not settle in eight passes" }
             set budget [evaluate $kit $settings $sized $characterisation $wiring $spec [file join $folder pass$pass] $corners $jobs $command]
+            dict set seen $width $budget
             set sized [resize $settings $start $characterisation $budget]
             incr pass
         }
@@ -747,10 +761,20 @@ proc ::riel::size::run {name options} {
         if {$sizes eq $sized} {
             set final $budget
         } else {
-            if {$sizes ne $start} {
+            if {[schematic $kit $settings $sizes $command] ne [schematic $kit $settings $start $command]} {
                 set final [evaluate $kit $settings $sizes $characterisation $wiring $spec [file join $folder sized] $corners $jobs $command]
             }
             set own $budget
+        }
+    }
+
+    # The written sizes must meet every offset row in the prediction. The
+    # budget's own sizes do by construction, so this stops an adopted or
+    # fixed size that the characterisation no longer carries.
+    dict for {tap prediction} [dict get $final offset] {
+        if {[dict get $prediction total] > [dict get $prediction limit]} {
+            error [format "riel: no feasible size: the written sizes predict %.2f mV at the %s tap, above the %g mV row" \
+                    [dict get $prediction total] $tap [dict get $prediction limit]]
         }
     }
 
@@ -1094,6 +1118,9 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
     }
     lappend rows [list offset_sigma "tt, [lindex $worst_offset 0]" [format "%.2f mV" [lindex $worst_offset 1]] \
             "[dict get $spec offset_sigma max] mV" [expr {[lindex $worst_offset 1] <= [dict get $spec offset_sigma max] ? "met" : "not met"}]]
+    set target [dict get $final offset [lindex $worst_offset 0] target]
+    lappend rows [list "offset target" "tt, [lindex $worst_offset 0]" [format "%.2f mV" [lindex $worst_offset 1]] \
+            [format "%.2f mV" $target] [expr {[lindex $worst_offset 1] <= $target ? "met" : "not met"}]]
     foreach {row key unit scale} {decision_time tq_ns ns 1 metastability error_rate errors/cycle 1 energy energy_fj fJ 1} {
         set worst ""
         dict for {corner figures} [predicted $final] {

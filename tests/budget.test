@@ -179,9 +179,13 @@ test loop-gain-2 {a loop gate step that acts with the input fails} -body {
     ::riel::budget::loop_gain [pair -1 0] [pair 1 0] [pair -0.08 0] [pair 0.08 0] 6.025e-9
 } -returnCodes error -match glob -result {riel: the loop gate step moves the outputs with the input*}
 
-test loop-gain-3 {an input pair that never splits the outputs by 50 mV fails} -body {
-    ::riel::budget::loop_gain [pair -0.05 0] [pair 0.05 0] [pair 0.08 0] [pair -0.08 0] 6.025e-9
-} -returnCodes error -result {riel: the input pair does not split the outputs by 50 mV}
+test loop-gain-3 {an input pair that stops just short of a 200 mV split fails} -body {
+    ::riel::budget::loop_gain [pair -0.284 0] [pair 0.284 0] [pair 0.08 0] [pair -0.08 0] 6.025e-9
+} -returnCodes error -result {riel: the input pair does not split the outputs by 200 mV}
+
+test loop-gain-4 {an input pair just past a 200 mV split is read} -body {
+    expr {[::riel::budget::loop_gain [pair -0.2858 0] [pair 0.2858 0] [pair 0.08 0] [pair -0.08 0] 6.025e-9] > 0}
+} -result 1
 
 # --------------------------------------------------------------------------
 # Waveform files

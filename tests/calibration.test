@@ -80,9 +80,9 @@ test files-4 {the table pairs only figures that both give, and a zero measuremen
 } -result {{{tt a 2.0 1.0 2.0}} 1}
 
 test files-5 {every missed figure needs its cause, and one without fails} -body {
-    set known [::riel::size::causes sky130 {{tt gain_centre 1.3 1.0 1.3 miss} {tt latch_ns 1 1 1 {}}}]
+    set known [::riel::size::causes sky130 {{ss_cold latch_ns 0.2 0.3 0.7 miss} {tt energy_fj 1 1 1 {}}}]
     set status [catch {::riel::size::causes sky130 {{tt offset_top_mv 2.0 1.0 2.0 miss}}} message]
-    list [string match "*gain_centre\n    RIEL reads*" $known] [string match *latch_ns* $known] \
+    list [string match "*latch_ns\n    The wiring table*" $known] [string match *energy_fj* $known] \
             $status [string match {*no cause for the missed offset_top_mv*} $message]
 } -result {1 0 1 1}
 

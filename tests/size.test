@@ -406,5 +406,24 @@ test command-5 {a budget with no feasible size stops with its cause and writes n
             [file exists [file join $out cells]] [file exists [file join $out layout]]
 } -result {1 1 0 0}
 
+# The drawn input devices no longer carry the offset row once the kit's
+# mismatch reads 15 % higher, and the views must not be rebuilt from them.
+test command-6 {written sizes whose prediction leaves the offset row stop the sizing} -constraints ngspice -body {
+    set fake [fake_root worse_mismatch]
+    set path [file join $fake kits sky130 characterisation.tcl]
+    set text {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^(\s+avt_mv_um\s+)(\S+)$} $line -> head value]} {
+            set line "$head[format %.4f [expr {1.15 * $value}]]"
+        }
+        lappend text $line
+    }
+    write_file $path [join $text \n]
+    set out [file join $scratch out_worse]
+    set status [catch {with_root $fake { ::riel::size::run sky130 [dict create out $out corners tt report 0 fixed 1] }} message]
+    list $status [string match {*no feasible size*mV*} $message] [file exists [file join $out cells]] \
+            [file exists [file join $::root build riel sky130 worse]]
+} -result {1 1 0 0}
+
 file delete -force $scratch
 cleanupTests

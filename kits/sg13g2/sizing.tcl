@@ -38,8 +38,8 @@ dict set sizing drain_extent 0.31
 # The input length is one that the characterisation tables, so that the
 # threshold per corner is measured rather than interpolated. The loop
 # devices and their tails are 0.25 um long, because at 0.13 um their
-# mismatch alone filled the offset budget at the top tap (5.8 mV against
-# 4.08 mV, through a gain to the loop of 2.7 at tt).
+# mismatch alone filled the offset budget at the top tap, where the gain
+# to the loop is lowest.
 dict set sizing devices {
     clock_p1    {type plvt w 4    l 0.13}
     clock_n1    {type n    w 1    l 0.13}

@@ -77,20 +77,24 @@ dict set sizing reset_follows loop
 # Adopted sizes
 # --------------------------------------------------------------------------
 
-# The offset budget asks for 36 to 37 um input devices (the width sits at a
-# rounding edge that moves with the extracted wiring). Both blocks were
-# drawn, extracted and run through sign-off, and both meet the same rows.
-# The 25 um inputs are kept, because the wider ones gave no offset margin
-# on the sign-off seeds and cost 13 % more energy for 0.13 ns at ss_cold.
+# The offset budget asks for wider input devices than the drawn block. The
+# block with 36/1 um inputs was drawn, extracted and run through sign-off
+# beside the 25/1 um one, and both meet the same rows. The 25/1 um inputs
+# are kept, because the wider ones gave no offset margin on the sign-off
+# seeds and cost 13 % more energy for 0.13 ns at ss_cold. They trade the
+# sample margin of the offset target, not the row, and the sizing stops if
+# their prediction leaves the row.
 dict set sizing adopted {
     input   {w 25}
     neutral {w 2.2}
 }
 dict set sizing adopted_reason {
-    {The input devices are adopted at 25/1 um, not the budget's 36/1 to 37/1 um.}
-    {Both blocks were drawn, extracted and signed off (sizing of the sky130}
-    {comparator, section 8). They meet the same rows, the wider inputs gave no}
-    {offset margin on the sign-off seeds (4.39 and 4.22 mV at the top and bottom}
-    {taps against 4.33 and 3.99 mV), and they cost 13 % more energy for a decision}
-    {0.13 ns faster at ss_cold, where both miss the decision time.}
+    {The input devices are adopted at 25/1 um, not at the budget's width. A block}
+    {with 36/1 um inputs was drawn, extracted and signed off beside it (section 8).}
+    {Both meet the same rows, the wider inputs gave no offset margin on the}
+    {sign-off seeds (4.39 and 4.22 mV at the top and bottom taps against 4.33 and}
+    {3.99 mV), and they cost 13 % more energy for a decision 0.13 ns faster at}
+    {ss_cold, where both miss the decision time. The 25/1 um inputs are predicted}
+    {above the offset target (section 6), so they trade the margin for a fresh set}
+    {of 40 samples, though not the row itself.}
 }

@@ -13,8 +13,8 @@ set size(clock_n1)      {1 0.13}
 set size(clock_p2)      {8 0.13}
 set size(clock_n2)      {4 0.13}
 set size(tail)          {16 0.13}
-set size(input)         {5 0.5}
-set size(neutral)       {0.44 0.5}
+set size(input)         {5.5 0.5}
+set size(neutral)       {0.48 0.5}
 set size(reset)         {4 0.25}
 set size(hold)          {8 0.25}
 set size(pullup)        {1.5 0.25}

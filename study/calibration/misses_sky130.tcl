@@ -3,8 +3,6 @@
 # ==========================================================================
 
 set misses {
-    gain_centre {RIEL reads the gain from the output split at 50 mV in a transient of the schematic, and that ratio falls as it is read later (23 at 20 mV, 12.9 at 50 mV, 9.7 at 200 mV at tt). The gain bench reads threshold shifts, and extraction lowers them (14.4 on the schematic, 9.6 after extraction at tt).}
-    gain_top    {as gain_centre}
     latch_ns    {The wiring table holds latch_r but not clk or the clock buffer's inner node, so the first inverter runs without its wiring. The slow corners show it most.}
     energy_hold_fj    {OUTP and OUTN carry well and junction capacitance in the extraction beyond the table's wiring. On the schematic the branch agrees (46 against 45 fJ).}
     energy_shifter_fj {The level shifter's inner nodes have no entry in the wiring table. On the schematic the branch agrees (41 against 49 fJ).}
