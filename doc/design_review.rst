@@ -34,7 +34,7 @@ The architecture went through a design review before design work, from the speci
    * - 4
      - A 1 % capacitance match on DA and DB gives 9 to 12 mV of offset.
      - serious
-     - DA/DB and OUTP/OUTN are drawn as mirror images. ``make test`` checks their extracted capacitances against 35 aF and 115 aF, each worth 0.1 mV of offset on the schematic at tt (study/offset/capacitance_sensitivity.tcl at commit 94ae60b: -2.80 mV per fF on DA, +0.867 mV per fF on OUTP). RIEL derives the match from its own model (sizing of the sky130 comparator, section 3: 1.92 mV per fF on DA and 1.44 mV per fF on OUTP, so 52 aF and 69 aF), and the check keeps the study's tighter DA limit and its OUTP limit, which the extraction meets at 5.5 aF either way.
+     - DA/DB and OUTP/OUTN are drawn as mirror images. ``make test`` checks their extracted capacitances against 35 aF and 115 aF, each worth 0.1 mV of offset on the schematic at tt (study/offset/capacitance_sensitivity.tcl at commit 94ae60b: -2.80 mV per fF on DA, +0.867 mV per fF on OUTP). RIEL derives the match from its own model (sizing of the sky130 comparator, section 3: 1.93 mV per fF on DA and 1.11 mV per fF on OUTP, so 52 aF and 90 aF), and the check keeps the study's limits, the tighter on DA, which the extraction meets either way (3.46 and 5.50 aF).
      - benches/capacitance_match.tcl in make test (tests/match.test, tests/study.test), tests/calibration.test (match-1, RIEL's sensitivities against the study's), and the offset_systematic rows, which are met after extraction
    * - 5
      - Small inputs about the nominal threshold resolve the wrong way when the block has a systematic offset.
@@ -441,9 +441,9 @@ The sizing as built (steps, offset and time models, adopted sizes, wiring table 
      - The gains are read at a 200 mV split. The calibration now gives 9.7 and 6.5 at tt against 9.63 and 6.65 measured after extraction, and 21.2 and 9.9 at ss_cold against 21.7 and 10.6.
      - tests/calibration.test (gain-1, gain-2), tests/budget.test (loop-gain-3 and loop-gain-4 just short of and just past 200 mV)
    * - 2
-     - The adopted 25/1 um inputs are predicted above the sizing's own offset target (4.75 mV at the top tap against 4.08 mV), and nothing checked an adopted size.
+     - The adopted 25/1 um inputs are predicted above the sizing's own offset target (4.75 mV at the top tap against 4.08 mV once the gains were read as in finding 1), and nothing checked an adopted size.
      - serious
-     - The sizing stops, writing nothing, when the written sizes predict an offset above a row. The report prints the target as its own row, and the adopted inputs stand in riel:sizer:sky130 as trading the sample margin, not the row.
+     - The sizing stops, writing nothing, when the written sizes predict an offset above a row. The report prints the target as its own row, and the adopted inputs (4.73 mV predicted at the top tap) stand in riel:sizer:sky130 as trading the sample margin, not the row.
      - tests/size.test (command-6: a kit whose mismatch reads 15 % higher stops the fixed sizes)
    * - 3
      - The rebuilt check could not see the budget: with every A_VT scaled by 1.3 the views rebuilt equal to the committed ones, predicted at 5.83 mV.
@@ -458,8 +458,8 @@ The sizing as built (steps, offset and time models, adopted sizes, wiring table 
    * - 5
      - The budget's netlist carries no drain junction areas, so tq and tau read short (tq at ss_hot 1.87 ns against 2.44 ns after extraction, a predicted pass where the block fails).
      - serious
-     - Not mended. The calibration lists tq at 0.77 to 0.81 of the extracted figure, and the report's rows are predictions only. Junction areas from the finger geometry are the next step.
-     - open: named in riel:sizer:sky130 through the calibration misses
+     - The budget's netlist takes junction areas and perimeters from the placement's fingers and the drain extent (the committed schematic keeps none, because LVS compares W and L). tq now reads 0.84 to 0.87 of the extracted figure and tau 0.87 to 0.97, and the prediction at ss_hot is 2.04 ns, a fail as after extraction. The wiring of clk, the clock buffer's inner node and the level shifter is still missing.
+     - tests/size.test (junction-1 to junction-3), tests/calibration.test (decision-2, tau-1)
    * - 6
      - The tail swing is taken at the centre tap's common mode, while at the top tap the tail falls about 0.19 V further (about 88 fJ).
      - minor

@@ -3,6 +3,10 @@
 # ==========================================================================
 
 namespace eval ::riel::size {
+    # junction geometry of the budget's netlist: fingers by role and the
+    # drain extent, empty while the committed views are written
+    variable junctions {}
+
     # spec rows that the sizing reads, and the figure each must give
     variable rows {
         offset_sigma        max
@@ -413,9 +417,29 @@ proc ::riel::size::device_line {kit settings sizes name drain gate source bulk r
     set type [dict get $settings types [dict get $device type]]
     set model [dict get $kit devices $type model]
     set suffix [dict get $kit suffix]
-    return [format "%-*s %-*s %-*s %-4s %-4s %-27s W=%-4s L=%s" $name_width $name $drain_width $drain \
+    set line [format "%-*s %-*s %-*s %-4s %-4s %-27s W=%-4s L=%s" $name_width $name $drain_width $drain \
             $gate_width $gate $source $bulk $model \
             [number_text [dict get $device w]]$suffix [number_text [dict get $device l]]$suffix]
+    variable junctions
+    if {[dict exists $junctions fingers $role]} {
+        foreach {key value} [junction [dict get $device w] [dict get $junctions fingers $role] [dict get $junctions extent]] {
+            append line " $key=[number_text $value]$suffix$suffix"
+        }
+    }
+    return $line
+}
+
+# Drain and source diffusion of a device drawn as fingers that alternate
+# source and drain strips, each strip the drain extent long. The committed
+# schematic carries none, because LVS compares W and L, but the budget's
+# netlist needs them, or its junctions are left out.
+proc ::riel::size::junction {width fingers extent} {
+    if {$fingers < 1} { error "riel: a device needs at least one finger, not $fingers" }
+    set finger [expr {double($width) / $fingers}]
+    set drains [expr {max(1, $fingers / 2)}]
+    set sources [expr {$fingers + 1 - $drains}]
+    return [list AD [expr {$drains * $finger * $extent}] AS [expr {$sources * $finger * $extent}] \
+            PD [expr {$drains * 2.0 * ($finger + $extent)}] PS [expr {$sources * 2.0 * ($finger + $extent)}]]
 }
 
 proc ::riel::size::device_lines {kit settings sizes table {columns {5 4 7}}} {
@@ -584,13 +608,28 @@ proc ::riel::size::stages {kit settings sizes characterisation netlist folder co
     return $values
 }
 
+# The schematic with junction areas where the kit's models need them given
+proc ::riel::size::budget_schematic {kit settings sizes command} {
+    variable junctions
+    if {![dict exists $settings junctions] || ![dict get $settings junctions]} {
+        return [schematic $kit $settings $sizes $command]
+    }
+    set fingers [dict create reset 1]
+    set placement [placement [dict get $kit name]]
+    if {[dict size $placement] > 0} { set fingers [dict merge $fingers [dict get $placement fingers]] }
+    set junctions [dict create fingers $fingers extent [dict get $settings drain_extent]]
+    set code [catch {schematic $kit $settings $sizes $command} text options]
+    set junctions {}
+    return -options $options $text
+}
+
 # One pass: figures of a set of sizes. Returns the budget dict.
 proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec folder corners jobs command} {
     variable taps
     file mkdir $folder
     set netlist [file join $folder lg_comparator.spice]
     set channel [open $netlist w]
-    puts -nonewline $channel [schematic $kit $settings $sizes $command]
+    puts -nonewline $channel [budget_schematic $kit $settings $sizes $command]
     close $channel
 
     set ::riel::spice::jobs $jobs
@@ -637,7 +676,9 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
     set systematic [dict get $spec offset_systematic max]
     set share [dict get $settings match_share]
     set da_sensitivity [expr {1e3 * $start / ([dict get $nodes da] * [dict get $centre first_gain])}]
-    set out_sensitivity [expr {1e3 * ($vdd / 2.0) / ([dict get $nodes out] * [dict get $centre loop_gain])}]
+    set drop [expr {$vdd - [dict get $centre point_outp_v]}]
+    if {$drop <= 0} { error "riel: the switching point lies at or above VDDL ([dict get $centre point_outp_v] V)" }
+    set out_sensitivity [expr {1e3 * $drop / ([dict get $nodes out] * [dict get $centre loop_gain])}]
     set match [dict create da_mv_per_ff $da_sensitivity out_mv_per_ff $out_sensitivity \
             da_limit_af [expr {1e3 * $share * $systematic / $da_sensitivity}] \
             out_limit_af [expr {1e3 * $share * $systematic / $out_sensitivity}]]
@@ -1046,8 +1087,8 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
     append text [heading "3. Capacitance match" -]
     append text [format "An excess capacitance on DA alone is referred to the input as the loop start\n"]
     append text [format "level over the DA capacitance and the first-stage gain (%.2f mV/fF), and one\n" [dict get $match da_mv_per_ff]]
-    append text [format "on OUTP as half of VDDL over the output capacitance and the gain to the loop\n"]
-    append text [format "(%.3f mV/fF). With %.0f %% of the systematic row, DA and DB must match within\n" \
+    append text [format "on OUTP as the outputs' fall from VDDL to the switching point over the output\n"]
+    append text [format "capacitance and the gain to the loop (%.3f mV/fF). With %.0f %% of the systematic\nrow, DA and DB must match within " \
             [dict get $match out_mv_per_ff] [expr {100 * [dict get $settings match_share]}]]
     append text [format "%.0f aF and OUTP and OUTN within %.0f aF.\n\n" [dict get $match da_limit_af] [dict get $match out_limit_af]]
 

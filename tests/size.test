@@ -322,6 +322,22 @@ test views-8 {a role without a range still stops on a finger other than the draw
     ::riel::size::params $kit $sizes [::riel::size::placement sky130] "bin/riel size sky130"
 } -returnCodes error -match glob -result {*drawn for tail fingers of 4 um, the sizes need 5 um*}
 
+test junction-1 {four fingers of a 25 um device, by hand: two drain and three source strips} -body {
+    lmap {key value} [::riel::size::junction 25 4 0.29] { list $key [format %.4g $value] }
+} -result {{AD 3.625} {AS 5.438} {PD 26.16} {PS 39.24}}
+
+test junction-2 {one finger has one strip each side, and no finger fails} -body {
+    list [lmap {key value} [::riel::size::junction 3 1 0.29] { list $key [format %.4g $value] }] [catch {::riel::size::junction 3 0 0.29}]
+} -result {{{AD 0.87} {AS 0.87} {PD 6.58} {PS 6.58}} 1}
+
+test junction-3 {the budget's netlist carries junctions, and the committed views never do} -body {
+    set kit [::riel::kit::get sky130]
+    set sizes [dict get $settings devices]
+    set budget [::riel::size::budget_schematic $kit $settings $sizes "bin/riel size sky130"]
+    set views [::riel::size::schematic $kit $settings $sizes "bin/riel size sky130"]
+    list [regexp -line {^XMP1 .* AD=3.625 AS=5.4375 PD=26.16 PS=39.24$} $budget] [string match *AD=* $views]
+} -result {1 0}
+
 # --------------------------------------------------------------------------
 # Settings and placement files
 # --------------------------------------------------------------------------
@@ -422,8 +438,8 @@ test command-6 {written sizes whose prediction leaves the offset row stop the si
     set out [file join $scratch out_worse]
     set status [catch {with_root $fake { ::riel::size::run sky130 [dict create out $out corners tt report 0 fixed 1] }} message]
     list $status [string match {*no feasible size*mV*} $message] [file exists [file join $out cells]] \
-            [file exists [file join $::root build riel sky130 worse]]
-} -result {1 1 0 0}
+            [file isdirectory [file join $out build riel sky130 start]]
+} -result {1 1 0 1}
 
 file delete -force $scratch
 cleanupTests

@@ -37,8 +37,11 @@ dict set sizing gain_least   10
 dict set sizing input_step   1.0
 dict set sizing input_w_max  100
 
-# Drain diffusion length of a finger, for the junction estimates
+# Drain diffusion length of a finger, for the junction estimates. The
+# sky130 models draw no junction without AD, AS, PD and PS, so the budget's
+# netlist is given them from the placement's fingers.
 dict set sizing drain_extent 0.29
+dict set sizing junctions    1
 
 # --------------------------------------------------------------------------
 # Starting sizes  (W and L in um, every device of the role)
