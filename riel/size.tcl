@@ -18,9 +18,8 @@ namespace eval ::riel::size {
         energy              max
     }
 
-    # Eq 4.6 for the flash front end: comparators, range, resolution time
-    variable comparators 31
-    variable full_scale  0.8
+    # Eq 4.6 resolution time and reference input. The comparator count and
+    # range are the benches' own (::riel::measure).
     variable window      2.0e-9
     variable reference   1.0e-3
 
@@ -232,8 +231,8 @@ proc ::riel::size::input_width {characterisation settings factor share_mv} {
 # ratio that must reach ln of the full-scale factor, and the highest sample
 # rate of Eq 4.7 with half the period for regeneration.
 proc ::riel::size::metastability {tq tau limit} {
-    variable comparators
-    variable full_scale
+    set comparators $::riel::measure::comparators
+    set full_scale $::riel::measure::full_scale
     variable window
     variable reference
     if {$tau <= 0} { error "riel: tau must be positive, not $tau" }
@@ -341,8 +340,9 @@ proc ::riel::size::stage_deck {kit device netlist vdd vddh hold taps} {
     set deck "* first stage at the loop start\n$text\n"
     append deck "Vddl vddl 0 dc $vdd\nVddh vddh 0 dc $vddh\nVclk clk 0 dc 0\n"
     append deck ".param tap=0 vhold=$hold\n"
-    append deck "Vinp inp 0 dc {0.2+tap/2}\nVinn inn 0 dc {0.2-tap/2}\n"
-    append deck "Vrfp refp 0 dc {0.2+tap/2}\nVrfn refn 0 dc {0.2-tap/2}\n"
+    set common [dict get $kit common_mode]
+    append deck "Vinp inp 0 dc {$common+tap/2}\nVinn inn 0 dc {$common-tap/2}\n"
+    append deck "Vrfp refp 0 dc {$common+tap/2}\nVrfn refn 0 dc {$common-tap/2}\n"
     append deck "Xdut inp inn refp refn clk q qb vddl vddh 0 lg_comparator\n"
     append deck ".control\n"
     foreach {tap value} $taps {
@@ -589,14 +589,13 @@ proc ::riel::size::threshold {characterisation type length corner} {
 
 # Operating points of the first stage at every corner: corner -> tap ->
 # name -> value
-proc ::riel::size::stages {kit settings sizes characterisation netlist folder corners} {
+proc ::riel::size::stages {kit settings sizes loop_start netlist folder corners} {
     variable taps
     set type [dict get $settings types [dict get $sizes input type]]
-    set tail_type [dict get $settings types [dict get $sizes loop_tail type]]
     set jobs {}
     foreach corner $corners {
         lassign [dict get $kit corners $corner] process temp vdd vddh
-        set hold [threshold $characterisation $tail_type [dict get $sizes loop_tail l] $corner]
+        set hold [dict get $loop_start $corner]
         set run [file join $folder stage_$corner]
         ::riel::spice::prepare $run $kit "[::riel::kit::header $kit $process $temp][stage_deck $kit $type $netlist $vdd $vddh $hold $taps]"
         lappend jobs [list $corner $run "first stage at $corner"]
@@ -632,14 +631,14 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
     puts -nonewline $channel [budget_schematic $kit $settings $sizes $command]
     close $channel
 
-    set ::riel::spice::jobs $jobs
-    set stage [stages $kit $settings $sizes $characterisation $netlist $folder $corners]
-
     set tail_type [dict get $settings types [dict get $sizes loop_tail type]]
     set loop_start {}
     foreach corner $corners {
         dict set loop_start $corner [threshold $characterisation $tail_type [dict get $sizes loop_tail l] $corner]
     }
+
+    set ::riel::spice::jobs $jobs
+    set stage [stages $kit $settings $sizes $loop_start $netlist $folder $corners]
     set timing [::riel::budget::run $kit $netlist [dict create corners $corners folder [file join $folder budget] \
             jobs $jobs wiring [dict get $wiring nets] loop_start $loop_start taps {centre 0.0 top 0.375}]]
 
@@ -661,8 +660,9 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
         set limit [dict get $spec $row max]
         set gains [dict create loop [dict get $figures loop_gain] hold [dict get $figures hold_gain] \
                 loop_tail [dict get $figures tail_gain]]
-        set prediction [offset $sigmas [tap_factor $gm] $gains]
-        dict set prediction factor [tap_factor $gm]
+        set factor [tap_factor $gm]
+        set prediction [offset $sigmas $factor $gains]
+        dict set prediction factor $factor
         dict set prediction target [offset_target $limit $samples [dict get $settings margin_se]]
         dict set prediction limit $limit
         dict set offset $tap $prediction
@@ -697,7 +697,7 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
         set tau [expr {[dict get $worst tau_ps] * 1e-12}]
         set meta [metastability $tq $tau [dict get $spec metastability max]]
         set vtp [threshold $characterisation $input_type [dict get $sizes input l] $corner]
-        set swing [expr {$vdd - (0.2 + abs($vtp))}]
+        set swing [expr {$vdd - ([dict get $kit common_mode] + abs($vtp))}]
         set pull [dict get $stage $corner split pullup]
         set centre [dict get $timing $corner centre]
         set energy [energy $nodes $vdd $vddh $swing $pull [expr {[dict get $centre loop_start_ns] * 1e-9}] \
