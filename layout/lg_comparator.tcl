@@ -110,8 +110,8 @@ proc tap_ring {type half_x y_bottom y_top} {
 array set unit_cells {}
 
 # One generated device centred on (x, y), with gate contacts on the top
-# and/or bottom.
-proc device {kind w l fingers x y {top 1} {bottom 1}} {
+# and/or bottom, and mirrored left to right where asked.
+proc device {kind w l fingers x y {top 1} {bottom 1} {mirror 0}} {
     global model generator unit_cells pad_offset pad_half gate_extension
     set key [list $kind $w $l $fingers $top $bottom]
     if {![info exists unit_cells($key)]} {
@@ -125,7 +125,8 @@ proc device {kind w l fingers x y {top 1} {bottom 1}} {
     set reach_bottom [expr {$bottom ? $pad_offset($kind) + $pad_half : $gate_extension}]
     set shift [expr {round(($reach_top - $reach_bottom) / 2.0 / 0.005) * 0.005}]
     box values 0 0 0 0
-    getcell $unit_cells($key) child 0 0 parent [microns $x]um [microns [expr {$y + $shift}]]um
+    set orientation [expr {$mirror ? "h" : ""}]
+    getcell $unit_cells($key) {*}$orientation child 0 0 parent [microns $x]um [microns [expr {$y + $shift}]]um
 }
 
 # Contact strip k of a device centred on x, counted from the left.
@@ -465,10 +466,12 @@ foreach sign {-1 1} {
 # Reset, loop and its ring
 # --------------------------------------------------------------------------
 
-set loop_offset [expr {$loop_l / 2.0 + 0.145}]
-set loop_pad    [expr {$loop_w / 2.0 + $pad_offset(n)}]
-set loop_bottom [expr {$loop_y - $loop_ring_y}]
-set reset_reach [expr {$reset_x + 0.6}]
+set loop_pitch   [expr {$loop_l + $contact_pitch}]
+set loop_pad     [expr {$loop_w / 2.0 + $pad_offset(n)}]
+set reset_offset [expr {$reset_l / 2.0 + 0.145}]
+set reset_pad    [expr {$reset_w / 2.0 + $pad_offset(n)}]
+set loop_bottom  [expr {$loop_y - $loop_ring_y}]
+set reset_reach  [expr {$reset_x + 0.6}]
 tap_ring p $loop_ring_x $loop_bottom $loop_ring_top
 tap_stripe p -$reset_reach $loop_ring_top $reset_reach $loop_ring_top
 
@@ -515,7 +518,7 @@ foreach sign {-1 1} {
     set x_far [expr {$sign > 0 ? [tcl::mathfunc::max {*}$drains] : [tcl::mathfunc::min {*}$drains]}]
     horizontal_wire m2 $tail_drain_y $x_drop $x_far 0.2
     vertical_wire m2 $x_drop $tail_drain_y $loop_y 0.2
-    horizontal_wire m2 $loop_y [expr {$sign * ($cross_x - $loop_offset)}] $x_drop 0.2
+    horizontal_wire m2 $loop_y [expr {$sign * ($cross_x - $loop_pitch)}] $x_drop 0.2
 
     set x_vss [expr {$sign * $vss_drop_x}]
     set x_far [expr {$sign > 0 ? [tcl::mathfunc::max {*}$sources] : [tcl::mathfunc::min {*}$sources]}]
@@ -533,32 +536,36 @@ foreach sign {-1 1} {
     }
 }
 
+# Cross-coupled pair, two fingers on one drain strip with lt on both outer
+# strips. The generator alternates the contacts of short gates, so the
+# outer finger is contacted above and the inner one below, and the left
+# device is mirrored to keep that order on both sides.
 foreach sign {-1 1} {
-    # cross-coupled pair: source lt inward, drain outward, gate contacts
-    # taken to the far lanes above and below
     set x [expr {$sign * $cross_x}]
-    device n $loop_w $loop_l 1 $x $loop_y
-    via 1 [expr {$x - $sign * $loop_offset}] $loop_y
-    set x_drain [expr {$x + $sign * $loop_offset}]
+    device n $loop_w $loop_l $loop_fingers $x $loop_y 1 1 [expr {$sign < 0}]
+    foreach k {-1 1} {
+        via 1 [expr {$x + $k * $loop_pitch}] $loop_y
+    }
     foreach side {1 -1} {
         set y_via [expr {$loop_y + $side * 0.5}]
-        via 1 $x_drain $y_via
-        vertical_wire m2 $x_drain $y_via [expr {$loop_y + $side * $lane_near}] 0.2
-        set y_far [expr {$loop_y + $side * $lane_far}]
-        riser $x [expr {$loop_y + $side * $loop_pad}] $y_far $side
-        via 1 $x $y_far
+        via 1 $x $y_via
+        vertical_wire m2 $x $y_via [expr {$loop_y + $side * $lane_near}] 0.2
+        set x_gate [expr {$x + $sign * $side * $loop_pitch / 2.0}]
+        set y_far  [expr {$loop_y + $side * $lane_far}]
+        riser $x_gate [expr {$loop_y + $side * $loop_pad}] $y_far $side
+        via 1 $x_gate $y_far
     }
 
     # reset: drain to the drain column, gate latch_r from below
     set x [expr {$sign * $reset_x}]
-    device n $loop_w $loop_l 1 $x $loop_y 0 1
-    set x_drain [expr {$x - $sign * $loop_offset}]
+    device n $reset_w $reset_l 1 $x $loop_y 0 1
+    set x_drain [expr {$x - $sign * $reset_offset}]
     via 1 $x_drain $loop_y
     horizontal_wire m2 $loop_y $x_drain [expr {$sign * $column_drain}]
     via 2 [expr {$sign * $column_drain}] $loop_y
-    strip_to [expr {$x + $sign * $loop_offset}] [expr {$loop_y + $loop_w / 2.0}] $loop_ring_top
-    via 1 $x [expr {$loop_y - $loop_pad}] 1
-    via 2 $x [expr {$loop_y - $loop_pad}]
+    strip_to [expr {$x + $sign * $reset_offset}] [expr {$loop_y + $reset_w / 2.0}] $loop_ring_top
+    via 1 $x [expr {$loop_y - $reset_pad}] 1
+    via 2 $x [expr {$loop_y - $reset_pad}]
 }
 
 # Cross-coupling crossovers above and below the pair.  Above, outn jogs
@@ -569,27 +576,28 @@ foreach side {1 -1} jog {outn outp} {
     set y_mid   [expr {$loop_y + $side * $lane_mid}]
     set y_far   [expr {$loop_y + $side * $lane_far}]
     set s       [expr {$jog eq "outn" ? -1 : 1}]
-    set x_drain [expr {$s * ($cross_x + $loop_offset)}]
+    set x_drain [expr {$s * $cross_x}]
+    set x_gate  [expr {$cross_x + $side * $loop_pitch / 2.0}]
     set x_z     [expr {-$s * $lane_z_x}]
     via 1 0 $y_near
     via 1 0 $y_far
     vertical_wire m1 0 $y_near $y_far 0.26
     horizontal_wire m2 $y_near $x_drain 0
-    horizontal_wire m2 $y_far 0 [expr {-$s * $cross_x}]
+    horizontal_wire m2 $y_far 0 [expr {-$s * $x_gate}]
     horizontal_wire m2 $y_near [expr {-$x_drain}] $x_z
     vertical_wire m2 $x_z $y_near $y_mid 0.2
     horizontal_wire m2 $y_mid $x_z [expr {-$x_z}] 0.2
     vertical_wire m2 [expr {-$x_z}] $y_mid $y_far 0.2
-    horizontal_wire m2 $y_far [expr {-$x_z}] [expr {$s * $cross_x}]
+    horizontal_wire m2 $y_far [expr {-$x_z}] [expr {$s * $x_gate}]
 }
 set y_near [expr {$loop_y + $lane_near}]
 foreach sign {-1 1} {
-    horizontal_wire m2 $y_near [expr {$sign * $out_column}] [expr {$sign * ($cross_x + $loop_offset)}]
+    horizontal_wire m2 $y_near [expr {$sign * $out_column}] [expr {$sign * $cross_x}]
     via 2 [expr {$sign * $out_column}] $y_near
 }
 
 # latch_r down the centre onto the reset gates
-set y_latch_r [expr {$loop_y - $loop_pad}]
+set y_latch_r [expr {$loop_y - $reset_pad}]
 vertical_wire m4 $latch_r_x $y_latch_r $latch_r_y 0.4
 via 3 $latch_r_x $y_latch_r
 horizontal_wire m3 $y_latch_r -$reset_x $reset_x 0.4

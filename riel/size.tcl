@@ -83,7 +83,7 @@ proc ::riel::size::spec {limits} {
 proc ::riel::size::settings {name} {
     set path [file join $::riel::root kits $name sizing.tcl]
     set settings [::riel::store::load $path sizing {types margin_se loop_share match_share gain_least
-            input_step drain_extent devices neutral_ratio reset_follows}]
+            input_step drain_extent devices neutral_ratio}]
     foreach key {margin_se loop_share match_share gain_least input_step drain_extent neutral_ratio} {
         ::riel::number [dict get $settings $key] "sizing setting $key"
     }
@@ -193,6 +193,27 @@ proc ::riel::size::offset {sigmas factor gains} {
     }
     set loop [expr {sqrt($squares)}]
     return [dict create input $input loop $loop total [expr {hypot($input, $loop)}] stage $stage]
+}
+
+# The prediction of each tap at its worst corner, from corner -> tap ->
+# prediction, with the corner named in it
+proc ::riel::size::worst_corners {predictions} {
+    if {[dict size $predictions] == 0} { error "riel: no offset prediction at any corner" }
+    set worst {}
+    dict for {corner taps} $predictions {
+        dict for {tap prediction} $taps {
+            set total [::riel::number [dict get $prediction total] "offset total at $corner, tap $tap"]
+            if {![dict exists $worst $tap] || $total > [dict get $worst $tap total]} {
+                dict set worst $tap [dict replace $prediction corner $corner]
+            }
+        }
+    }
+    dict for {tap prediction} $worst {
+        foreach corner [dict keys $predictions] {
+            if {![dict exists $predictions $corner $tap]} { error "riel: no offset prediction at $corner, tap $tap" }
+        }
+    }
+    return $worst
 }
 
 # Sigma that the block is sized for: the row less the margin for the
@@ -533,9 +554,6 @@ proc ::riel::size::params {kit sizes placement command} {
         }
         return $text
     }
-    if {[dict get $sizes reset w] != [dict get $sizes loop w] || [dict get $sizes reset l] != [dict get $sizes loop l]} {
-        error "riel: the $name placement draws the reset devices at the loop's size, but they differ"
-    }
     set map {}
     dict for {role fingers} [dict get $placement fingers] {
         if {![dict exists $sizes $role]} { error "riel: the $name placement names $role, which is not sized" }
@@ -642,7 +660,8 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
     set timing [::riel::budget::run $kit $netlist [dict create corners $corners folder [file join $folder budget] \
             jobs $jobs wiring [dict get $wiring nets] loop_start $loop_start taps {centre 0.0 top 0.375}]]
 
-    # offset at tt, where the mismatch rows are judged
+    # Offset at every corner, because the sigma rows name none. Each tap
+    # keeps the prediction of its worst corner, which binds the budget.
     set sized $settings
     dict set sized devices $sizes
     set sigmas {}
@@ -650,23 +669,27 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
         dict set sigmas $role [device_sigma $characterisation $sized $role]
     }
     set samples [dict get $spec offset_sigma samples]
-    set offset {}
-    foreach {tap value} $taps {
-        set gm {}
-        foreach name {XMP1 XMP2 XMP3 XMP4} { dict set gm $name [dict get $stage tt $tap $name] }
-        set timing_tap [expr {$tap eq "bottom" ? "top" : $tap}]
-        set figures [dict get $timing tt $timing_tap]
-        set row [expr {$tap eq "centre" ? "offset_sigma" : "offset_sigma_$tap"}]
-        set limit [dict get $spec $row max]
-        set gains [dict create loop [dict get $figures loop_gain] hold [dict get $figures hold_gain] \
-                loop_tail [dict get $figures tail_gain]]
-        set factor [tap_factor $gm]
-        set prediction [offset $sigmas $factor $gains]
-        dict set prediction factor $factor
-        dict set prediction target [offset_target $limit $samples [dict get $settings margin_se]]
-        dict set prediction limit $limit
-        dict set offset $tap $prediction
+    set offset_corners {}
+    foreach corner $corners {
+        foreach {tap value} $taps {
+            set gm {}
+            foreach name {XMP1 XMP2 XMP3 XMP4} { dict set gm $name [dict get $stage $corner $tap $name] }
+            set timing_tap [expr {$tap eq "bottom" ? "top" : $tap}]
+            set figures [dict get $timing $corner $timing_tap]
+            set row [expr {$tap eq "centre" ? "offset_sigma" : "offset_sigma_$tap"}]
+            set limit [dict get $spec $row max]
+            set gains [dict create loop [dict get $figures loop_gain] hold [dict get $figures hold_gain] \
+                    loop_tail [dict get $figures tail_gain]]
+            set factor [tap_factor $gm]
+            set prediction [offset $sigmas $factor $gains]
+            dict set prediction factor $factor
+            dict set prediction target [offset_target $limit $samples [dict get $settings margin_se]]
+            dict set prediction limit $limit
+            dict set prediction corner $corner
+            dict set offset_corners $corner $tap $prediction
+        }
     }
+    set offset [worst_corners $offset_corners]
 
     # capacitance match from the systematic rows at tt
     set nodes [node_caps $characterisation $sized $wiring]
@@ -705,19 +728,24 @@ proc ::riel::size::evaluate {kit settings sizes characterisation wiring spec fol
         dict set per_corner $corner [dict create timing [dict get $timing $corner] worst $worst \
                 metastability $meta energy $energy tail_swing $swing]
     }
-    return [dict create sizes $sizes offset $offset match $match nodes $nodes corners $per_corner stage $stage]
+    return [dict create sizes $sizes offset $offset offset_corners $offset_corners match $match nodes $nodes \
+            corners $per_corner stage $stage]
 }
 
 # New input and neutralisation widths from the offset budget at the worst
-# tap, with the tap factors and gains of the pass before
+# tap at tt, with the tap factors and gains of the pass before. The other
+# corners are predicted and checked, not sized for, because at ss_cold the
+# top tap's weak device is nearly cut off and the width there does not
+# settle before the budget's own transients fail.
 proc ::riel::size::resize {settings sizes characterisation budget} {
+    if {![dict exists $budget offset_corners tt]} { error "riel: the budget has no offset prediction at tt" }
     set worst ""
-    dict for {tap prediction} [dict get $budget offset] {
+    dict for {tap prediction} [dict get $budget offset_corners tt] {
         set target [dict get $prediction target]
         set loop [dict get $prediction loop]
         if {$loop >= $target} {
-            error [format "riel: no feasible size: the loop's offset at the %s tap (%.2f mV) fills the whole budget of %.2f mV" \
-                    $tap $loop $target]
+            error [format "riel: no feasible size: the loop's offset at the %s tap at %s (%.2f mV) fills the whole budget of %.2f mV" \
+                    $tap [dict get $prediction corner] $loop $target]
         }
         set input_share [expr {min(sqrt(1.0 - [dict get $settings loop_share]) * $target, sqrt($target ** 2 - $loop ** 2))}]
         set width [input_width $characterisation [dict merge $settings [dict create devices $sizes]] \
@@ -730,8 +758,6 @@ proc ::riel::size::resize {settings sizes characterisation budget} {
     }
     dict set sizes input w $worst
     dict set sizes neutral w [expr {0.02 * round($worst * [dict get $settings neutral_ratio] / 0.02)}]
-    set follows [dict get $settings reset_follows]
-    dict set sizes reset [dict get $sizes $follows]
     return $sizes
 }
 
@@ -756,7 +782,7 @@ proc ::riel::size::run {name options} {
     foreach corner $corners {
         if {![dict exists $kit corners $corner]} { error "riel: kit $name has no corner $corner" }
     }
-    if {"tt" ni $corners} { error "riel: the sizing needs the tt corner, where the offset rows are judged" }
+    if {"tt" ni $corners} { error "riel: the sizing needs the tt corner, where the capacitance match is taken" }
     set jobs [dict get $options jobs]
     set folder [dict get $options folder]
     file delete -force $folder
@@ -814,8 +840,8 @@ proc ::riel::size::run {name options} {
     # fixed size that the characterisation no longer carries.
     dict for {tap prediction} [dict get $final offset] {
         if {[dict get $prediction total] > [dict get $prediction limit]} {
-            error [format "riel: no feasible size: the written sizes predict %.2f mV at the %s tap, above the %g mV row" \
-                    [dict get $prediction total] $tap [dict get $prediction limit]]
+            error [format "riel: no feasible size: the written sizes predict %.2f mV at the %s tap at %s, above the %g mV row" \
+                    [dict get $prediction total] $tap [dict get $prediction corner] [dict get $prediction limit]]
         }
     }
 
@@ -965,9 +991,11 @@ proc ::riel::size::predicted {budget} {
         dict set figures tt da_mv_per_ff [dict get $budget match da_mv_per_ff]
         dict set figures tt out_mv_per_ff [dict get $budget match out_mv_per_ff]
     }
-    if {[dict exists $budget offset]} {
-        dict for {tap prediction} [dict get $budget offset] {
-            dict set figures tt offset_${tap}_mv [dict get $prediction total]
+    if {[dict exists $budget offset_corners]} {
+        dict for {corner taps} [dict get $budget offset_corners] {
+            dict for {tap prediction} $taps {
+                dict set figures $corner offset_${tap}_mv [dict get $prediction total]
+            }
         }
     }
     return $figures
@@ -1046,7 +1074,6 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
         set origin "setting"
         if {$role in {input neutral}} { set origin [expr {$fixed ? "fixed" : "offset budget"}] }
         if {[dict exists $settings adopted $role]} { set origin "adopted" }
-        if {$role eq "reset"} { set origin "follows [dict get $settings reset_follows]" }
         lappend rows [list $role $type [number_text [dict get $device w]] [number_text [dict get $device l]] \
                 [number_text [dict get $start $role w]] [number_text [dict get $budget_sizes $role w]] $origin]
     }
@@ -1058,28 +1085,32 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
     # offset
     set samples [dict get $spec offset_sigma samples]
     append text [heading "2. Offset budget" -]
-    append text [format "The offset rows are judged at tt with %d samples, whose sigma has a standard\n" $samples]
-    append text [format "error of %.1f %%. The block is sized for %.1f standard errors under the row,\n" \
-            [expr {100.0 / sqrt(2.0 * ($samples - 1))}] [dict get $settings margin_se]]
-    append text [format "and the loop may take %.0f %% of the variance. Input devices follow Eq 4.3 with\n" \
-            [expr {100 * [dict get $settings loop_share]}]]
-    append text "A_VT of their area (Eq 4.1), weighted by the gm of each device at the tap.\n"
-    append text "MN1 and MN2, the hold devices MP7 and MP8 and the loop tails MN3 and MN4 are\n"
-    append text "each referred through their own gain from the input, the output split for a\n"
-    append text "1 mV input over that for 1 mV on the device's gate. The bottom tap takes the\n"
-    append text "top tap's gains, because the block is symmetric.\n\n"
+    append text "The offset rows apply at every corner of the limits file. Each is judged on\n"
+    append text [format "%d samples, whose sigma has a standard error of %.1f %%. The block is sized\n" \
+            $samples [expr {100.0 / sqrt(2.0 * ($samples - 1))}]]
+    append text [format "for %.1f standard errors under the row, and the loop may take %.0f %% of the\n" \
+            [dict get $settings margin_se] [expr {100 * [dict get $settings loop_share]}]]
+    append text "variance. Input devices follow Eq 4.3 with A_VT of their area (Eq 4.1),\n"
+    append text "weighted by the gm of each device at the tap. MN1 and MN2, the hold devices\n"
+    append text "MP7 and MP8 and the loop tails MN3 and MN4 are each referred through their\n"
+    append text "own gain from the input, the output split for a 1 mV input over that for\n"
+    append text "1 mV on the device's gate. The bottom tap takes the top tap's gains, because\n"
+    append text "the block is symmetric. The input width is sized for the target at tt,\n"
+    append text "and the written sizes must meet each row at every corner.\n\n"
     foreach {label budget} [list "starting sizes" $first "written sizes" $final "budget's own sizes" $own] {
         if {$budget eq "" || ($label ne "starting sizes" && $budget eq $first)} continue
         append text "The prediction with the $label is listed in the following table (mV).\n\n"
         set rows {}
-        dict for {tap prediction} [dict get $budget offset] {
-            set stage [dict get $prediction stage]
-            lappend rows [list $tap [format %.3f [dict get $prediction factor]] [format %.2f [dict get $prediction input]] \
-                    [format %.2f [dict get $stage loop]] [format %.2f [dict get $stage hold]] [format %.2f [dict get $stage loop_tail]] \
-                    [format %.2f [dict get $prediction total]] [format %.2f [dict get $prediction target]] \
-                    [format %g [dict get $prediction limit]]]
+        dict for {corner taps} [dict get $budget offset_corners] {
+            dict for {tap prediction} $taps {
+                set stage [dict get $prediction stage]
+                lappend rows [list $corner $tap [format %.3f [dict get $prediction factor]] [format %.2f [dict get $prediction input]] \
+                        [format %.2f [dict get $stage loop]] [format %.2f [dict get $stage hold]] [format %.2f [dict get $stage loop_tail]] \
+                        [format %.2f [dict get $prediction total]] [format %.2f [dict get $prediction target]] \
+                        [format %g [dict get $prediction limit]]]
+            }
         }
-        append text [table {Tap "Tap factor" Input "MN1, MN2" "MP7, MP8" "MN3, MN4" Total Target Row} $rows]\n
+        append text [table {Corner Tap "Tap factor" Input "MN1, MN2" "MP7, MP8" "MN3, MN4" Total Target Row} $rows]\n
     }
 
     # capacitance match
@@ -1153,15 +1184,16 @@ proc ::riel::size::report {kit spec settings first final own measured command fi
     set rows {}
     set worst_offset ""
     dict for {tap prediction} [dict get $final offset] {
-        if {$worst_offset eq "" || [dict get $prediction total] > [lindex $worst_offset 1]} {
-            set worst_offset [list $tap [dict get $prediction total]]
+        if {$worst_offset eq "" || [dict get $prediction total] > [dict get $worst_offset total]} {
+            set worst_offset [dict replace $prediction tap $tap]
         }
     }
-    lappend rows [list offset_sigma "tt, [lindex $worst_offset 0]" [format "%.2f mV" [lindex $worst_offset 1]] \
-            "[dict get $spec offset_sigma max] mV" [expr {[lindex $worst_offset 1] <= [dict get $spec offset_sigma max] ? "met" : "not met"}]]
-    set target [dict get $final offset [lindex $worst_offset 0] target]
-    lappend rows [list "offset target" "tt, [lindex $worst_offset 0]" [format "%.2f mV" [lindex $worst_offset 1]] \
-            [format "%.2f mV" $target] [expr {[lindex $worst_offset 1] <= $target ? "met" : "not met"}]]
+    set where "[dict get $worst_offset corner], [dict get $worst_offset tap]"
+    set total [dict get $worst_offset total]
+    lappend rows [list offset_sigma $where [format "%.2f mV" $total] "[dict get $spec offset_sigma max] mV" \
+            [expr {$total <= [dict get $spec offset_sigma max] ? "met" : "not met"}]]
+    lappend rows [list "offset target" $where [format "%.2f mV" $total] \
+            [format "%.2f mV" [dict get $worst_offset target]] [expr {$total <= [dict get $worst_offset target] ? "met" : "not met"}]]
     foreach {row key unit scale} {decision_time tq_ns ns 1 metastability error_rate errors/cycle 1 energy energy_fj fJ 1} {
         set worst ""
         dict for {corner figures} [predicted $final] {

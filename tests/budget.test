@@ -336,7 +336,17 @@ test netlist-1 {devices under lg_comparator, with their nets at its level} -cons
 test netlist-2 {the core with wiring to its ground and sources at the gates of XMN1, XMP7 and XMN3} -body {
     set text [::riel::budget::core_text [read_file $netlist] {OUTP 12.77 DA 28.5} gate]
     regexp -all -line -inline {^(?:XMN1 .*|Vloop.*|Cwire.*)$} $text
-} -result {{XMN1 outn loop_xmn1 lt1 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15} {Cwire_outp outp vss 12.77f} {Cwire_da da vss 28.5f} {Vloop_xmn1 loop_xmn1 outp dc {vgate}} {Vloop_xmp7 loop_xmp7 da dc {vgate_hold}} {Vloop_xmn3 loop_xmn3 da dc {vgate_tail}}}
+} -result {{XMN1 outn loop_xmn1 lt1 vss sky130_fd_pr__nfet_01v8 W=6 L=0.15} {Cwire_outp outp vss 12.77f} {Cwire_da da vss 28.5f} {Vloop_xmn1 loop_xmn1 outp dc {vgate}} {Vloop_xmp7 loop_xmp7 da dc {vgate_hold}} {Vloop_xmn3 loop_xmn3 da dc {vgate_tail}}}
+
+test netlist-6 {each mirror pair of the wiring table takes its mean, in either order} -body {
+    lmap table {{DA 30.0 DB 30.2 OUTN 13.3 OUTP 13.2} {DB 30.2 OUTP 13.2 DA 30.0 OUTN 13.3}} {
+        lsort [regexp -all -line -inline {^Cwire.*$} [::riel::budget::core_text [read_file $netlist] $table gate]]
+    }
+} -result [lrepeat 2 {{Cwire_da da vss 30.1f} {Cwire_db db vss 30.1f} {Cwire_outn outn vss 13.25f} {Cwire_outp outp vss 13.25f}}]
+
+test netlist-7 {a garbled value of a mirror pair fails} -body {
+    ::riel::budget::core_text [read_file $netlist] {DA 30.0 DB lots} gate
+} -returnCodes error -match glob -result {*wiring of DB is not a finite number*}
 
 test netlist-3 {a wiring net the table does not know fails} -body {
     ::riel::budget::core_text [read_file $netlist] {OUTQ 1.0} gate
@@ -409,6 +419,18 @@ test pullup-1 {pull-ups widened from 3 to 9 um raise tau at the switching point 
     set narrow [dict get [budget sky130 $netlist ss_hot pullup_narrow] tau_point_ps]
     set widened [dict get [budget sky130 $path ss_hot pullup_wide] tau_point_ps]
     expr {$widened > 1.5 * $narrow}
+} -result 1
+
+# With the 6/0.15 um loop the switching point draws more current, so the
+# pull-ups' conductance weighs less, but it must still slow the point.
+test pullup-2 {pull-ups widened from 3 to 9 um do not lower tau at the switching point at ss_hot} -constraints ngspice -body {
+    set text [read_file $netlist]
+    set wide [regsub -all -line {^(XMPU[12] .* )W=3(\s+L=0.5)$} $text {\1W=9\2}]
+    if {$wide eq $text} { error "the pull-ups were not widened" }
+    set path [write_file [file join $scratch wide_pullups_2.spice] $wide]
+    set narrow [dict get [budget sky130 $netlist ss_hot pullup_narrow_2] tau_point_ps]
+    set widened [dict get [budget sky130 $path ss_hot pullup_wide_2] tau_point_ps]
+    expr {$widened > $narrow}
 } -result 1
 
 test slope-1 {a straight growth gives its slope and the linear flag} -body {

@@ -191,7 +191,7 @@ test match-1 {RIEL's offset per fF on DA and on OUTP within a factor of two of t
 # Eq 4.6 in RIEL against the decision bench's own extrapolation from its
 # smallest resolved input, both from the bench's time and tau at ff_cold
 test error-1 {RIEL's Eq 4.6 on the bench's figures gives the bench's error rate within a factor of two} -body {
-    set result [::riel::size::metastability 1.30683e-9 46.4722e-12 1e-10]
+    set result [::riel::size::metastability 1.27107e-9 39.9786e-12 1e-10]
     set ratio [expr {[dict get $result error_rate] / [dict get $measured ff_cold error_rate]}]
     expr {$ratio > 0.5 && $ratio < 2.0}
 } -result 1

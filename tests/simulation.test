@@ -48,8 +48,8 @@ test asymmetry-3 {tau agrees with the symmetric schematic within 5 %} -body {
 
 # The source of asymmetry-2 sits on MP1 alone, and MPN1, whose gate is
 # also on inp, does not see it. With the loop tails on DA and DB the first
-# stage sets the threshold, and MPN1 then weighs 1.4 % against MP1, so the
-# threshold sits at -493 uV (asymmetry-2 is a listed miss). With the source
+# stage sets the threshold, and MPN1 then weighs 1.6 % against MP1, so the
+# threshold sits at -492 uV (asymmetry-2 is a listed miss). With the source
 # on both gates the threshold is -0.5 mV by symmetry.
 test asymmetry-4 {the search finds the 0.5 mV threshold of a source on inp} -body {
     lassign [::riel::bench::search [settings [patched asymmetric_inp asymmetry_inp_500uv.patch] asymmetric_inp] \

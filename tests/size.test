@@ -165,6 +165,26 @@ test offset-3 {a gain of zero or below fails, and so does a missing one} -body {
             [string match {*gain to the loop_tail devices*} $b]
 } -result {1 1 1 1}
 
+test corners-1 {each tap keeps its worst corner, whichever order the corners come in} -body {
+    set forward {tt {centre {total 3.0} top {total 4.6}} ff_hot {centre {total 3.2} top {total 4.1}}}
+    set backward {ff_hot {centre {total 3.2} top {total 4.1}} tt {centre {total 3.0} top {total 4.6}}}
+    lmap predictions [list $forward $backward] {
+        set worst [::riel::size::worst_corners $predictions]
+        list [dict get $worst centre corner] [dict get $worst top corner]
+    }
+} -result {{ff_hot tt} {ff_hot tt}}
+
+test corners-2 {a corner just above another binds} -body {
+    dict get [::riel::size::worst_corners {tt {top {total 4.50}} ss_cold {top {total 4.51}}}] top corner
+} -result ss_cold
+
+test corners-3 {a corner without a tap, a garbled total and no corner at all fail} -body {
+    list [catch {::riel::size::worst_corners {tt {centre {total 3.0} top {total 4.0}} ss_cold {centre {total 3.1}}}} a] \
+            [string match {*no offset prediction at ss_cold, tap top*} $a] \
+            [catch {::riel::size::worst_corners {tt {top {total lots}}}} b] [string match {*not a finite number*} $b] \
+            [catch {::riel::size::worst_corners {}} c] [string match {*at any corner*} $c]
+} -result {1 1 1 1 1 1}
+
 test width-1 {the input width meets its share and one step less does not} -body {
     set width [::riel::size::input_width $characterisation $settings 2.25 3.6]
     set per_device [expr {[::riel::size::avt $characterisation pfet_01v8_lvt $width] / sqrt(2.0)}]
@@ -179,22 +199,34 @@ test width-2 {a tighter share needs a wider device} -body {
 } -result 1
 
 test resize-1 {a loop that fills the whole budget is no feasible size} -body {
-    set budget {offset {centre {factor 2.0 input 3.0 loop 4.2 total 5.2 target 4.0 limit 5}}}
+    set budget {offset_corners {tt {centre {factor 2.0 input 3.0 loop 4.2 total 5.2 target 4.0 limit 5 corner tt}}}}
     ::riel::size::resize $settings [dict get $settings devices] $characterisation $budget
 } -returnCodes error -match glob -result {*no feasible size*fills the whole budget*}
 
 test resize-2 {input wider than the largest allowed is no feasible size} -body {
     set capped $settings
     dict set capped input_w_max 30
-    set budget {offset {centre {factor 2.0 input 3.0 loop 0.5 total 3.1 target 2.0 limit 5}}}
+    set budget {offset_corners {tt {centre {factor 2.0 input 3.0 loop 0.5 total 3.1 target 2.0 limit 5 corner tt}}}}
     ::riel::size::resize $capped [dict get $settings devices] $characterisation $budget
 } -returnCodes error -match glob -result {*no feasible size*input devices need*}
 
 test resize-3 {the neutralisation devices follow the input at the set ratio} -body {
-    set budget {offset {centre {factor 2.0 input 3.0 loop 0.5 total 3.1 target 4.0 limit 5}}}
+    set budget {offset_corners {tt {centre {factor 2.0 input 3.0 loop 0.5 total 3.1 target 4.0 limit 5 corner tt}}}}
     set sizes [::riel::size::resize $settings [dict get $settings devices] $characterisation $budget]
     expr {abs([dict get $sizes neutral w] - 0.088 * [dict get $sizes input w]) <= 0.01}
 } -result 1
+
+test resize-4 {the width is sized at tt, whatever another corner predicts} -body {
+    set tt {centre {factor 2.0 input 3.0 loop 0.5 total 3.1 target 4.0 limit 5}}
+    set hot {centre {factor 2.3 input 3.5 loop 2.0 total 4.0 target 4.0 limit 5}}
+    set alone [::riel::size::resize $settings [dict get $settings devices] $characterisation [dict create offset_corners [dict create tt $tt]]]
+    set both [::riel::size::resize $settings [dict get $settings devices] $characterisation [dict create offset_corners [dict create ff_hot $hot tt $tt]]]
+    expr {[dict get $alone input w] == [dict get $both input w]}
+} -result 1
+
+test resize-5 {a budget without its tt prediction fails} -body {
+    ::riel::size::resize $settings [dict get $settings devices] $characterisation {offset_corners {ff_hot {centre {}}}}
+} -returnCodes error -result {riel: the budget has no offset prediction at tt}
 
 # --------------------------------------------------------------------------
 # Metastability
@@ -245,7 +277,7 @@ test nodes-1 {the DA capacitance grows with the input width and with the wiring 
     set wiring [::riel::wiring::load sky130]
     set base [dict get [::riel::size::node_caps $characterisation $settings $wiring] da]
     set wider $settings
-    dict set wider devices input w 30
+    dict set wider devices input w 36
     set more $wiring
     dict set more nets DA [expr {[dict get $wiring nets DA] + 10.0}]
     list [expr {[dict get [::riel::size::node_caps $characterisation $wider $wiring] da] > $base}] \
@@ -276,12 +308,12 @@ test views-2 {an input finger outside the drawn range stops the parameters} -bod
     ::riel::size::params $kit $sizes [::riel::size::placement sky130] "bin/riel size sky130"
 } -returnCodes error -match glob -result {*drawn for input fingers of 6.25 to 9.5 um, the sizes need 10 um*}
 
-test views-3 {reset devices that leave the loop's size stop the parameters} -body {
+test views-3 {reset devices other than the drawn ones stop the parameters, whatever the loop} -body {
     set kit [::riel::kit::get sky130]
     set sizes [dict get $settings devices]
     dict set sizes reset w 4
     ::riel::size::params $kit $sizes [::riel::size::placement sky130] "bin/riel size sky130"
-} -returnCodes error -match glob -result {*reset devices at the loop's size*}
+} -returnCodes error -match glob -result {*drawn for reset fingers of 3 um, the sizes need 4 um*}
 
 test views-4 {two devices drawn with one length variable must share it} -body {
     set kit [::riel::kit::get sky130]
@@ -303,7 +335,7 @@ test views-6 {the sg13g2 schematic writes its widths with the kit's unit} -body 
     set text [::riel::size::schematic $kit $mapped [dict get $settings devices] "bin/riel size sg13g2"]
     regexp -line {^XMP1 .*$} $text line
     regsub -all {\s+} $line " "
-} -result {XMP1 da inp tail vddl sg13_lv_pmos W=25u L=1u}
+} -result {XMP1 da inp tail vddl sg13_lv_pmos W=30u L=1u}
 
 test views-7 {a 30 um input inside the drawn range fills the template, its neutralisation following} -body {
     set kit [::riel::kit::get sky130]
@@ -335,7 +367,7 @@ test junction-3 {the budget's netlist carries junctions, and the committed views
     set sizes [dict get $settings devices]
     set budget [::riel::size::budget_schematic $kit $settings $sizes "bin/riel size sky130"]
     set views [::riel::size::schematic $kit $settings $sizes "bin/riel size sky130"]
-    list [regexp -line {^XMP1 .* AD=3.625 AS=5.4375 PD=26.16 PS=39.24$} $budget] [string match *AD=* $views]
+    list [regexp -line {^XMP1 .* AD=4.35 AS=6.525 PD=31.16 PS=46.74$} $budget] [string match *AD=* $views]
 } -result {1 0}
 
 # --------------------------------------------------------------------------
@@ -440,6 +472,33 @@ test command-6 {written sizes whose prediction leaves the offset row stop the si
     list $status [string match {*no feasible size*mV*} $message] [file exists [file join $out cells]] \
             [file isdirectory [file join $out build riel sky130 start]]
 } -result {1 1 0 1}
+
+# The kit's mismatch scaled by a factor: the written sizes predict 4.24 mV
+# at the top tap at tt, so 1.19 times the mismatch leaves the 5 mV row and
+# 1.17 times stays inside it.
+proc scaled_mismatch {name factor} {
+    set fake [fake_root $name]
+    set path [file join $fake kits sky130 characterisation.tcl]
+    set text {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^(\s+avt_mv_um\s+)(\S+)$} $line -> head value]} {
+            set line "$head[format %.4f [expr {$factor * $value}]]"
+        }
+        lappend text $line
+    }
+    write_file $path [join $text \n]
+    set out [file join $::scratch out_$name]
+    set status [catch {with_root $fake { ::riel::size::run sky130 [dict create out $out corners tt report 0 fixed 1] }} message]
+    return [list $status [string match {*no feasible size*top tap at tt*mV row*} $message] [file exists [file join $out cells]]]
+}
+
+test command-7 {written sizes just past the offset row stop the sizing} -constraints ngspice -body {
+    scaled_mismatch mismatch_past 1.19
+} -result {1 1 0}
+
+test command-8 {written sizes just inside the offset row are written} -constraints ngspice -body {
+    scaled_mismatch mismatch_inside 1.17
+} -result {0 0 1}
 
 file delete -force $scratch
 cleanupTests

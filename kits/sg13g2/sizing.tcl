@@ -62,4 +62,3 @@ dict set sizing devices {
 }
 
 dict set sizing neutral_ratio 0.088
-dict set sizing reset_follows loop

@@ -10,12 +10,12 @@
 # take any width in their drawn range instead.
 set fingers {
     clock_p1 4  clock_n1 1  clock_p2 8  clock_n2 4  tail 8  input 4  neutral 2
-    hold 4  pullup 1  loop 1  loop_tail 8  shift_in_p 1  shift_in_n 1
+    reset 1  hold 4  pullup 1  loop 2  loop_tail 8  shift_in_p 1  shift_in_n 1
     dcvs_n 1  dcvs_p 1  shift_out_p 1  shift_out_n 1
 }
 set drawn {
     clock_p1 2  clock_n1 2  clock_p2 2  clock_n2 2  tail 4
-    hold 4.5  pullup 3  loop 3  loop_tail 4  shift_in_p 2  shift_in_n 1.4
+    reset 3  hold 4.5  pullup 3  loop 3  loop_tail 4  shift_in_p 2  shift_in_n 4.2
     dcvs_n 2  dcvs_p 0.42  shift_out_p 1  shift_out_n 0.5
 }
 set drawn_range {input {6.25 9.5} neutral {1.1 1.7}}
@@ -153,6 +153,9 @@ set core_nwell_bottom    [expr {-20.4 - $ring_growth}]
 set loop_y               [expr {-25.1 - $ring_growth}]
 set loop_w               @loop_finger@
 set loop_l               @loop_l@
+set loop_fingers         2
+set reset_w              @reset_finger@
+set reset_l              @reset_l@
 set cross_x              1.0
 set lt_drop_x            2.78
 set reset_x              6.0
@@ -185,17 +188,21 @@ set shift_out_w(n)       @shift_out_n_finger@
 set shift_out_w(p)       @shift_out_p_finger@
 set shift_l              @dcvs_n_l@
 
+# The inverter NMOS keeps its gate contact as it widens beyond 1.4 um and
+# grows downwards, so the vss rail and every row below it move down by
+# that growth.
+set shift_growth         [expr {@shift_in_n_finger@ - 1.4}]
 set shift_vddl_y         [expr {-35.3 - $ring_growth}]
 set shift_p_y            [expr {-36.9 - $ring_growth}]
-set shift_n_y            [expr {-39.8 - $ring_growth}]
-set shift_vss_y          [expr {-41.0 - $ring_growth}]
+set shift_n_y            [expr {-39.8 - $ring_growth - $shift_growth / 2.0}]
+set shift_vss_y          [expr {-41.0 - $ring_growth - $shift_growth}]
 set shift_in_x           1.6
 set dcvs_n_x             1.6
 set dcvs_p_x             0.6
 set out_inv_x            3.4
-set dcvs_n_bottom        [expr {-43.5 - $ring_growth}]
-set cross_track_y        [expr {-44.4 - $ring_growth}]
-set vddh_p_top           [expr {-45.5 - $ring_growth}]
-set vddh_nwell_top       [expr {-44.0 - $ring_growth}]
-set vddh_tap_y           [expr {-47.3 - $ring_growth}]
+set dcvs_n_bottom        [expr {-43.5 - $ring_growth - $shift_growth}]
+set cross_track_y        [expr {-44.4 - $ring_growth - $shift_growth}]
+set vddh_p_top           [expr {-45.5 - $ring_growth - $shift_growth}]
+set vddh_nwell_top       [expr {-44.0 - $ring_growth - $shift_growth}]
+set vddh_tap_y           [expr {-47.3 - $ring_growth - $shift_growth}]
 }

@@ -55,49 +55,45 @@ dict set sizing devices {
     clock_p2    {type plvt w 16   l 0.35}
     clock_n2    {type n    w 8    l 0.15}
     tail        {type plvt w 32   l 0.35}
-    input       {type plvt w 25   l 1}
-    neutral     {type plvt w 2.2  l 1}
+    input       {type plvt w 30   l 1}
+    neutral     {type plvt w 2.64 l 1}
     reset       {type n    w 3    l 0.15}
     hold        {type plvt w 18   l 0.5}
     pullup      {type plvt w 3    l 0.5}
-    loop        {type n    w 3    l 0.15}
+    loop        {type n    w 6    l 0.15}
     loop_tail   {type n    w 32   l 0.25}
     shift_in_p  {type plvt w 2    l 0.35}
-    shift_in_n  {type n    w 1.4  l 0.15}
+    shift_in_n  {type n    w 4.2  l 0.15}
     dcvs_n      {type n    w 2    l 0.15}
     dcvs_p      {type p    w 0.42 l 0.15}
     shift_out_p {type p    w 1    l 0.15}
     shift_out_n {type n    w 0.5  l 0.15}
 }
 
-# The neutralisation devices follow the input width at this ratio, and
-# the reset devices keep the loop's size because the layout draws them in
-# the loop row.
+# The neutralisation devices follow the input width at this ratio.
 dict set sizing neutral_ratio 0.088
-dict set sizing reset_follows loop
 
 # --------------------------------------------------------------------------
 # Adopted sizes
 # --------------------------------------------------------------------------
 
-# The offset budget asks for wider input devices than the drawn block. The
-# block with 36/1 um inputs was drawn, extracted and run through sign-off
-# beside the 25/1 um one, and both meet the same rows. The 25/1 um inputs
-# are kept, because the wider ones gave no offset margin on the sign-off
-# seeds and cost 13 % more energy for 0.13 ns at ss_cold. They trade the
-# sample margin of the offset target, not the row, and the sizing stops if
-# their prediction leaves the row.
+# The offset budget at tt asks for wider input devices than the drawn
+# block. Every micrometre of input width costs about 33 fJ per decision
+# at ff_hot after extraction, and the 30/1 um inputs already draw 8.3 %
+# more than the 25/1 um ones they replaced, so the budget's width would
+# add more than a tenth to the energy row, which is missed. The sizing
+# stops if the adopted inputs predict an offset above a row.
 dict set sizing adopted {
-    input   {w 25}
-    neutral {w 2.2}
+    input   {w 30}
+    neutral {w 2.64}
 }
 dict set sizing adopted_reason {
-    {The input devices are adopted at 25/1 um, not at the budget's width. A block}
-    {with 36/1 um inputs was drawn, extracted and signed off beside it (section 8).}
-    {Both meet the same rows, the wider inputs gave no offset margin on the}
-    {sign-off seeds (4.39 and 4.22 mV at the top and bottom taps against 4.33 and}
-    {3.99 mV), and they cost 13 % more energy for a decision 0.13 ns faster at}
-    {ss_cold, where both miss the decision time. The 25/1 um inputs are predicted}
-    {above the offset target (section 6), so they trade the margin for a fresh set}
-    {of 40 samples, though not the row itself.}
+    {The input devices are adopted at 30/1 um, not at the budget's width. Each}
+    {micrometre of input width costs about 33 fJ per decision at ff_hot after}
+    {extraction, and the 30/1 um inputs already draw 8.3 % more than the 25/1 um}
+    {inputs of the earlier block (2693 against 2487 fJ at ff_hot), so the budget's}
+    {width would add more than a tenth to the energy row, which is missed. The}
+    {adopted inputs are predicted inside every offset row but above the target}
+    {at the outer taps (section 2), and the signed-off block misses the top tap's}
+    {row at ss_cold and ss_hot (signoff/pending).}
 }

@@ -44,20 +44,20 @@ set tap_cut              0.17
 # Input array  (rows top to bottom, a = MP1 inp, b = MP2 refn, c = MP3 inn, d = MP4 refp)
 # --------------------------------------------------------------------------
 
-set input_w              6.25
+set input_w              7.5
 set input_l              1
 set input_pattern        {{a b d c a b d c} {c d b a c d b a}}
 set end_dummy_gap        2
 set dummy_row_w          2
 set dummy_row_fingers    12
-set neutral_w            1.1
+set neutral_w            1.32
 
 # The two rows keep their 1.35 um gap at y = 0 as the input finger widens,
 # so the dummy rows move out by its growth beyond 6.25 um. The
 # neutralisation rows also take half of their own growth beyond 1.1 um,
 # and the ring and every row past it take the whole of both.
-set input_growth         [expr {6.25 - 6.25}]
-set neutral_growth       [expr {1.1 - 1.1}]
+set input_growth         [expr {7.5 - 6.25}]
+set neutral_growth       [expr {1.32 - 1.1}]
 set ring_growth          [expr {$input_growth + $neutral_growth}]
 set row_pitch            [expr {7.6 + $input_growth}]
 set dummy_row_y          [expr {10.1 + $input_growth}]
@@ -134,6 +134,9 @@ set core_nwell_bottom    [expr {-20.4 - $ring_growth}]
 set loop_y               [expr {-25.1 - $ring_growth}]
 set loop_w               3
 set loop_l               0.15
+set loop_fingers         2
+set reset_w              3
+set reset_l              0.15
 set cross_x              1.0
 set lt_drop_x            2.78
 set reset_x              6.0
@@ -157,7 +160,7 @@ set loop_tap_x           9.9
 # --------------------------------------------------------------------------
 
 set shift_in_w(p)        2
-set shift_in_w(n)        1.4
+set shift_in_w(n)        4.2
 set shift_in_l(p)        0.35
 set shift_in_l(n)        0.15
 set dcvs_w(n)            2
@@ -166,16 +169,20 @@ set shift_out_w(n)       0.5
 set shift_out_w(p)       1
 set shift_l              0.15
 
+# The inverter NMOS keeps its gate contact as it widens beyond 1.4 um and
+# grows downwards, so the vss rail and every row below it move down by
+# that growth.
+set shift_growth         [expr {4.2 - 1.4}]
 set shift_vddl_y         [expr {-35.3 - $ring_growth}]
 set shift_p_y            [expr {-36.9 - $ring_growth}]
-set shift_n_y            [expr {-39.8 - $ring_growth}]
-set shift_vss_y          [expr {-41.0 - $ring_growth}]
+set shift_n_y            [expr {-39.8 - $ring_growth - $shift_growth / 2.0}]
+set shift_vss_y          [expr {-41.0 - $ring_growth - $shift_growth}]
 set shift_in_x           1.6
 set dcvs_n_x             1.6
 set dcvs_p_x             0.6
 set out_inv_x            3.4
-set dcvs_n_bottom        [expr {-43.5 - $ring_growth}]
-set cross_track_y        [expr {-44.4 - $ring_growth}]
-set vddh_p_top           [expr {-45.5 - $ring_growth}]
-set vddh_nwell_top       [expr {-44.0 - $ring_growth}]
-set vddh_tap_y           [expr {-47.3 - $ring_growth}]
+set dcvs_n_bottom        [expr {-43.5 - $ring_growth - $shift_growth}]
+set cross_track_y        [expr {-44.4 - $ring_growth - $shift_growth}]
+set vddh_p_top           [expr {-45.5 - $ring_growth - $shift_growth}]
+set vddh_nwell_top       [expr {-44.0 - $ring_growth - $shift_growth}]
+set vddh_tap_y           [expr {-47.3 - $ring_growth - $shift_growth}]

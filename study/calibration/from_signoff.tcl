@@ -17,11 +17,14 @@ set path [file join $folder values.csv]
 
 # row name -> figure name in the calibration
 set wanted {
-    offset_sigma        offset_centre_mv
-    offset_sigma_top    offset_top_mv
-    offset_sigma_bottom offset_bottom_mv
-    decision_time       decision_ns
-    metastability       error_rate
+    offset_sigma                offset_centre_mv
+    offset_sigma_top            offset_top_mv
+    offset_sigma_bottom         offset_bottom_mv
+    offset_sigma_corners        offset_centre_mv
+    offset_sigma_top_corners    offset_top_mv
+    offset_sigma_bottom_corners offset_bottom_mv
+    decision_time               decision_ns
+    metastability               error_rate
 }
 
 set channel [open $path r]

@@ -129,9 +129,12 @@ proc prepare {corner part netlist} {
 # --------------------------------------------------------------------------
 
 # The offset search's 62.5 uV interval reads the 0.44 mV loop shift at
-# ss_cold only to 15 %, so three more halvings cut it to 7.8 uV.
+# ss_cold only to 15 %, so three more halvings cut it to 7.8 uV. At ff_hot
+# the earlier decision moves the threshold by more than 7.8 uV, which
+# fails the search's confirmations, and the loop shift of about 3 mV is
+# read within 3 % by the bench's own 62.5 uV, so the halvings stay at 10.
 proc gain {settings} {
-    set ::riel::offset::steps 13
+    set ::riel::offset::steps [expr {[dict get $settings SIGNOFF_CORNER] eq "ff_hot" ? 10 : 13}]
     set text [read_text [dict get $settings SIGNOFF_NETLIST]]
     set ::riel::gain::loop {}
     foreach device [devices $text XMN1 outp {outn xcore_lt1}] { dict set ::riel::gain::loop $device 1.0 }
