@@ -24,11 +24,11 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
      - tail switch, gate latch_r
    * - MP1, MP2, MP3, MP4
      - lvt
-     - 25 / 1
+     - 30 / 1
      - input devices (inp, refn on DA; inn, refp on DB)
    * - MPN1 to MPN4
      - lvt
-     - 2.2 / 1
+     - 2.64 / 1
      - neutralisation, drain and source on the opposite side's node
    * - MN5, MN6
      - n
@@ -44,7 +44,7 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
      - pull-ups, gate at vss
    * - MN1, MN2
      - n
-     - 3 / 0.15
+     - 6 / 0.15
      - regenerative loop, sources on LT1 and LT2
    * - MN3, MN4
      - n
@@ -53,7 +53,7 @@ The devices are listed in the following table (W and L in um, lvt is pfet_01v8_l
    * - level shifter
      - lvt, n, p
      - see schematic
-     - VDDL inverters (lvt 2/0.35, n 1.4/0.15), VDDH DCVS latch (n 2/0.15, p 0.42/0.15), VDDH output inverters
+     - VDDL inverters (lvt 2/0.35, n 4.2/0.15), VDDH DCVS latch (n 2/0.15, p 0.42/0.15), VDDH output inverters
    * - clock buffer
      - lvt, n
      - see schematic
@@ -64,9 +64,9 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
 2. Layout
 =========
 
-``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 6.25/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. The loop tails lie in a row of their own below the loop ring, each eight fingers of 4/0.25 under its own loop device, with their gate contacts on both sides of the row strapped onto the DA or DB column. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images. The metal2 drain and tail levels over each row are set in fractions of the finger's half width, so a narrower finger (as in the input_pair_quartered fault, two fingers of 3.125/1 per device) keeps them inside its diffusion.
+``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 7.5/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. Each loop device is two fingers of 3/0.15 on one drain, with lt1 or lt2 on both outer strips, and the reset devices beside them are single fingers of 3/0.15. The loop tails lie in a row of their own below the loop ring, each eight fingers of 4/0.25 under its own loop device, with their gate contacts on both sides of the row strapped onto the DA or DB column. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images. The metal2 drain and tail levels over each row are set in fractions of the finger's half width, so a narrower finger (as in the input_pair_quartered fault, two fingers of 3.75/1 per device) keeps them inside its diffusion.
 
-``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -2.80 mV and 1 fF on OUTP by +0.867 mV, and DB and OUTN move it by the same amounts in the other direction (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit 94ae60b). A difference of 35.8 aF on DA/DB or 115.4 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row. The script's limits are these figures rounded down to 35 aF and 115 aF. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", netlist written by ``signoff extract`` on commit 94ae60b).
+``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -2.80 mV and 1 fF on OUTP by +0.867 mV, and DB and OUTN move it by the same amounts in the other direction (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit 94ae60b). A difference of 35.8 aF on DA/DB or 115.4 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row. The script's limits are these figures rounded down to 35 aF and 115 aF. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", netlist written by ``signoff extract`` on commit 2eb10d3).
 
 .. list-table::
    :header-rows: 1
@@ -76,15 +76,15 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
      - Difference
      - Limit
    * - da / db
-     - 28.543 / 28.540 fF
-     - 3.46 aF
+     - 30.220 / 30.216 fF
+     - 4.31 aF
      - 35 aF
    * - outp / outn
-     - 12.770 / 12.765 fF
-     - 5.50 aF
+     - 13.249 / 13.256 fF
+     - 6.76 aF
      - 115 aF
 
-The cell covers 1577.9 um^2, the area that ``signoff run`` reports (commit 0017376).
+The cell covers 1699.6 um^2, the area that ``signoff run`` reports (``.ci/run`` on commit 4b9f71c).
 
 Note that Magic gives each neutralisation device, whose drain and source are the same net, the whole diffusion area of DA or DB on one terminal (9.2 um^2 and 69 um of perimeter in the netlist extracted by the ``.ci/run`` of commit 9402803) while the input fingers keep their own. The extracted junction area of DA and DB is therefore about twice the drawn one, so the extracted figures are pessimistic on those two nodes.
 
@@ -93,7 +93,7 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 
 The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the timed points holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
 
-The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side, from +-2 mV in the decision bench and +-4 mV in the energy bench, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -16 uV at ss_cold and -29 uV at ss_hot (the threshold after a low decision lies lower), against -12 uV and -66 uV when the held decision also regenerated for 8 ns, in scratch runs of the search on the netlist extracted from commit 94ae60b. The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
+The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side, from +-2 mV in the decision bench and +-4 mV in the energy bench, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -25 uV at ss_cold and -86 uV at ss_hot (the threshold after a low decision lies lower, ``.ci/run`` on commit 4b9f71c). On the netlist extracted from commit 94ae60b, with the 3/0.15 loop, it was -16 uV and -29 uV, against -12 uV and -66 uV when the held decision also regenerated for 8 ns (scratch runs of the search). The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
 
 The decision bench searches the centre tap and the top tap (375 mV) in 11 steps, which narrows each bisection to 1.95 uV. It then applies +1 mV, +100 uV and +10 uV above the rising threshold and -1 mV, -100 uV and -10 uV below the falling one at 250 MS/s, so each input is measured from the threshold that its own history sets. Its band limit is 2 mV, so that a 1 mV input decides against either history, and the final interval must stay below 2 uV, a fifth of the smallest input, which keeps the tau fit within about 15 %. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
 
@@ -121,12 +121,12 @@ The energy bench searches the centre threshold in 6 steps (125 uV), then runs tw
 
 The balance bench solves the operating point with ``clk`` low, equal inputs and a symmetric nodeset, and reports the balanced level (balance_v) and the larger VDDL inverter output (shifter_idle_v) for the project's row ``balanced_shifter_idle``.
 
-The offset bench bisects the threshold at the centre tap and at the top and bottom taps (+-375 mV) inside one transient of 6 ns cycles, which it stops in every reset phase to read the capture flops and set the next input. Each of the 10 steps (from +-32 mV about the tap, which leaves 62.5 uV) follows a decision 20 mV to alternating sides, and two confirmations after a decision of the other sign bound the band in which the block holds an earlier decision. The method, its failure cases and its accuracy are in ``doc/offset_bench.rst``. It prints offset_mv, offset_top_mv and offset_bottom_mv, and sign-off runs it at the five corners without mismatch and on 40 mismatch samples at tt.
+The offset bench bisects the threshold at the centre tap and at the top and bottom taps (+-375 mV) inside one transient of 6 ns cycles, which it stops in every reset phase to read the capture flops and set the next input. Each of the 10 steps (from +-32 mV about the tap, which leaves 62.5 uV) follows a decision 20 mV to alternating sides, and two confirmations after a decision of the other sign bound the band in which the block holds an earlier decision. The method, its failure cases and its accuracy are in ``doc/offset_bench.rst``. It prints offset_mv, offset_top_mv and offset_bottom_mv, and sign-off runs it at the five corners without mismatch and on 40 mismatch samples at tt, ss_cold, ss_hot and ff_hot.
 
 4. Figures
 ==========
 
-The schematic figures below come from ``study/decision_path/run.tcl adopted`` (the benches of commit 0017376 on its schematic, sky130 decision path, section 3), and the layout figures from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 03d4e80 (extracted layout, the benches as described in section 3). A dash means that the bench did not print the figure at that corner.
+The schematic figures below come from ``signoff sim signoff/comparator_sky130.toml decision energy balance --schematic`` and ``... offset --schematic --corner tt --samples 40`` on commit 4b9f71c, and the layout figures from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 4b9f71c (extracted layout, the benches as described in section 3). A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,39 +138,39 @@ The schematic figures below come from ``study/decision_path/run.tcl adopted`` (t
      - error_rate schematic / layout
      - energy_fj schematic / layout
    * - tt
-     - 1.156 / 1.765
-     - 34.0 / -
-     - 32.6 / 70.5
-     - 1.3e-12 / 7.75e-3
-     - 1318 / 1569
+     - 1.153 / 1.719
+     - 36.4 / 61.0
+     - 34.7 / 61.2
+     - 5.8e-12 / 7.43e-4
+     - 1430 / 1691
    * - ss_cold
-     - 1.723 / 2.733 (4.0 ns window)
-     - 36.1 / -
-     - 34.3 / 78.9
-     - 3.6e-5 / 1.55
-     - 733 / -
+     - 1.693 / 2.683 (4.0 ns window)
+     - 40.9 / -
+     - 38.7 / 74.0
+     - 4.3e-5 / 1.55
+     - 789 / -
    * - ss_hot
-     - 1.556 / 2.442 (4.0 ns window)
-     - 56.7 / -
-     - 55.9 / 117.5
-     - 3.1e-5 / 1.55
-     - 1169 / -
+     - 1.534 / 2.365 (4.0 ns window)
+     - 54.7 / -
+     - 53.0 / 101.5
+     - 1.3e-5 / 1.55
+     - 1269 / -
    * - ff_cold
-     - 0.864 / 1.307
-     - 22.6 / 46.5
-     - 21.0 / 46.0
-     - 1.0e-23 / 2.3e-8
-     - 1591 / 1878
+     - 0.854 / 1.271
+     - 22.3 / 40.0
+     - 20.3 / 38.8
+     - 3.7e-24 / 9.3e-10
+     - 1726 / 2026
    * - ff_hot
-     - 1.010 / 1.459
-     - 36.7 / 70.0
-     - 38.8 / 75.8
-     - 4.9e-13 / 4.3e-5
-     - 2151 / 2487
+     - 1.019 / 1.404
+     - 39.1 / 58.9
+     - 43.5 / 64.1
+     - 7.9e-12 / 4.8e-6
+     - 2356 / 2693
 
-The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.106 V at ff_hot, at most 0.02 V elsewhere), the offset rows, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_cold and ss_hot, where even the energy bench's 20 mV steps are not captured, the metastability row is missed at every corner, the energy row wherever it is measured, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. The loop starts only when DA and DB pass VTn, so the capacitance on DA and DB sets the decision time at the slow corners (sky130 decision path, section 6).
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.055 V at ff_hot, at most 0.013 V elsewhere), the systematic offset rows, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_cold and ss_hot, where even the energy bench's 20 mV steps are not captured, the metastability row is missed at every corner, the energy row wherever it is measured, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. The loop starts only when DA and DB pass VTn, so the capacitance on DA and DB sets the decision time at the slow corners (sky130 decision path, section 6).
 
-The offset figures are listed in the following table, from the same sign-off run (extracted layout) and from the study runs on the schematic of commit 0017376. The systematic rows take the run without mismatch at each corner, and the sigma rows 40 mismatch samples at tt. The final interval of the bisection is 62.5 uV, so the systematic figures are the grid points nearest the threshold.
+The offset sigma rows hold at every corner. Sign-off takes 40 mismatch samples at tt (the locked rows) and at ss_cold, ss_hot and ff_hot (the project's rows ``offset_sigma_corners``, ``offset_sigma_top_corners`` and ``offset_sigma_bottom_corners``), and ff_cold is taken once outside CI with ``signoff sim signoff/comparator_sky130.toml offset --corner ff_cold --samples 40`` on the same commit. The figures are listed in the following table (mV, extracted layout unless marked). The final interval of the bisection is 62.5 uV, so the systematic figures are the grid points nearest the threshold. A star marks a figure outside its row.
 
 .. list-table::
    :header-rows: 1
@@ -179,23 +179,43 @@ The offset figures are listed in the following table, from the same sign-off run
      - offset_mv
      - offset_top_mv
      - offset_bottom_mv
-   * - systematic, layout, tt / ss_cold / ss_hot / ff_cold / ff_hot (mV)
-     - 0.031 / 0.031 / -0.031 / 0.031 / 0.031
-     - 0.031 / 0.031 / 0.094 / 0.031 / 0.094
-     - 0.031 / 0.031 / -0.031 / 0.031 / 0.031
-   * - sigma of 40 samples at tt, layout / schematic (mV)
-     - 3.31 / 3.04
-     - 4.33 / 3.42
-     - 3.99 / 3.80
+   * - systematic, tt / ss_cold / ss_hot / ff_cold / ff_hot
+     - 0.031 / -0.031 / -0.031 / 0.031 / 0.031
+     - 0.031 / -0.031 / -0.031 / 0.031 / 0.031
+     - 0.031 / -0.031 / -0.156 / 0.031 / 0.031
+   * - sigma of 40 samples, tt (schematic)
+     - 2.94
+     - 3.32
+     - 3.78
+   * - sigma of 40 samples, tt
+     - 2.81
+     - 4.39
+     - 3.37
+   * - sigma of 40 samples, ss_cold
+     - 2.76
+     - 5.14*
+     - 4.00
+   * - sigma of 40 samples, ss_hot
+     - 3.21
+     - 5.09*
+     - 3.68
+   * - sigma of 40 samples, ff_cold
+     - 2.59
+     - 3.98
+     - 3.07
+   * - sigma of 40 samples, ff_hot
+     - 3.67
+     - 4.82
+     - 4.13
 
-The systematic and sigma rows are met. The input devices now set the offset, and the loop devices' share is divided by the gain to the loop (14.4 at tt, sky130 decision path, section 3).
+The top tap misses its row at ss_cold (5.14 mV) and at ss_hot (5.09 mV), and every other sigma figure is met. The miss stands in ``signoff/pending`` with the attempts made against it. At ss_cold the input devices set the top tap's offset (4.50 of 5.14 mV with the mismatch of every other device removed, ``study/offset/shares.tcl`` on the sign-off samples), because the device of each side whose gate is 0.375 V higher is nearly cut off there, so only one device of each side carries the input.
 
 The transients are limited to 50 ps steps. Against the 2 ps steps of ``study/metastability/growth.tcl``, the 1 mV decision reads 1 to 4 ps short and a 1 uV decision 8 to 18 ps short (a run of that study on the schematic with the benches of commit 9402803).
 
 5. Metastability
 ================
 
-The bench's tau is compared with two second methods. In ``tests/simulation.test`` the slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 35.2 ps at tt on the schematic against the bench's 34.0 ps, and the tau at the balanced point read 32.6 ps (``tests/simulation.test`` run on commit 0017376). The rest of this section was measured on the first block, whose loop tail was switched by latch_e, and has not been repeated on the present one.
+The bench's tau is compared with two second methods. In ``tests/simulation.test`` the slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 37.3 ps at tt on the schematic against the bench's 36.4 ps, and the tau at the balanced point read 34.7 ps (``tests/simulation.test`` in the ``.ci/run`` of commit 4b9f71c). The rest of this section was measured on the first block, whose loop tail was switched by latch_e, and has not been repeated on the present one.
 
 The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``study/metastability/growth.tcl`` applies 1 mV, 1 uV, 1 nV and 1 pV to the whole block in an 8 ns regeneration phase, about the threshold that the bench's search leaves after a decision of the opposite sign. A decision moves the next threshold by 23 to 38 nV toward itself, so inputs applied about zero once sat on the wrong side and printed as unresolved. On the schematic the decision time then grows in equal steps per factor of 1000 (0.227, 0.228 and 0.228 ns at tt, a tau of about 33 ps), and 1 nV resolves at tt, ss_cold, ss_hot and ff_hot. 1 pV resolves at tt and ss_cold. At ss_hot and ff_hot the simulated threshold does not repeat to 1 pV, so a 1 pV input can land on the held side there.
 
@@ -219,7 +239,7 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``stu
 
 With the core's ports as they are today, the study reads 25.3 ps per step at tt (run on the schematic of commit 94ae60b). These figures are below the block's tau_balanced_ps of section 4. The core alone carries no level shifter on OUTP and OUTN, while the block's deck does. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
 
-The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 0.957 V at ff_hot (signoff run on commit 0017376). The balance bench's figures are checked against a second deck in ``tests/second_methods.test``, which holds one output of each of two cores and sweeps it, so the balanced point is where the two half curves cross, and sweeps each VDDL inverter on its own input. At ff_hot on the schematic the curves cross at 0.824189 V and the inverters give 0.106682 V, against the bench's 0.8242 V and 0.1067 V, and with MPU1 made 0.1 % wider both methods name OUTN as the higher output and its inverter as the lower one (``tests/second_methods.test`` run on commit 94ae60b).
+The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 0.526 V at ff_hot (``.ci/run`` on commit 4b9f71c). The balance bench's figures are checked against a second deck in ``tests/second_methods.test``, which holds one output of each of two cores and sweeps it, so the balanced point is where the two half curves cross, and sweeps each VDDL inverter on its own input. At ff_hot on the schematic the curves cross at 0.725899 V and the inverters give 0.120193 V, against the bench's 0.7259 V and 0.1202 V, and with MPU1 made 0.1 % wider both methods name OUTN as the higher output and its inverter as the lower one (``tests/second_methods.test`` in the ``.ci/run`` of commit 4b9f71c).
 
 6. CI budget
 ============
@@ -282,7 +302,7 @@ Each bench's time-out in the sign-off configuration is at least three times its 
 7. Crossings
 ============
 
-The specification's ranges allow process and supply crossings beyond its five corners. ``study/crossings/crossings.tcl`` ran the balance, decision and offset benches once on the extracted layout at each crossing in the following table, outside CI, on commit 94ae60b with the benches of the working tree of that day (search with a power-up cycle, offset bracket of 0.1 V). A star marks a figure outside its row, and a dash a figure that the bench did not print.
+The specification's ranges allow process and supply crossings beyond its five corners. ``study/crossings/crossings.tcl`` ran the balance, decision and offset benches once on the extracted layout at each crossing in the following table, outside CI, on commit 4b9f71c. A star marks a figure outside its row, and a dash a figure that the bench did not print.
 
 .. list-table::
    :header-rows: 1
@@ -297,83 +317,83 @@ The specification's ranges allow process and supply crossings beyond its five co
      - offset centre / top / bottom (mV)
    * - sf, -40 C
      - 1.14 / 1.98
-     - 6.1e-5
-     - 2.94*
+     - 9.8e-5
+     - 2.90*
      - 1.55*
      - 99.999
-     - -7.8 / -13.7
-     - -0.024 / 0.024 / 0.024
+     - -23.4 / -43.0
+     - -0.031 / -0.031 / -0.031
    * - sf, -40 C
      - 1.14 / 1.62
-     - 6.1e-5
-     - 3.06*
+     - 9.8e-5
+     - 3.02*
      - 1.55*
      - 99.999
-     - -7.8 / -13.7
-     - -0.024 / 0.024 / 0.024
+     - -23.4 / -43.0
+     - -0.031 / -0.031 / -0.031
    * - sf, 125 C
      - 1.14 / 1.98
-     - 0.021
-     - 2.11*
+     - 0.016
+     - 2.07*
      - 1.55*
      - 99.999
-     - -23.4 / -29.3
-     - 0.024 / 0.073 / 0.024
+     - -50.8 / -68.4
+     - -0.031 / -0.031 / -0.031
    * - sf, 125 C
      - 1.14 / 1.62
-     - 0.021
-     - 2.16*
+     - 0.016
+     - 2.13*
      - 1.55*
      - 99.999
-     - -23.4 / -29.3
-     - 0.024 / 0.073 / 0.024
+     - -50.8 / -68.4
+     - -0.031 / -0.031 / -0.031
    * - fs, -40 C
      - 1.14 / 1.98
-     - 0.0049
-     - 1.92
-     - 0.0775*
-     - 99.27
-     - 2.0 / 3.9
-     - 0.024 / 0.073 / 0.024
+     - 0.0030
+     - 1.83
+     - 0.00775*
+     - 99.97
+     - 5.9 / 7.8
+     - 0.031 / 0.031 / 0.031
    * - fs, -40 C
      - 1.14 / 1.62
-     - 0.0049
-     - 1.97
+     - 0.0030
+     - 1.89
      - 0.0775*
-     - 64.9*
-     - 2.0 / 3.9
-     - 0.024 / 0.073 / 0.024
+     - 99.48
+     - 5.9 / 7.8
+     - 0.031 / 0.031 / 0.031
    * - fs, 125 C
      - 1.14 / 1.98
-     - 0.108
-     - 2.16*
+     - 0.040
+     - 2.05*
      - 1.55*
      - 99.99
-     - 466.8 / 466.8
+     - 767.6 / 785.2
      - bench fails*
    * - fs, 125 C
      - 1.14 / 1.62
-     - 0.108
-     - 2.19*
+     - 0.040
+     - 2.09*
      - 1.55*
      - 99.99
-     - 466.8 / 466.8
+     - 767.6 / 783.2
      - bench fails*
    * - ff, 125 C
      - 1.14 / 1.62
-     - 0.095
-     - 1.81
-     - 0.0775*
-     - 99.93
-     - 7.8 / 11.7
-     - 0.024 / 0.073 / 0.024
+     - 0.049
+     - 1.75
+     - 0.00775*
+     - 99.96
+     - 3.9 / 11.7
+     - 0.031 / 0.031 / 0.031
    * - ss, -40 C
      - 1.26 / 1.98
-     - 2.0e-4
-     - 1.85
+     - 2.4e-4
+     - 1.81
      - 0.00775*
-     - 99.94
-     - -3.9 / -3.9
-     - 0.024 / 0.024 / 0.024
+     - 99.97
+     - -7.8 / -9.8
+     - 0.031 / 0.031 / -0.031
 
-The balance row holds at every crossing. The slow NMOS of sf delays the loop start as at ss_cold, so the 1 mV decision misses the 2.0 ns window (it is timed in a 4.0 ns phase, up to 3.06 ns), and the error rate falls back to the 20 mV bound. At fs and 125 C the threshold after a low decision lies 467 uV above the one after a high decision. The offset bench's confirmations then find inputs 52 uV to 175 uV from the threshold that keep the earlier decision, and the bench fails. At fs, -40 C and VDDH 1.62 V the centre-tap 1 mV decision crosses VDDH/2 at 1.973 ns and the falling output is still at 0.569 V at the end of the window, so swing_pct reads 64.9 %. The error rate misses at every crossing, as it does at the five corners. These cases stand in ``signoff/pending`` under ``riel:crossings:sky130``.
+The balance row holds at every crossing. The slow NMOS of sf delays the loop start as at ss_cold, so the 1 mV decision misses the 2.0 ns window (it is timed in a 4.0 ns phase, up to 3.02 ns), and the error rate falls back to the 20 mV bound. At fs and 125 C the threshold after a low decision lies 768 uV above the one after a high decision. The offset bench's confirmations then find an input 82 uV from the threshold that keeps the earlier decision, and the bench fails. The error rate misses at every crossing, as it does at the five corners. These cases stand in ``signoff/pending`` under ``riel:crossings:sky130``.

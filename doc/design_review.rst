@@ -164,6 +164,11 @@ The first sign-off runs on the extracted layout (commit f686e5f and the runs aft
      - serious
      - MN5 and MN6 were widened with the loop (3/0.15). In a scratch run on the extracted layout (not kept), DA was back at 0.01 V at the clock edge at ss_hot.
      - decision bench (every timed point follows an opposite decision)
+   * - 4
+     - Offset sigma at the top tap was 5.20, 5.04 and 5.45 mV at ss_cold, ss_hot and ff_hot, unsampled by sign-off.
+     - serious
+     - Loop 6/0.15, inputs 30/1, shifter NMOS 4.2/0.15. Still missed at ss_cold and ss_hot.
+     - rows at three corners, pending
 
 5. Review of the first landing
 ==============================
@@ -409,7 +414,7 @@ The design review of the comparator plan added rows 10 to 14 on the time budget 
      - C / gm leaves out the always-on pull-ups' conductance, which opposes the loop's gain.
      - serious
      - tau = C / (gm - gds - g_pullup), with gm reduced by the loop device's own tail.
-     - tests/budget.test (pullup-1: pull-ups widened from 3 to 9 um raise RIEL's tau at ss_hot, point-6)
+     - tests/budget.test (pullup-1, a listed miss with the 6/0.15 um loop, and pullup-2: pull-ups widened from 3 to 9 um raise RIEL's tau at ss_hot, point-6)
    * - 13
      - C(DA) VTn / I1 puts the loop start about 200 ps early.
      - serious
