@@ -10,12 +10,19 @@ set patterns {*.test}
 set jobs 2
 set temporary ""
 set passthrough {}
+
+# The files that run whole benches start first, so that the files running
+# side by side end close together instead of one long file ending alone.
+set first {simulation.test second_methods.test simulation_offset.test riel.test
+    budget.test size.test calibration.test}
+
 foreach {option value} $argv {
     switch -- $option {
         -testdir { set directory [file normalize $value] }
         -file    { set patterns $value }
         -jobs    { set jobs $value }
         -tmpdir  { set temporary [file normalize $value] }
+        -first   { set first $value }
         default  { lappend passthrough $option $value }
     }
 }
@@ -31,6 +38,15 @@ if {[llength $files] == 0} {
     puts stderr "unit tests: no test files in $directory"
     exit 1
 }
+set early {}
+foreach name $first {
+    set index [lsearch -exact [lmap file $files { file tail $file }] $name]
+    if {$index >= 0} {
+        lappend early [lindex $files $index]
+        set files [lreplace $files $index $index]
+    }
+}
+set files [concat $early $files]
 
 # --------------------------------------------------------------------------
 # Listed misses

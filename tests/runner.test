@@ -32,6 +32,23 @@ proc runner_with_list {list args} {
     return [runner_in $folder {*}$args]
 }
 
+# One file at a time, so the reports come in the order the files start.
+proc order {args} {
+    catch {exec [info nameofexecutable] [file join $::root tests all.tcl] -testdir $::cases -jobs 1 \
+            -file {passing.test listed_miss.test} {*}$args 2>@1} output
+    return [lmap line [split $output \n] {
+        expr {[regexp {^(\S+\.test):\s+Total} $line -> name] ? $name : [continue]}
+    }]
+}
+
+test order-1 {files start in name order, and a file named first starts first} -body {
+    list [order] [order -first listed_miss.test]
+} -result {{listed_miss.test passing.test} {listed_miss.test passing.test}}
+
+test order-2 {a file named first starts before one that sorts ahead of it} -body {
+    list [order -first passing.test] [order -first {nothing.test passing.test}]
+} -result {{passing.test listed_miss.test} {passing.test listed_miss.test}}
+
 test runner-1 {passing and skipped tests give a zero exit} -body {
     runner passing.test
 } -result {0 {1 passed, 0 failed, 1 skipped}}
