@@ -66,7 +66,7 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
 
 ``layout/lg_comparator.tcl`` draws the block from ``layout/sky130/params.tcl`` with the kit's Magic device generators for unit devices and its own placement and routing. The input devices form one common-centroid array of two rows. Each device is four fingers of 7.5/1, two per row, with an end dummy on each row and a dummy row above and below, all tied to vddl. The rows read ``a b d c a b d c`` and ``c d b a c d b a`` (a = MP1, b = MP2, c = MP3, d = MP4), so every device and each side has its centroid at the array centre. An n-tap ring on vddl surrounds the array and a p-tap ring on vss surrounds the loop. Each loop device is two fingers of 3/0.15 on one drain, with lt1 or lt2 on both outer strips, and the reset devices beside them are single fingers of 3/0.15. The loop tails lie in a row of their own below the loop ring, each eight fingers of 4/0.25 under its own loop device, with their gate contacts on both sides of the row strapped onto the DA or DB column. The VDDL and VDDH wells are separate. Everything outside the array is drawn once and mirrored, so DA/DB and OUTP/OUTN are mirror images. The metal2 drain and tail levels over each row are set in fractions of the finger's half width, so a narrower finger (as in the input_pair_quartered fault, two fingers of 3.75/1 per device) keeps them inside its diffusion.
 
-``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -2.80 mV and 1 fF on OUTP by +0.867 mV, and DB and OUTN move it by the same amounts in the other direction (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit 94ae60b). A difference of 35.8 aF on DA/DB or 115.4 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row. The script's limits are these figures rounded down to 35 aF and 115 aF. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", netlist written by ``signoff extract`` on commit 2eb10d3).
+``make test`` reads the netlist that ``signoff run`` extracts and checks the summed capacitance of each matched pair with ``benches/capacitance_match.tcl``. On the schematic at tt, 1 fF added on DA moves the threshold by -2.80 mV and 1 fF on OUTP by +0.867 mV, and DB and OUTN move it by the same amounts in the other direction (``study/offset/capacitance_sensitivity.tcl`` on the schematic of commit 94ae60b). A difference of 35.8 aF on DA/DB or 115.4 aF on OUTP/OUTN therefore costs 0.1 mV, a tenth of the systematic offset row. The script's limits are these figures rounded down to 35 aF and 115 aF. The capacitances of the extracted layout are listed in the following table (Magic, parasitics "c", netlist written by ``signoff sim`` on commit 02dcdcd).
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ Every PMOS on VDDL is pfet_01v8_lvt, because pfet_01v8 (L = 0.15) delivers only 
      - 6.76 aF
      - 115 aF
 
-The cell covers 1699.6 um^2, the area that ``signoff run`` reports (``.ci/run`` on commit 4b9f71c).
+The cell covers 1699.6 um^2, the area that ``signoff run`` reports (``.ci/run`` on commit 02dcdcd).
 
 Note that Magic gives each neutralisation device, whose drain and source are the same net, the whole diffusion area of DA or DB on one terminal (9.2 um^2 and 69 um of perimeter in the netlist extracted by the ``.ci/run`` of commit 9402803) while the input fingers keep their own. The extracted junction area of DA and DB is therefore about twice the drawn one, so the extracted figures are pessimistic on those two nodes.
 
@@ -93,7 +93,7 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 
 The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the timed points holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
 
-The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side, from +-2 mV in the decision bench and +-4 mV in the energy bench, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -25 uV at ss_cold and -86 uV at ss_hot (the threshold after a low decision lies lower, ``.ci/run`` on commit 4b9f71c). On the netlist extracted from commit 94ae60b, with the 3/0.15 loop, it was -16 uV and -29 uV, against -12 uV and -66 uV when the held decision also regenerated for 8 ns (scratch runs of the search). The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
+The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side, from +-2 mV in the decision bench and +-4 mV in the energy bench, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -25 uV at ss_cold and -86 uV at ss_hot (the threshold after a low decision lies lower, ``.ci/run`` on commit 02dcdcd). On the netlist extracted from commit 94ae60b, with the 3/0.15 loop, it was -16 uV and -29 uV, against -12 uV and -66 uV when the held decision also regenerated for 8 ns (scratch runs of the search). The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
 
 The decision bench searches the centre tap and the top tap (375 mV) in 11 steps, which narrows each bisection to 1.95 uV. It then applies +1 mV, +100 uV and +10 uV above the rising threshold and -1 mV, -100 uV and -10 uV below the falling one at 250 MS/s, so each input is measured from the threshold that its own history sets. Its band limit is 2 mV, so that a 1 mV input decides against either history, and the final interval must stay below 2 uV, a fifth of the smallest input, which keeps the tau fit within about 15 %. The decision time of one input is the later of the last ``q`` and ``qb`` crossings of VDDH/2 after the Latch edge, and an input counts only when both crossings lie inside the 2.0 ns window and the captured ``q`` and ``qb`` are complementary and correct. A third deck holds ``clk`` low with equal inputs, starts the loop 1 uV either side of its balanced point, and fits the growth of ``outp - outn`` from 10 uV to 10 mV. The figures are listed in the following table.
 
@@ -126,7 +126,7 @@ The offset bench bisects the threshold at the centre tap and at the top and bott
 4. Figures
 ==========
 
-The schematic figures below come from ``signoff sim signoff/comparator_sky130.toml decision energy balance --schematic`` and ``... offset --schematic --corner tt --samples 40`` on commit 4b9f71c, and the layout figures from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 4b9f71c (extracted layout, the benches as described in section 3). A dash means that the bench did not print the figure at that corner.
+The schematic figures below come from ``signoff sim signoff/comparator_sky130.toml decision energy balance --schematic`` and ``... offset --schematic --corner tt --samples 40`` on commit 02dcdcd, and the layout figures from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 02dcdcd (extracted layout, the benches as described in section 3). A dash means that the bench did not print the figure at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ The transients are limited to 50 ps steps. Against the 2 ps steps of ``study/met
 5. Metastability
 ================
 
-The bench's tau is compared with two second methods. In ``tests/simulation.test`` the slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 37.3 ps at tt on the schematic against the bench's 36.4 ps, and the tau at the balanced point read 34.7 ps (``tests/simulation.test`` in the ``.ci/run`` of commit 4b9f71c). The rest of this section was measured on the first block, whose loop tail was switched by latch_e, and has not been repeated on the present one.
+The bench's tau is compared with two second methods. In ``tests/simulation.test`` the slope of ln|outp - outn| while a 10 uV decision regenerates through 3 mV to 100 mV gave 37.3 ps at tt on the schematic against the bench's 36.4 ps, and the tau at the balanced point read 34.7 ps (``tests/simulation.test`` in the ``.ci/run`` of commit 02dcdcd). The rest of this section was measured on the first block, whose loop tail was switched by latch_e, and has not been repeated on the present one.
 
 The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``study/metastability/growth.tcl`` applies 1 mV, 1 uV, 1 nV and 1 pV to the whole block in an 8 ns regeneration phase, about the threshold that the bench's search leaves after a decision of the opposite sign. A decision moves the next threshold by 23 to 38 nV toward itself, so inputs applied about zero once sat on the wrong side and printed as unresolved. On the schematic the decision time then grows in equal steps per factor of 1000 (0.227, 0.228 and 0.228 ns at tt, a tau of about 33 ps), and 1 nV resolves at tt, ss_cold, ss_hot and ff_hot. 1 pV resolves at tt and ss_cold. At ss_hot and ff_hot the simulated threshold does not repeat to 1 pV, so a 1 pV input can land on the held side there.
 
@@ -239,70 +239,73 @@ The error rate of 1e-10 implies an input of about 1.3 pV at the threshold. ``stu
 
 With the core's ports as they are today, the study reads 25.3 ps per step at tt (run on the schematic of commit 94ae60b). These figures are below the block's tau_balanced_ps of section 4. The core alone carries no level shifter on OUTP and OUTN, while the block's deck does. The decision bench extrapolates its error rate with the larger of tau_ps and tau_balanced_ps. After extraction the balanced point is the slower one at tt and ff_hot, where it sets the error rate.
 
-The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 0.526 V at ff_hot (``.ci/run`` on commit 4b9f71c). The balance bench's figures are checked against a second deck in ``tests/second_methods.test``, which holds one output of each of two cores and sweeps it, so the balanced point is where the two half curves cross, and sweeps each VDDL inverter on its own input. At ff_hot on the schematic the curves cross at 0.725899 V and the inverters give 0.120193 V, against the bench's 0.7259 V and 0.1202 V, and with MPU1 made 0.1 % wider both methods name OUTN as the higher output and its inverter as the lower one (``tests/second_methods.test`` in the ``.ci/run`` of commit 4b9f71c).
+The project's own row ``balanced_shifter_idle`` holds the balanced point against the level shifter in sign-off, and the fault ``weak_pullups`` (MPU1 and MPU2 cut to 1/0.5 in the schematic and the layout) makes it fail with 0.526 V at ff_hot (``.ci/run`` on commit 02dcdcd). The balance bench's figures are checked against a second deck in ``tests/second_methods.test``, which holds one output of each of two cores and sweeps it, so the balanced point is where the two half curves cross, and sweeps each VDDL inverter on its own input. At ff_hot on the schematic the curves cross at 0.725899 V and the inverters give 0.120193 V, against the bench's 0.7259 V and 0.1202 V, and with MPU1 made 0.1 % wider both methods name OUTN as the higher output and its inverter as the lower one (``tests/second_methods.test`` in the ``.ci/run`` of commit 02dcdcd).
 
 6. CI budget
 ============
 
-``make test`` prints the wall time of each stage (``ci-stage`` lines), and ``.ci/run`` stops it, and fails, at the 60 minutes that the specification gives CI. The following table compares ``.ci/run`` on clean clones of commit 94ae60b (before the cuts of this section) and of commit 03d4e80, each with an empty HOME and pinned to two cores of this machine. The two runs overlapped for their first twelve minutes and the first ran alone afterwards, so its total is if anything low. Bench times are the sum over a bench's runs, with the longest run in parentheses, and signoff runs two of them at a time.
+``make test`` prints the wall time of each stage (``ci-stage`` lines), and ``.ci/run`` stops it, and fails, at the 60 minutes that the specification gives CI. The following table compares ``.ci/run`` on clean clones of commit 03d4e80 (the offset samples at tt only, 45 offset runs) and of commit 02dcdcd (the block of this datasheet, with the samples also at ss_cold, ss_hot and ff_hot, 165 offset runs), each with an empty HOME and pinned to two cores of a machine of eight. During the first 40 minutes of the run of 02dcdcd, other runs of this datasheet (the ff_cold samples, the schematic figures, the crossings and the calibration) used four to six of the other cores. Bench times are the sum over a bench's runs, with the longest run in parentheses, and signoff runs two of them at a time.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 94ae60b (s)
      - 03d4e80 (s)
+     - 02dcdcd (s)
    * - unit tests (make unit)
-     - 217
      - 198
+     - 417
    * - layout (make layout)
      - 0
-     - 0
+     - 1
+   * - rebuilt views (make rebuilt)
+     - no such stage
+     - 76
    * - signoff: drc, lvs, pex
-     - 6
      - 5
+     - 7
    * - signoff spec (wall)
-     - 895
      - 764
-   * - offset bench, 45 runs
-     - 938 (25)
-     - 797 (20)
+     - 1967
+   * - offset bench
+     - 797 (20), 45 runs
+     - 3037 (25), 165 runs
    * - decision bench, 5 runs
-     - 598 (124)
      - 544 (121)
+     - 605 (129)
    * - energy bench, 5 runs
-     - 216 (45)
      - 170 (37)
+     - 173 (38)
    * - balance bench, 5 runs
-     - 4 (1)
      - 2 (1)
+     - 0 (0)
    * - signoff faults (wall)
-     - 883
      - 658
+     - 828
    * - fault input_pair_quartered, 40 offset runs
-     - 720
      - 644
+     - 1576 (45)
    * - fault weak_shifter_decision, 5 decision runs
-     - 446
      - 13
+     - 21 (5)
    * - fault weak_shifter_energy, 5 energy runs
-     - 156
      - 13
+     - 21 (5)
    * - fault weak_pullups, 5 balance runs
-     - 6
      - 5
+     - 4 (1)
    * - whole ``.ci/run``
-     - 1999
      - 1623
+     - 3292
 
-The cuts ease no row, sample count, corner or fault. A search now stops as soon as its verdict is known, so a level shifter that cannot flip fails at its first probe instead of running the whole search. Each probe of the search regenerates for 8 ns only in its own cycle, the decision bench searches from +-2 mV in 11 steps and the energy bench in 6, and the offset bench brackets each threshold within +-32 mV in 10 halvings (62.5 uV) in place of +-0.1 V in 12 (49 uV). The input_pair_quartered fault, whose 40 offset runs take about 15 s each alone on one core and up to 41 s two at a time, now sets most of the fault stage.
+The run of 02dcdcd ends 308 s inside the 60 minutes. The 120 offset runs at ss_cold, ss_hot and ff_hot add about 1100 s of wall time, and the input_pair_quartered fault, whose 40 offset runs take about 39 s each two at a time, sets most of the fault stage. The margin is small: a run of the same commit started two minutes after this machine booted took 756 s for its unit stage alone (and was stopped by hand in its spec stage), so a slower or freshly started machine can reach the limit. No row, sample count, corner or fault is eased to save time. A search stops as soon as its verdict is known, so a level shifter that cannot flip fails at its first probe. Each probe of the search regenerates for 8 ns only in its own cycle, the decision bench searches from +-2 mV in 11 steps and the energy bench in 6, and the offset bench brackets each threshold within +-32 mV in 10 halvings (62.5 uV).
 
-Each bench's time-out in the sign-off configuration is at least three times its longest run above: decision 20 minutes against 121 s, energy 10 against 37 s, offset 5 against 41 s (with the input pair quartered) and balance 5 against 1 s. On the same machine, a clean clone of commit 94ae60b run while other work loaded it more heavily took 2380 s.
+Each bench's time-out in the sign-off configuration is at least three times its longest run above: decision 20 minutes against 129 s, energy 10 against 38 s, offset 5 against 45 s (with the input pair quartered) and balance 5 against 1 s.
 
 7. Crossings
 ============
 
-The specification's ranges allow process and supply crossings beyond its five corners. ``study/crossings/crossings.tcl`` ran the balance, decision and offset benches once on the extracted layout at each crossing in the following table, outside CI, on commit 4b9f71c. A star marks a figure outside its row, and a dash a figure that the bench did not print.
+The specification's ranges allow process and supply crossings beyond its five corners. ``study/crossings/crossings.tcl`` ran the balance, decision and offset benches once on the extracted layout at each crossing in the following table, outside CI, on commit 02dcdcd. A star marks a figure outside its row, and a dash a figure that the bench did not print.
 
 .. list-table::
    :header-rows: 1

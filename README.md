@@ -49,7 +49,7 @@ The schematic is `cells/sky130/lg_comparator.spice` and the layout generator is 
 
 ## 4. Status
 
-The sky130 block is clean in DRC and LVS and is extracted by `signoff`. Its loop tails are driven by the integration nodes DA and DB, so the loop decides after the first stage has given its gain. Sign-off takes the 40 mismatch samples of the offset sigma rows at tt, ss_cold, ss_hot and ff_hot, and the table below gives the sigma after extraction at every corner (mV, `.ci/run` on commit 4b9f71c, ff_cold from `signoff sim ... offset --corner ff_cold --samples 40` on the same commit). The top tap misses its 5 mV row at ss_cold and ss_hot, where the input devices set its offset, and every other sigma figure is met.
+The sky130 block is clean in DRC and LVS and is extracted by `signoff`. Its loop tails are driven by the integration nodes DA and DB, so the loop decides after the first stage has given its gain. Sign-off takes the 40 mismatch samples of the offset sigma rows at tt, ss_cold, ss_hot and ff_hot, and the table below gives the sigma after extraction at every corner (mV, `.ci/run` on commit 02dcdcd, ff_cold from `signoff sim ... offset --corner ff_cold --samples 40` on the same commit). The top tap misses its 5 mV row at ss_cold and ss_hot, where the input devices set its offset, and every other sigma figure is met.
 
 | Corner | centre | top | bottom |
 |--------|--------|-----|--------|
