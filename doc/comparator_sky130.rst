@@ -170,7 +170,7 @@ The schematic figures below come from ``signoff sim signoff/comparator_sky130.to
 
 The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.055 V at ff_hot, at most 0.013 V elsewhere), the systematic offset rows, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_cold and ss_hot, where even the energy bench's 20 mV steps are not captured, the metastability row is missed at every corner, the energy row wherever it is measured, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. The loop starts only when DA and DB pass VTn, so the capacitance on DA and DB sets the decision time at the slow corners (sky130 decision path, section 6).
 
-The offset sigma rows hold at every corner. Sign-off takes 40 mismatch samples at tt (the locked rows) and at ss_cold, ss_hot and ff_hot (the project's rows ``offset_sigma_corners``, ``offset_sigma_top_corners`` and ``offset_sigma_bottom_corners``), and ff_cold is taken once outside CI with ``signoff sim signoff/comparator_sky130.toml offset --corner ff_cold --samples 40`` on the same commit. The figures are listed in the following table (mV, extracted layout unless marked). The final interval of the bisection is 62.5 uV, so the systematic figures are the grid points nearest the threshold. A star marks a figure outside its row.
+Sign-off takes 40 mismatch samples at tt (the locked rows) and at ss_cold, ss_hot and ff_hot (the project's rows ``offset_sigma_corners``, ``offset_sigma_top_corners`` and ``offset_sigma_bottom_corners``), and ff_cold is taken once outside CI with ``signoff sim signoff/comparator_sky130.toml offset --corner ff_cold --samples 40`` on the same commit. The figures are listed in the following table (mV, extracted layout unless marked). The final interval of the bisection is 62.5 uV, so the systematic figures are the grid points nearest the threshold. A star marks a figure outside its row.
 
 .. list-table::
    :header-rows: 1
