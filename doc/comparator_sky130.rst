@@ -91,7 +91,7 @@ Note that Magic gives each neutralisation device, whose drain and source are the
 3. Benches
 ==========
 
-The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the timed points holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test.
+The four benches are Tcl commands that ``signoff`` runs once per corner on the extracted netlist. Loading the sky130 models takes about 5 s, so each deck loops inside one ngspice process, and every run folder holds a ``.spiceinit`` that sets one thread. The clock is an XSPICE ``d_osc`` through a ``dac_bridge`` with 50 ps edges. ``q`` and ``qb`` are captured by XSPICE ``d_dff`` flops clocked by the analog ``clk`` at VDDL/2, so the capture falls exactly at the end of the regeneration phase. ngspice's XSPICE state is cleared only by ``reset``, so every transient of the decision and energy benches is preceded by ``alterparam`` and ``reset``. Each transient of the timed points holds three cycles: power-up (never measured), a decision of the opposite sign (20 mV), and the decision under test. The decision, energy and offset benches load ``q`` and ``qb`` with 5 fF each to ground, so the timed figures hold for that load.
 
 The threshold search runs in its own deck. Each probe is one transient of three cycles: power-up and a decision 20 mV to the other side at the operating 4 ns period, as before a timed point, then the probe, whose regeneration phase is stretched to 8 ns (a PWL clock with the oscillator's 50 ps edges), so that inputs a few microvolts from the threshold still resolve at the slow corners after extraction. Two bisections run side by side, from +-2 mV in the decision bench and +-4 mV in the energy bench, one with every probe after a low decision (the rising threshold) and one after a high decision (the falling threshold). Their difference, the band, is the memory of the earlier 20 mV decision, and it depends on how long that decision regenerated, so the held decision keeps the operating period. After extraction the band at the centre tap is -25 uV at ss_cold and -86 uV at ss_hot (the threshold after a low decision lies lower, ``.ci/run`` on commit 02dcdcd). On the netlist extracted from commit 94ae60b, with the 3/0.15 loop, it was -16 uV and -29 uV, against -12 uV and -66 uV when the held decision also regenerated for 8 ns (scratch runs of the search). The first decision after the operating point is not reliable (at ss_cold its capture read q and qb both low), so the power-up cycle stays. The search fails on a capture whose ``q`` and ``qb`` are not complementary, on a held decision that went the wrong way, on probe records that do not replay as the two bisections, on a threshold at the edge of the bracket, and on a band that, with the final interval, reaches the limit that its bench gives. ngspice stops probing at the first such capture or as soon as the two bisections lie farther apart than that limit, so a level shifter that cannot flip fails after two probes.
 
@@ -168,7 +168,7 @@ The schematic figures below come from ``signoff sim signoff/comparator_sky130.to
      - 7.9e-12 / 4.8e-6
      - 2356 / 2693
 
-The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.055 V at ff_hot, at most 0.013 V elsewhere), the systematic offset rows, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_cold and ss_hot, where even the energy bench's 20 mV steps are not captured, the metastability row is missed at every corner, the energy row wherever it is measured, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. The loop starts only when DA and DB pass VTn, so the capacitance on DA and DB sets the decision time at the slow corners (sky130 decision path, section 6).
+The output swing is above 99.9 % of VDDH at every corner on the layout, and that row passes in sign-off together with the project's row ``balanced_shifter_idle`` (0.055 V at ff_hot, at most 0.013 V elsewhere), the systematic offset rows, drc, lvs, pex and the lock. After extraction the 1 mV decision misses the 2.0 ns window at ss_cold and ss_hot. At ss_cold and ss_hot no decision is assured within the 2.0 ns window. Decisions of 20 mV miss it, and even full-scale ones end at about the capture edge, so the block does not convert at 250 MS/s at the slow corners. The metastability row is missed at every corner, the energy row wherever it is measured, and the noise rows have no bench yet. Each stands in ``signoff/pending`` with its figure. The loop starts only when DA and DB pass VTn, so the capacitance on DA and DB sets the decision time at the slow corners (sky130 decision path, section 6).
 
 Sign-off takes 40 mismatch samples at tt (the locked rows) and at ss_cold, ss_hot and ff_hot (the project's rows ``offset_sigma_corners``, ``offset_sigma_top_corners`` and ``offset_sigma_bottom_corners``), and ff_cold is taken once outside CI with ``signoff sim signoff/comparator_sky130.toml offset --corner ff_cold --samples 40`` on the same commit. The figures are listed in the following table (mV, extracted layout unless marked). The final interval of the bisection is 62.5 uV, so the systematic figures are the grid points nearest the threshold. A star marks a figure outside its row.
 
@@ -209,6 +209,8 @@ Sign-off takes 40 mismatch samples at tt (the locked rows) and at ss_cold, ss_ho
      - 4.13
 
 The top tap misses its row at ss_cold (5.14 mV) and at ss_hot (5.09 mV), and every other sigma figure is met. The miss stands in ``signoff/pending`` with the attempts made against it. At ss_cold the input devices set the top tap's offset (4.50 of 5.14 mV with the mismatch of every other device removed, ``study/offset/shares.tcl`` on the sign-off samples), because the device of each side whose gate is 0.375 V higher is nearly cut off there, so only one device of each side carries the input.
+
+The offset figures are measured with ideal sources on inp, inn, refp and refn. Source resistance moves the threshold. Through 1 kOhm on every pin the systematic offset rows are missed, because latch_r couples about twice as much capacitance into refp as into refn in the layout. At the outer taps any difference between the source resistances of the input pair and the reference pair moves the threshold far beyond the offset rows.
 
 The transients are limited to 50 ps steps. Against the 2 ps steps of ``study/metastability/growth.tcl``, the 1 mV decision reads 1 to 4 ps short and a 1 uV decision 8 to 18 ps short (a run of that study on the schematic with the benches of commit 9402803).
 
@@ -400,3 +402,5 @@ The specification's ranges allow process and supply crossings beyond its five co
      - 0.031 / 0.031 / -0.031
 
 The balance row holds at every crossing. The slow NMOS of sf delays the loop start as at ss_cold, so the 1 mV decision misses the 2.0 ns window (it is timed in a 4.0 ns phase, up to 3.02 ns), and the error rate falls back to the 20 mV bound. At fs and 125 C the threshold after a low decision lies 768 uV above the one after a high decision. The offset bench's confirmations then find an input 82 uV from the threshold that keeps the earlier decision, and the bench fails. The error rate misses at every crossing, as it does at the five corners. These cases stand in ``signoff/pending`` under ``riel:crossings:sky130``.
+
+A decision that ends after the capture edge is lost, and q keeps the previous decision. One that is still flipping when clk rises can leave q or qb at an intermediate level through the next reset (seen at sf, -40 C, VDDL 1.14 V with 20 mV inputs), because the level shifter's pull-downs are off while clk is high.

@@ -169,6 +169,11 @@ The first sign-off runs on the extracted layout (commit f686e5f and the runs aft
      - serious
      - Loop 6/0.15, inputs 30/1, shifter NMOS 4.2/0.15. Still missed at ss_cold and ss_hot.
      - rows at three corners, pending
+   * - 5
+     - No document named the drive of inp, inn, refp and refn, the kickback miss, or late decisions of every size at slow corners.
+     - minor
+     - Stated in the README and datasheet sections 3, 4 and 7.
+     - open: kickback and decision_time pending
 
 5. Review of the first landing
 ==============================

@@ -37,8 +37,8 @@ The pins of `lg_comparator` are listed in the following table.
 
 | Pin | Domain | Description |
 |-----|--------|-------------|
-| inp, inn | analog | differential input, each terminal 0 to 0.4 V |
-| refp, refn | analog | differential reference, each terminal 0 to 0.4 V |
+| inp, inn | analog | differential input, each terminal 0 to 0.4 V, from low and equal source resistance (datasheet, section 4) |
+| refp, refn | analog | differential reference, each terminal 0 to 0.4 V, from low and equal source resistance (datasheet, section 4) |
 | clk | VDDL | high resets, low regenerates (2.0 ns at 250 MS/s) |
 | q, qb | VDDH | decision and its complement, q high when inp - inn > refp - refn |
 | vddl | supply | comparator supply |
@@ -59,6 +59,6 @@ The sky130 block is clean in DRC and LVS and is extracted by `signoff`. Its loop
 | ff_cold | 2.59 | 3.98 | 3.07 |
 | ff_hot | 3.67 | 4.82 | 4.13 |
 
-Its figures at every corner, on the schematic and after extraction, are in `doc/comparator_sky130.rst`, the study that chose the decision path is in `doc/decision_path.rst`, and the review findings with the checks that cover them are in `doc/design_review.rst`. The sign-off configuration plants four faults (`tests/faults/`): pull-ups cut to 1/0.5 must fail `balanced_shifter_idle`, a level shifter that cannot flip must fail `decision_time` and `energy`, and input devices of a quarter of their area must fail `offset_sigma`, which they do (5.44 mV against 2.81 mV at tt). The rows that are not met yet (decision time at ss_cold and ss_hot after extraction, metastability, energy, the top tap's offset sigma at ss_cold and ss_hot), the faults that cannot catch while their rows fail without them, the benches not built yet (noise, and kickback under `riel:kickback:sky130`) and what the RIEL sizer still predicts short (`riel:sizer:sky130`) stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN and the block is not signed off.
+Its figures at every corner, on the schematic and after extraction, are in `doc/comparator_sky130.rst`, the study that chose the decision path is in `doc/decision_path.rst`, and the review findings with the checks that cover them are in `doc/design_review.rst`. The sign-off configuration plants four faults (`tests/faults/`): pull-ups cut to 1/0.5 must fail `balanced_shifter_idle`, a level shifter that cannot flip must fail `decision_time` and `energy`, and input devices of a quarter of their area must fail `offset_sigma`, which they do (5.44 mV against 2.81 mV at tt). The rows that are not met yet (decision time at ss_cold and ss_hot after extraction, metastability, energy, the top tap's offset sigma at ss_cold and ss_hot), the faults that cannot catch while their rows fail without them, the benches not built yet (noise, and kickback under `riel:kickback:sky130`) and what the RIEL sizer still predicts short (`riel:sizer:sky130`) stand in `signoff/pending`, so `signoff run` ends with SIGNOFF OPEN and the block is not signed off. At ss_cold and ss_hot no decision is assured within the 2.0 ns window. Decisions of 20 mV miss it, and even full-scale ones end at about the capture edge, so the block does not convert at 250 MS/s at the slow corners. The kickback bench is not built. The block misses the kickback row at every tap, most at the outer taps, where the neutralisation devices do not cancel the gate charge that the input devices draw when the tail rises.
 
 The schematic and layout parameters of both kits are written by RIEL from the specification, the characterisation and the wiring table, and each sizing report (`doc/sizing_sky130.rst`, `doc/sizing_sg13g2.rst`) gives the offset and time budgets, the energy by branch and the rows that the sizes cannot meet. On sky130 the report also sets its predictions beside the figures of the extracted block (study/calibration/), and it predicts the offset at every corner. The sg13g2 sizes are written for the block that is drawn next, and no sg13g2 layout exists yet.
