@@ -3,6 +3,7 @@
 # ==========================================================================
 
 package require Tcl 8.6
+package require csv
 
 namespace eval ::riel::datasheet {}
 
@@ -56,7 +57,9 @@ proc ::riel::datasheet::rows {config} {
 # --------------------------------------------------------------------------
 
 # Values of the named rows at one corner, from the values.csv of a run.
-# Every row must have exactly one finite value there.
+# Every row must have exactly one finite value there. The place of a row
+# is a corner, or for a row over mismatch samples a quoted "CORNER,
+# STATISTIC of N samples", whose corner is the one that counts.
 proc ::riel::datasheet::figures {text corner names} {
     set lines [split [string trim $text] \n]
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
@@ -64,10 +67,18 @@ proc ::riel::datasheet::figures {text corner names} {
     }
     set values {}
     foreach line [lrange $lines 1 end] {
-        set fields [split [string trim $line] ,]
-        if {[llength $fields] != 5} { error "datasheet: garbled line in values.csv: '$line'" }
+        set line [string trim $line]
+        if {![::csv::iscomplete $line] || [catch {::csv::split $line} fields]
+                || [llength $fields] != 5} {
+            error "datasheet: garbled line in values.csv: '$line'"
+        }
         lassign $fields row where value unit netlist
-        if {$row ni $names || $where ne $corner} continue
+        if {[regexp {^\w+$} $where]} {
+            set place $where
+        } elseif {![regexp {^(\w+), [\w/]+ of \d+ samples$} $where -> place]} {
+            error "datasheet: row $row has the place '$where', not a corner"
+        }
+        if {$row ni $names || $place ne $corner} continue
         if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "datasheet: row $row has the value '$value'"
         }

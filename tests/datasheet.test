@@ -74,6 +74,34 @@ test datasheet-8 {an empty file fails} -body {
     ::riel::datasheet::figures "" tt $decision_rows
 } -returnCodes error -match glob -result {*header*}
 
+# values.csv of 'signoff sim signoff/comparator_sky130.toml offset
+# --schematic --corner tt' (make datasheet on commit 4f0774c), whose rows
+# over mismatch samples carry a quoted place with a comma in it
+set channel [open [file join $root tests fixtures offset_tt_values.csv] r]
+set offset_values [read $channel]
+close $channel
+set offset_rows {offset_sigma offset_sigma_top offset_systematic}
+
+test datasheet-9 {a row over mismatch samples is read at the corner of its quoted place} -body {
+    ::riel::datasheet::figures $offset_values tt $offset_rows
+} -result {{offset_sigma 2.941236683951844 mV} {offset_sigma_top 3.317746166479694 mV} {offset_systematic -0.03125 mV}}
+
+test datasheet-10 {a row over samples at another corner does not stand in} -body {
+    ::riel::datasheet::figures [string map {{"tt, sigma} {"ss_cold, sigma}} $offset_values] tt $offset_rows
+} -returnCodes error -result {datasheet: row offset_sigma has no value at tt}
+
+test datasheet-11 {a quote left open fails as a garbled line} -body {
+    ::riel::datasheet::figures "[string trim $offset_values]\noffset_sigma,\"tt, sigma of 40 samples,2.9,mV,schematic" tt $offset_rows
+} -returnCodes error -match glob -result {*garbled line*}
+
+test datasheet-12 {a place that is neither a corner nor a sample statistic fails} -body {
+    ::riel::datasheet::figures [string map {{"tt, sigma of 40 samples"} {"tt, forty samples"}} $offset_values] tt $offset_rows
+} -returnCodes error -result {datasheet: row offset_sigma has the place 'tt, forty samples', not a corner}
+
+test datasheet-13 {a row over samples and a row at the plain corner are two values of one row} -body {
+    ::riel::datasheet::figures "[string trim $offset_values]\noffset_sigma,tt,2.9,mV,schematic" tt $offset_rows
+} -returnCodes error -match glob -result {*offset_sigma has two values at tt*}
+
 # --------------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------------
